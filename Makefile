@@ -1,0 +1,36 @@
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
+DESIGN ?= design/stack_pa.toml
+VIEWS ?= spice,gds,lef
+
+.PHONY: block install emit lef test pytest signoff pending clean
+
+block: install emit
+
+install:
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "setuptools>=61" wheel
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-build-isolation ".[test]"
+
+# Views come from the committed design file alone; nothing is re-sized here.
+emit:
+	$(PYTHON) -m shale_stack emit --design $(DESIGN) --out build --views $(VIEWS)
+
+# Refresh the committed abstract from the last build.
+lef: emit
+	cp build/lef/hbt_stack.lef lef/hbt_stack.lef
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/stack_pa.toml
+
+pending:
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

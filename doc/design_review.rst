@@ -1,0 +1,159 @@
+Design review
+=============
+
+Two design reviews of the plan came before the first cell was drawn. The first hunted ordinary
+operation, limits and mode changes, and budgets, and gave the findings DR1 to DR10. The second
+review read the plan and the specification and gave the cases S1 to S6. Each row below says what
+was found, what was done, and which test or run covers it. Where that test or run does not exist
+yet, the row says so, and the part stays on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - No load meets both the peak current at ICMAX and the ideal Class-E C1 at 45 GHz, because
+       both scale as 1/R. The npn13G2 Class-E frequency limit is 30 to 39 GHz.
+     - high
+     - ``size`` prints the limit, sizes Q1 from the current and resonates the excess shunt
+       capacitance with a finite DC-feed inductor, counting its Q = 15 loss.
+     - Not written yet: ``size`` does not exist (pending ``shale-stack:command:size``).
+   * - DR2
+     - ``make block`` ran ``size``, which rewrote the design file, so planted faults and tuned
+       values were lost.
+     - high
+     - The design file is source. ``make block`` installs and runs ``emit`` alone, and tuned
+       values go in ``[override]`` with a reason each.
+     - ``tests/test_emit.py::test_make_block_leaves_the_design_file_alone`` runs ``make block``
+       in a copy and compares the file byte for byte. The fault entries with ``make emit`` are
+       not planted yet.
+   * - DR3
+     - CB = CBE2 leaves the Q2 base swinging 0.91 of MID, or 0.16 with a forward-biased CBE2,
+       so VCB2 reaches 1.04 BVCBO.
+     - high
+     - CB = CBE2 + 3 CBC2 from off-state values. The first cut uses 72.5 fF per Nx = 10 device
+       from one typ run at VBE = -0.4 V.
+     - The equation test and ``balance.b2_swing_ratio`` are not written yet. The second review
+       study (case 2) measured V(B2)/V(MID) = 0.502 at typ with this CB.
+   * - DR4
+     - Constant-IC gain drift from 25 C to 75 C exceeds 1.0 dB at the usual quiescent
+       densities.
+     - high
+     - A unit-cell drift study comes before the bias, and ``size`` takes the lowest density
+       with at most 0.8 dB.
+     - Not run yet (pending ``shale-stack:study:quiescent_drift``).
+   * - DR5
+     - Pout at 50 ohm has no margin, 13.0 dBm needs R = 12.9 ohm at the stack.
+     - high
+     - ``size`` prints the chain from Pdc to the load and picks R for 1 dB of margin.
+     - Not written yet (pending ``shale-stack:command:size``, ``stack_pa:spec:pout_sat``).
+   * - DR6
+     - Cap and HBT corners crossed (cap wcs with hbt bcs, and the reverse) move the VCE ratio
+       to 0.82 to 0.85 or 1.17 to 1.21, and no locked corner runs that case.
+     - medium-high
+     - CMID from MID to GND, and the crossing corners run as soon as the large-signal bench
+       works. S2 shows that CMID only dilutes the skew.
+     - Not run on the block yet (pending ``shale-stack:study:crossings``). The second review
+       study ran the off-state stack alone, see S2.
+   * - DR7
+     - A series-R inductor model at Q = 15 drops 19 % of VCC across a choke of 5 R.
+     - medium
+     - Inductance with a parallel Q w0 L and a stated series DC resistance.
+     - Not written yet (pending ``shale-stack:model:inductor_q15``).
+   * - DR8
+     - Fault builds re-ran characterisation and sizing, and the thermal time constant eats the
+       transient budget.
+     - medium
+     - Fault builds run ``make emit``. Thermal nodes start from a short first pass.
+     - ``.ci/run`` prints the time of each step. No fault and no transient bench exists yet.
+   * - DR9
+     - Own ``shale-stack:`` rows on the pending list give LOCK FAIL when the locked list lacks
+       them.
+     - medium
+     - The locked list holds every own row, and the project only drops rows.
+     - ``signoff run`` lock check in CI, passing on this commit.
+   * - DR10
+     - pytest imported the package installed from another checkout, so a patch planted in a
+       copy never ran.
+     - medium
+     - ``pythonpath = ["."]`` and ``python -m pytest`` from the root. ``make block`` installs a
+       copy for the console script, and the tests import the working tree.
+     - ``tests/test_emit.py::test_package_comes_from_the_working_tree``.
+
+Second review
+-------------
+
+The second review's cases were checked with the shortest ngspice run that shows them, in
+``studies/review2`` (``make -C studies/review2``, kit models at typ and 27 C, ideal bench
+sources around kit devices).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Ballasts between one RF-driven base node and each device carry all the RF base current.
+       A ballast big enough to ballast kills the gain at 45 GHz.
+     - high
+     - Held for the gain. Each device now has its own input cap (Q1) or CB (Q2) straight on its
+       base, and the rppd ballast sits only in the dc feed from B1 or B2.
+     - Study case 1: one Nx = 10 device at 3 mA, S21 9.53 dB with no ballast, -11.62 dB with
+       700 ohm in series, 8.95 dB split. The base current was 3.9 uA, not 14 uA, so the first
+       cut's 654 ohm ballast drops only about 2.5 mV and ballasts little. Its value is open
+       until the bias is drawn.
+   * - S2
+     - C12 = CMID + C11 + CBE2/2 from charge balance at MID, so the upper half is all MIM and
+       CMID cannot equalise the MIM and junction mix. It only dilutes the corner skew.
+     - medium-high
+     - Held. The first cut sizes C12 by that formula with CMID = C11/2. The crossed corners
+       must be own corners of the large-signal rows once that bench runs.
+     - Study case 2: VCE2/VCE1 of 0.862 and 1.147 in the crossed corners without CMID, 0.914
+       and 1.093 with CMID = C11. The study also showed V(B2)/V(MID) moving from 0.50 to 0.42
+       and 0.59, a skew of the CB divider that CMID does not touch. Not run on the block yet
+       (pending ``shale-stack:study:crossings``).
+   * - S3
+     - No port reaches the Q1 base, so the fixed-VBE bench cannot set VBE and VCB1 can only be
+       read against MID, which reads low.
+     - high
+     - hbt_stack has a B1 port on the Q1 bias node, and every device base is labelled in the
+       top cell (``b1_0`` to ``b1_3``, ``b2_0`` to ``b2_3``) so that benches probe the true
+       base. The B1 port of stack_pa is not drawn yet.
+     - LVS of hbt_stack passes with the base labels. The benches that read them are not
+       written yet (pending ``stack_pa:spec:vcb_q1``, ``shale-stack:study:fixed_vbe``).
+   * - S4
+     - A coarse input-power list lets the gain row pass while the gain at the true peak of
+       PAE is below 7 dB.
+     - medium
+     - The large-signal bench must refine to steps of 0.5 dB or less around the coarse PAE
+       peak and fail when the peak lies at either end of the list.
+     - Not built yet (pending ``stack_pa:spec:gain_at_peak_pae``).
+   * - S5
+     - Rated drive is a free parameter, so the mismatch row can run at a drive that flatters
+       it.
+     - medium
+     - Rated drive is to be the input power of peak PAE at tt from ``large_signal``, kept in
+       one file that ``balance`` and ``bandwidth`` include, and a run must fail when the two
+       differ.
+     - Not built yet (pending ``stack_pa:spec:vce_ratio_mc``, ``shale-stack:bench:bandwidth``).
+   * - S6
+     - Extraction gives no inductance, and a 5 pH emitter strap can cost several dB of gain.
+     - high
+     - Held in part. hbt_stack takes GND from a TopMetal1 plate straight above the Q1
+       emitters, 0.14 pH by hand (``doc/layout.md``). The sensitivity bench must print every
+       large-signal figure with the strap estimates in place, held by goals.
+     - Study case 6: 50 emitters at 0.3 mA each, 0.87 ohm of added input resistance per pH
+       (half the 9 ohm that the case expected at 5 pH), and 2.8 to 3.5 dB less gain into a
+       fixed 10 ohm load at 5 pH. The sensitivity bench is not written yet.

@@ -1,0 +1,140 @@
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+import shale_stack
+from conftest import CASES, DESIGN, ROOT
+from shale_stack.netlist import HBT_STACK_PORTS
+
+
+def run_cli(*arguments, cwd=ROOT, env=None):
+    return subprocess.run([sys.executable, "-m", "shale_stack", *arguments], cwd=cwd,
+                          capture_output=True, text=True, env=env)
+
+
+def digest(folder):
+    files = {}
+    for base, _, names in os.walk(folder):
+        for name in names:
+            path = os.path.join(base, name)
+            with open(path, "rb") as handle:
+                files[os.path.relpath(path, folder)] = hashlib.sha256(handle.read()).hexdigest()
+    return files
+
+
+# IMPORT PATH
+def test_package_comes_from_the_working_tree():
+    assert os.path.abspath(shale_stack.__file__).startswith(ROOT + os.sep)
+
+
+# VIEWS
+def test_every_view_is_written(built):
+    for view, suffix in [("spice", "spice"), ("gds", "gds"), ("lef", "lef")]:
+        assert (built / view / f"hbt_stack.{suffix}").stat().st_size > 0
+    assert not [name for name in os.listdir(built) if name.startswith(".emit-")]
+
+
+def test_netlist_holds_each_instance(built):
+    text = (built / "spice" / "hbt_stack.spice").read_text()
+    assert f".subckt hbt_stack {' '.join(HBT_STACK_PORTS)}" in text
+    assert len(re.findall(r"^XQ1_\d+ MID b1_\d+ GND GND npn13G2 Nx=10$", text, re.M)) == 4
+    assert len(re.findall(r"^XQ2_\d+ OUT b2_\d+ MID GND npn13G2 Nx=10$", text, re.M)) == 4
+    assert len(re.findall(r"^XCIN_\d+ IN b1_\d+ cap_cmim", text, re.M)) == 4
+    assert len(re.findall(r"^XCB_\d+ GND b2_\d+ cap_cmim", text, re.M)) == 4
+    assert " m=" not in text
+
+
+def test_every_port_is_labelled_on_metal(built):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "hbt_stack.gds"))
+    top = layout.top_cell()
+    found = {}
+    for metal in [8, 10, 30, 50, 67, 126]:
+        text_index = layout.find_layer(metal, 25)
+        if text_index is None:
+            continue
+        shapes = db.Region(top.begin_shapes_rec(layout.find_layer(metal, 0)))
+        for shape in top.shapes(text_index).each():
+            point = shape.text_trans.disp
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            assert not shapes.interacting(probe).is_empty(), shape.text_string
+            found[shape.text_string] = metal
+    assert set(HBT_STACK_PORTS) <= set(found)
+    assert found["OUT"] == 126 and found["MID"] == 10
+
+
+def test_lef_matches_the_layout(built):
+    text = (built / "lef" / "hbt_stack.lef").read_text()
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "hbt_stack.gds"))
+    extent = layout.top_cell().bbox()
+    width, height = re.search(r"SIZE (\S+) BY (\S+) ;", text).groups()
+    assert float(width) == pytest.approx(extent.width() / 1000, abs=1e-3)
+    assert float(height) == pytest.approx(extent.height() / 1000, abs=1e-3)
+    assert extent.left == 0 and extent.bottom == 0
+    for port in HBT_STACK_PORTS:
+        assert re.search(rf"PIN {port}\n.*?PORT\n\s+LAYER \w+ ;\n\s+RECT", text, re.S), port
+    assert "OBS" in text
+
+
+def test_committed_lef_is_current(built):
+    with open(os.path.join(ROOT, "lef", "hbt_stack.lef")) as handle:
+        assert handle.read() == (built / "lef" / "hbt_stack.lef").read_text()
+
+
+# BAD INPUT LEAVES THE BUILD ALONE
+@pytest.mark.parametrize("name", ["design_nx11.toml", "design_garbled_toml.toml",
+                                  "design_nokit.toml", "design_tall_cap.toml",
+                                  "no_such_design.toml"])
+def test_bad_design_writes_nothing(tmp_path, name):
+    out = tmp_path / "build"
+    first = run_cli("emit", "--design", DESIGN, "--out", str(out))
+    assert first.returncode == 0, first.stderr
+    before = digest(out)
+
+    result = run_cli("emit", "--design", os.path.join(CASES, name), "--out", str(out))
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert digest(out) == before
+
+
+@pytest.mark.parametrize("arguments", [["emit", "--views", "gds,oas"], ["emit", "--views", ""],
+                                       ["emitt"], ["emit", "--nx", "3"]])
+def test_bad_arguments_exit_2_with_one_line(tmp_path, arguments):
+    result = run_cli(*arguments, "--out", str(tmp_path / "build")) if arguments[0] == "emit" \
+        else run_cli(*arguments)
+    assert result.returncode == 2
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert not (tmp_path / "build" / "gds").exists()
+
+
+def test_missing_kit_is_a_clear_error(tmp_path):
+    env = dict(os.environ, PDK_ROOT=str(tmp_path))
+    result = run_cli("emit", "--out", str(tmp_path / "build"), env=env)
+    assert result.returncode == 2
+    assert "ihp-sg13g2 is not installed under PDK_ROOT" in result.stderr
+    assert not (tmp_path / "build" / "gds").exists()
+
+
+# DESIGN FILE IS SOURCE
+def test_make_block_leaves_the_design_file_alone(tmp_path):
+    copy = tmp_path / "project"
+    for name in ["shale_stack", "design", "lef"]:
+        shutil.copytree(os.path.join(ROOT, name), copy / name,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    for name in ["Makefile", "pyproject.toml"]:
+        shutil.copy(os.path.join(ROOT, name), copy / name)
+    design = copy / "design" / "stack_pa.toml"
+    before = design.read_bytes()
+    result = subprocess.run(["make", "block", f"PYTHON={sys.executable}"], cwd=copy,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert (copy / "build" / "gds" / "hbt_stack.gds").exists()
+    assert design.read_bytes() == before

@@ -1,0 +1,28 @@
+# shale-stack
+
+shale-stack sizes a double-stacked Class-E driver and proves the sizing on `stack_pa`, an IHP SG13G2 block that drives 50 ohm at 45 GHz from 1.5 V. Two npn13G2 arrays are stacked between the output and ground. Q1 is driven at its bases, and Q2 is switched through the divider of its base-emitter capacitance and CB, so both halves of the stack turn on and off together and each sees about half of the Class-E peak.
+
+The Python package `shale_stack` reads the committed design file `design/stack_pa.toml` and draws every view from it: the netlist, the layout from the kit's SG13_dev PCells, and the LEF abstract. The first cell drawn is `hbt_stack`, the Q1/Q2 core with its input caps, CB, C12, CMID, ballasts and the Q2 base divider. Its layout is described in `doc/layout.md`, and the design review findings and their cover are in `doc/design_review.rst`.
+
+## Set-up
+
+The machine needs the IHP SG13G2 kit under `PDK_ROOT`, `python3` (3.11 or later) and the sign-off command `signoff`, which this project needs and does not ship.
+
+```
+make block      # install the package into .venv and emit every view into build/
+make test       # pytest, then signoff run signoff/stack_pa.toml, then the open items
+```
+
+`make block` only emits. It never re-sizes, so it leaves `design/stack_pa.toml` as committed. `make lef` copies a fresh abstract over the committed `lef/hbt_stack.lef`, which signoff compares with the built one.
+
+## The tool
+
+```
+shale-stack emit --design design/stack_pa.toml --out build --views spice,gds,lef
+```
+
+`emit` writes `build/spice/hbt_stack.spice`, `build/gds/hbt_stack.gds` and `build/lef/hbt_stack.lef`. Every view is built in a scratch folder first and moved into place only when all are written. A bad design file or argument gives one line on stderr and exit status 2, and the previous build stays as it was. The `switch`, `size` and `sweep` commands are not built yet.
+
+## Sign-off
+
+`signoff run signoff/stack_pa.toml` judges the block against the specification in `signoff/stack_pa.limits.toml`, a locked copy that the project does not edit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which holds every figure not yet met and every part not yet built. CI prints it on every run.
