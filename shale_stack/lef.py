@@ -27,7 +27,6 @@ def rect_line(shape):
 
 
 def write_lef(canvas, cell_name, path):
-    layout = canvas.layout
     cell = canvas.top
     extent = cell.bbox()
     if extent.left != 0 or extent.bottom != 0:

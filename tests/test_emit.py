@@ -50,9 +50,9 @@ def test_netlist_holds_each_instance(built):
     assert " m=" not in text
 
 
-def test_every_port_is_labelled_on_metal(built):
+def labels_on_metal(gds):
     layout = db.Layout()
-    layout.read(str(built / "gds" / "hbt_stack.gds"))
+    layout.read(str(gds))
     top = layout.top_cell()
     found = {}
     for metal in [8, 10, 30, 50, 67, 126]:
@@ -65,8 +65,31 @@ def test_every_port_is_labelled_on_metal(built):
             probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
             assert not shapes.interacting(probe).is_empty(), shape.text_string
             found[shape.text_string] = metal
+    return found
+
+
+def test_every_port_is_labelled_on_metal(built):
+    found = labels_on_metal(built / "gds" / "hbt_stack.gds")
     assert set(HBT_STACK_PORTS) <= set(found)
     assert found["OUT"] == 126 and found["MID"] == 10
+    assert {f"b1_{index}" for index in range(4)} <= set(found)
+
+
+@pytest.mark.parametrize("name", ["design_q1_taller.toml", "design_q2_taller.toml"])
+def test_unequal_columns_in_both_orders(tmp_path, name):
+    from shale_stack import design, emit
+
+    emit.emit(design.load(os.path.join(CASES, name)), str(tmp_path), ["gds", "lef"])
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "hbt_stack.gds"))
+    top = layout.top_cell()
+    devices = [instance.bbox() for instance in top.each_inst()
+               if instance.cell.name.startswith("npn13G2")]
+    expected = 10 if name == "design_q1_taller.toml" else 7
+    assert len(devices) == expected
+    ring = db.Region(top.begin_shapes_rec(layout.find_layer(8, 0))).bbox()
+    assert all(ring.contains(device.p1) and ring.contains(device.p2) for device in devices)
+    assert set(HBT_STACK_PORTS) <= set(labels_on_metal(tmp_path / "gds" / "hbt_stack.gds"))
 
 
 def test_lef_matches_the_layout(built):

@@ -104,4 +104,5 @@ class Canvas:
     def write(self, path):
         options = db.SaveLayoutOptions()
         options.write_context_info = False
+        options.gds2_write_timestamps = False
         self.layout.write(path, options)

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..netlist import q1_base, q2_base
+from ..netlist import microns, q1_base, q2_base
 from .draw import Canvas, box, nm
 
 
@@ -20,6 +20,14 @@ PLANE_SPACE = 1000     # between wide planes of different nets
 STRAP_INSET = 1100     # Metal2 and up keep this far from the device origin row
 TOP_BAR = 2000         # TopMetal1 bar width
 RING = 1000            # ptap1 ring bar width
+
+
+def cmim_cell(canvas, cap):
+    return canvas.pcell("cmim", w=microns(cap.w), l=microns(cap.l))
+
+
+def rppd_cell(canvas, resistor):
+    return canvas.pcell("rppd", w=microns(resistor.w), l=microns(resistor.l), b=resistor.bends)
 
 
 @dataclass
@@ -112,7 +120,7 @@ class CapBank:
     """One cap_cmim per device, in the device's row, bottom plate to the base by a via stack."""
 
     def __init__(self, canvas, cap):
-        self.cell = canvas.pcell("cmim", w=f"{cap.w * 1e6:.4g}u", l=f"{cap.l * 1e6:.4g}u")
+        self.cell = cmim_cell(canvas, cap)
         self.plate = canvas.shapes_of(self.cell, 67, 0)[0]
         self.top_plate = canvas.shapes_of(self.cell, 126, 0)[0]
 
@@ -132,10 +140,8 @@ def draw_hbt_stack(design):
     q2_shape = npn_shape(canvas, design.q2.nx)
     coupling = CapBank(canvas, design.q1_coupling)
     cb = CapBank(canvas, design.cb)
-    ballast1 = canvas.pcell("rppd", w=f"{design.q1_ballast.w * 1e6:.4g}u",
-                            l=f"{design.q1_ballast.l * 1e6:.4g}u", b=design.q1_ballast.bends)
-    ballast2 = canvas.pcell("rppd", w=f"{design.q2_ballast.w * 1e6:.4g}u",
-                            l=f"{design.q2_ballast.l * 1e6:.4g}u", b=design.q2_ballast.bends)
+    ballast1 = rppd_cell(canvas, design.q1_ballast)
+    ballast2 = rppd_cell(canvas, design.q2_ballast)
 
     # X FLOORPLAN, left to right
     coupling_left = 0
@@ -207,8 +213,8 @@ def draw_hbt_stack(design):
         out_straps.append(inner)
 
     # C12 AND CMID ON THE CHANNEL
-    c12 = canvas.pcell("cmim", w=f"{design.c12.w * 1e6:.4g}u", l=f"{design.c12.l * 1e6:.4g}u")
-    cmid = canvas.pcell("cmim", w=f"{design.cmid.w * 1e6:.4g}u", l=f"{design.cmid.l * 1e6:.4g}u")
+    c12 = cmim_cell(canvas, design.c12)
+    cmid = cmim_cell(canvas, design.cmid)
     c12_plate = canvas.shapes_of(c12, 67, 0)[0]
     cmid_plate = canvas.shapes_of(cmid, 67, 0)[0]
     room = channel_plate.width() - 400
@@ -218,7 +224,8 @@ def draw_hbt_stack(design):
     if c12_plate.height() + cmid_plate.height() + PLATE_SPACE > top - bottom - 2 * 300:
         raise FloorplanError("C12 and CMID do not fit above each other beside the stack")
     middle = (channel_plate.left + channel_plate.right) // 2
-    c12_trans = db.Trans(middle - c12_plate.center().x, top - 300 - c12_plate.top)
+    c12_high = max(q2[-1].extent.top, bottom + cmid_plate.height() + c12_plate.height() + 1200)
+    c12_trans = db.Trans(middle - c12_plate.center().x, min(top, c12_high) - 300 - c12_plate.top)
     cmid_trans = db.Trans(middle - cmid_plate.center().x, bottom + 300 - cmid_plate.bottom)
     canvas.place(c12, c12_trans)
     canvas.place(cmid, cmid_trans)
@@ -228,12 +235,16 @@ def draw_hbt_stack(design):
     # OUT ON TOPMETAL1
     c12_top = canvas.shapes_of(c12, 126, 0)[0].transformed(c12_trans)
     out_plane = box(out_straps[0].left, out_straps[0].bottom, out_straps[-1].right,
-                    out_straps[-1].top)
+                    max(out_straps[-1].top, out_straps[0].bottom + 2 * TOP_BAR))
     canvas.rect("TopMetal1", out_plane)
     joint_low = max(c12_top.bottom, out_plane.bottom)
     joint_high = min(c12_top.top, out_plane.top)
     if joint_high - joint_low < TOP_BAR:
-        raise FloorplanError("the C12 top plate does not face the Q2 collector straps")
+        # C12 does not face the straps, so a riser along the plane's edge meets it
+        joint_low = c12_top.bottom
+        joint_high = c12_top.bottom + TOP_BAR
+        canvas.rect("TopMetal1", box(out_plane.left, min(out_plane.bottom, joint_low),
+                                     out_plane.left + TOP_BAR, max(out_plane.top, joint_high)))
     canvas.rect("TopMetal1", box(c12_top.left + GAP, joint_low, out_plane.left + GAP, joint_high))
 
     # GROUND ON TOPMETAL1 RIGHT ABOVE THE Q1 EMITTERS, and the CMID top plate onto it
@@ -260,11 +271,8 @@ def draw_hbt_stack(design):
     cb_bar = top_plate_bar(canvas, cb, q2, cb_left)
 
     # Q2 BASE DIVIDER
-    divider_top = canvas.pcell("rppd", w=f"{design.divider_top.w * 1e6:.4g}u",
-                               l=f"{design.divider_top.l * 1e6:.4g}u", b=design.divider_top.bends)
-    divider_bottom = canvas.pcell("rppd", w=f"{design.divider_bottom.w * 1e6:.4g}u",
-                                  l=f"{design.divider_bottom.l * 1e6:.4g}u",
-                                  b=design.divider_bottom.bends)
+    divider_top = rppd_cell(canvas, design.divider_top)
+    divider_bottom = rppd_cell(canvas, design.divider_bottom)
     pins_bottom = sorted(canvas.shapes_of(divider_bottom, 8, 2), key=lambda b: b.center().y)
     pins_top = sorted(canvas.shapes_of(divider_top, 8, 2), key=lambda b: b.center().y)
     body_bottom = canvas.shapes_of(divider_bottom, 14, 0)[0]
