@@ -6,7 +6,7 @@ MACRO hbt_stack
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN hbt_stack 0 0 ;
-  SIZE 125.86 BY 33.2 ;
+  SIZE 125.82 BY 33.2 ;
   SYMMETRY X Y ;
   PIN OUT
     DIRECTION OUTPUT ;

@@ -2,7 +2,7 @@ HBT_STACK_PORTS = ["OUT", "MID", "IN", "B1", "B2", "VCC", "GND"]
 
 
 def microns(value):
-    return f"{value * 1e6:.4g}u"
+    return f"{value * 1e6:.6g}u"
 
 
 def npn(name, collector, base, emitter, array):

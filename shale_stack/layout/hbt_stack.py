@@ -310,7 +310,7 @@ def draw_hbt_stack(design):
         box(inner.right, inner.bottom, inner.right + RING, inner.top),
     ]
     for bar in ring_bars:
-        tap = canvas.pcell("ptap1", w=f"{bar.width() / 1000:.4g}u", l=f"{bar.height() / 1000:.4g}u")
+        tap = canvas.pcell("ptap1", w=f"{bar.width() / 1000:.3f}u", l=f"{bar.height() / 1000:.3f}u")
         canvas.place(tap, db.Trans(bar.left, bar.bottom))
         canvas.rect("Metal1", bar)
 

@@ -1,6 +1,6 @@
 # hbt_stack layout
 
-`hbt_stack` is drawn by `shale_stack/layout/hbt_stack.py` from the committed design file. Every device is a kit SG13_dev PCell (npn13G2, cmim, rppd, ptap1) placed with `klayout.db`, and the wiring is plain rectangles and via arrays. The first cut is 125.9 um by 33.2 um. `signoff run signoff/stack_pa.toml` reports hbt_stack.area_um2 = 4178.6 and hbt_stack.wiring_fF = 191.6 for it.
+`hbt_stack` is drawn by `shale_stack/layout/hbt_stack.py` from the committed design file. Every device is a kit SG13_dev PCell (npn13G2, cmim, rppd, ptap1) placed with `klayout.db`, and the wiring is plain rectangles and via arrays. The first cut is 125.8 um by 33.2 um. `signoff run signoff/stack_pa.toml` reports hbt_stack.area_um2 = 4177.2 and hbt_stack.wiring_fF = 191.6 for it.
 
 ## Floorplan
 
