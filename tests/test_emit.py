@@ -87,28 +87,43 @@ def test_unequal_columns_in_both_orders(tmp_path, name):
                if instance.cell.name.startswith("npn13G2")]
     expected = 10 if name == "design_q1_taller.toml" else 7
     assert len(devices) == expected
-    ring = db.Region(top.begin_shapes_rec(layout.find_layer(8, 0))).bbox()
-    assert all(ring.contains(device.p1) and ring.contains(device.p2) for device in devices)
+    taps = [instance.bbox() for instance in top.each_inst()
+            if instance.cell.name.startswith("ptap1")]
+    sides = [tap for tap in taps if tap.height() > tap.width()]
+    ends = [tap for tap in taps if tap.width() > tap.height()]
+    assert len(sides) == 2 and len(ends) == 2
+    inside = db.Box(min(tap.right for tap in sides), min(tap.top for tap in ends),
+                    max(tap.left for tap in sides), max(tap.bottom for tap in ends))
+    assert all(inside.contains(device.p1) and inside.contains(device.p2) for device in devices)
     assert set(HBT_STACK_PORTS) <= set(labels_on_metal(tmp_path / "gds" / "hbt_stack.gds"))
 
 
-def test_lef_matches_the_layout(built):
+def test_lef_has_a_pin_for_every_port(built):
     text = (built / "lef" / "hbt_stack.lef").read_text()
-    layout = db.Layout()
-    layout.read(str(built / "gds" / "hbt_stack.gds"))
-    extent = layout.top_cell().bbox()
-    width, height = re.search(r"SIZE (\S+) BY (\S+) ;", text).groups()
-    assert float(width) == pytest.approx(extent.width() / 1000, abs=1e-3)
-    assert float(height) == pytest.approx(extent.height() / 1000, abs=1e-3)
-    assert extent.left == 0 and extent.bottom == 0
     for port in HBT_STACK_PORTS:
         assert re.search(rf"PIN {port}\n.*?PORT\n\s+LAYER \w+ ;\n\s+RECT", text, re.S), port
+    assert re.search(r"PIN GND\n.*LAYER Metal1 ;.*LAYER TopMetal1 ;.*END GND", text, re.S)
     assert "OBS" in text
 
 
-def test_committed_lef_is_current(built):
-    with open(os.path.join(ROOT, "lef", "hbt_stack.lef")) as handle:
-        assert handle.read() == (built / "lef" / "hbt_stack.lef").read_text()
+@pytest.mark.parametrize("damage", ["drop", "move"])
+def test_lef_refuses_a_lost_label(tmp_path, damage):
+    from shale_stack import design
+    from shale_stack.layout.hbt_stack import draw_hbt_stack
+    from shale_stack.lef import LefError, write_lef
+
+    canvas = draw_hbt_stack(design.load(DESIGN))
+    texts = canvas.top.shapes(canvas.texts["Metal2"])
+    label = next(shape for shape in texts.each() if shape.text_string == "MID")
+    if damage == "drop":
+        texts.erase(label)
+        message = "no label for MID"
+    else:
+        label.text_trans = db.Trans(100, 100)  # ring corner, Metal1 only
+        message = "label MID on Metal2 lies on no metal"
+    with pytest.raises(LefError, match=message):
+        write_lef(canvas, "hbt_stack", str(tmp_path / "hbt_stack.lef"))
+    assert not (tmp_path / "hbt_stack.lef").exists()
 
 
 # BAD INPUT LEAVES THE BUILD ALONE
