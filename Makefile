@@ -7,10 +7,14 @@ VIEWS ?= spice,gds,lef
 
 block: install emit
 
+# pip builds in the source folder, so it is given a copy to keep build/ and the
+# tree free of setuptools output.
 install:
 	test -x $(PYTHON) || python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check "setuptools>=61" wheel
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-build-isolation ".[test]"
+	stage=$$(mktemp -d) && cp -R pyproject.toml shale_stack "$$stage" && \
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-build-isolation "$$stage[test]"; \
+	status=$$?; rm -rf "$$stage"; exit $$status
 
 # Views come from the committed design file alone; nothing is re-sized here.
 emit:
@@ -20,7 +24,8 @@ emit:
 lef: emit
 	cp build/lef/hbt_stack.lef lef/hbt_stack.lef
 
-test: pytest signoff pending
+# signoff's verdict is the last line.
+test: pending pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -1,8 +1,9 @@
 import argparse
 import sys
 
+from . import __version__
 from .design import DesignError, load
-from .emit import EmitError, emit, parse_views
+from .emit import VIEWS, EmitError, emit, parse_views
 from .kit import KitError
 from .layout.hbt_stack import FloorplanError
 from .lef import LefError
@@ -23,13 +24,26 @@ def command_emit(arguments):
 
 
 def parser():
-    top = Parser(prog="shale-stack")
-    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+    top = Parser(prog="shale-stack",
+                 description="shale-stack sizes and draws a double-stacked Class-E driver "
+                             "(stack_pa, IHP SG13G2, 45 GHz into 50 ohm from 1.5 V).",
+                 epilog="switch, size and sweep are not built yet.")
+    top.add_argument("--version", action="version", version=f"shale-stack {__version__}")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser,
+                                  title="commands", metavar="COMMAND")
 
-    emitter = commands.add_parser("emit", help="write the netlist, layout and abstract")
-    emitter.add_argument("--design", default="design/stack_pa.toml")
-    emitter.add_argument("--out", default="build")
-    emitter.add_argument("--views", default="spice,gds,lef")
+    emitter = commands.add_parser(
+        "emit", help="write the netlist, layout and abstract of hbt_stack",
+        description="Write the views of hbt_stack from the design file. Every view is built "
+                    "in a scratch folder and moved into place only when all are written, so "
+                    "a failed run leaves the previous build as it was.",
+        formatter_class=argparse.ArgumentDefaultsHelpFormatter)
+    emitter.add_argument("--design", default="design/stack_pa.toml", metavar="FILE",
+                         help="design file to draw from")
+    emitter.add_argument("--out", default="build", metavar="FOLDER",
+                         help="build folder; each view goes into a subfolder of its name")
+    emitter.add_argument("--views", default=",".join(VIEWS), metavar="LIST",
+                         help=f"comma-separated views to write, from {', '.join(VIEWS)}")
     emitter.set_defaults(run=command_emit)
     return top
 
@@ -41,6 +55,9 @@ def main(argv=None):
     except FAILURES as error:
         print(f"shale-stack {arguments.command}: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print(f"shale-stack {arguments.command}: interrupted", file=sys.stderr)
+        return 130
     return 0
 
 

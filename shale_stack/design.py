@@ -119,6 +119,8 @@ def load(path):
             data = tomllib.load(handle)
     except FileNotFoundError:
         raise DesignError(f"{path}: no such file") from None
+    except OSError as error:
+        raise DesignError(f"{path}: cannot be read ({error.strerror or error})") from None
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
     try:

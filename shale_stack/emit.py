@@ -14,12 +14,16 @@ class EmitError(RuntimeError):
     pass
 
 
+class KeptBackup(EmitError):
+    pass
+
+
 def parse_views(text):
     views = [view.strip() for view in text.split(",") if view.strip()]
     unknown = [view for view in views if view not in VIEWS]
     if unknown or not views:
         raise EmitError(f"--views takes a list of {', '.join(VIEWS)} (got {text!r})")
-    return views
+    return list(dict.fromkeys(views))
 
 
 def build_views(design, folder, views):
@@ -39,20 +43,117 @@ def build_views(design, folder, views):
             write_lef(canvas, cell, os.path.join(folder, "lef", f"{cell}.lef"))
 
 
-def emit(design, out, views):
-    """Build the views in a scratch folder beside out, then move each into place."""
-    os.makedirs(out, exist_ok=True)
-    scratch = tempfile.mkdtemp(prefix=".emit-", dir=out)
+def reason(error):
+    return error.strerror or str(error)
+
+
+# OUTPUT FOLDER
+def make_out(out):
+    """Create out where it is missing; returns True when this run made it."""
+    if os.path.isdir(out):
+        return False
+    if os.path.lexists(out):
+        raise EmitError(f"--out {out} is not a folder")
     try:
-        build_views(design, scratch, views)
-        written = []
-        for view in views:
-            source = os.path.join(scratch, view)
-            target = os.path.join(out, view)
-            for name in sorted(os.listdir(source)):
-                os.makedirs(target, exist_ok=True)
-                os.replace(os.path.join(source, name), os.path.join(target, name))
-                written.append(os.path.join(target, name))
-        return written
+        os.makedirs(out)
+    except OSError as error:
+        raise EmitError(f"--out {out} cannot be made ({reason(error)})") from None
+    return True
+
+
+def planned_moves(staged, out, views):
+    moves = []
+    for view in views:
+        for name in sorted(os.listdir(os.path.join(staged, view))):
+            moves.append((os.path.join(staged, view, name), os.path.join(out, view, name)))
+    return moves
+
+
+def check_destinations(moves):
+    """Refuse every destination that a move would fail on, before the first move."""
+    for folder in sorted({os.path.dirname(target) for _, target in moves}):
+        if os.path.lexists(folder) and not os.path.isdir(folder):
+            raise EmitError(f"{folder} is in the way of the view folder; it is not a folder")
+        if os.path.isdir(folder) and not os.access(folder, os.W_OK | os.X_OK):
+            raise EmitError(f"{folder} cannot be written")
+    for _, target in moves:
+        if os.path.isdir(target) and not os.path.islink(target):
+            raise EmitError(f"{target} is a folder, where the view file goes")
+
+
+def install(moves, backup):
+    """Move each staged file into place, keeping what it replaces until all are in.
+
+    On a failed move every step done so far is undone, so the previous build stands.
+    """
+    done = []
+    try:
+        for source, target in moves:
+            step = {"target": target, "made": None, "saved": None, "placed": False}
+            done.append(step)
+            folder = os.path.dirname(target)
+            if not os.path.isdir(folder):
+                os.mkdir(folder)
+                step["made"] = folder
+            if os.path.lexists(target):
+                saved = os.path.join(backup, str(len(done)))
+                os.replace(target, saved)
+                step["saved"] = saved
+            os.replace(source, target)
+            step["placed"] = True
+    except BaseException as error:
+        # An interrupt between two moves is undone too, then passed on.
+        if not isinstance(error, OSError):
+            undo(done, backup, type(error).__name__)
+            raise
+        failed = f"{error.filename or target}: {reason(error)}"
+        undo(done, backup, failed)
+        raise EmitError(f"could not move a view into place ({failed}); "
+                        "the previous build is left as it was") from None
+    return [target for _, target in moves]
+
+
+def undo(done, backup, failed):
+    for step in reversed(done):
+        try:
+            if step["placed"]:
+                os.remove(step["target"])
+            if step["saved"]:
+                os.replace(step["saved"], step["target"])
+            if step["made"]:
+                os.rmdir(step["made"])
+        except OSError as error:
+            raise KeptBackup(f"could not move a view into place ({failed}), nor restore "
+                             f"{step['target']} ({reason(error)}); the replaced files are "
+                             f"kept in {backup}") from None
+
+
+def emit(design, out, views):
+    """Build the views in a scratch folder inside out, then move them into place."""
+    made = make_out(out)
+    try:
+        scratch = tempfile.mkdtemp(prefix=".emit-", dir=out)
+    except OSError as error:
+        raise EmitError(f"--out {out} cannot be written ({reason(error)})") from None
+
+    staged = os.path.join(scratch, "new")
+    backup = os.path.join(scratch, "old")
+    keep = False
+    try:
+        try:
+            os.mkdir(staged)
+            os.mkdir(backup)
+            build_views(design, staged, views)
+        except OSError as error:
+            raise EmitError(f"could not write the views into {scratch} ({reason(error)})") from None
+        moves = planned_moves(staged, out, views)
+        check_destinations(moves)
+        return install(moves, backup)
+    except KeptBackup:
+        keep = True
+        raise
     finally:
-        shutil.rmtree(scratch, ignore_errors=True)
+        if not keep:
+            shutil.rmtree(scratch, ignore_errors=True)
+            if made and not os.listdir(out):
+                os.rmdir(out)

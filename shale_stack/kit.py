@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 
 from .design import KIT
 
@@ -32,7 +34,18 @@ def load_pcells():
             raise KitError(f"the kit's PCell sources are missing ({path})")
         if path not in sys.path:
             sys.path.append(path)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The library writes and deletes files of fixed names in the temporary folder
+    # while it registers, so runs side by side would remove each other's files.
+    try:
+        private = tempfile.mkdtemp(prefix="shale-stack-kit-")
+    except OSError as error:
+        raise KitError(f"no temporary folder for the kit's PCell library ({error})") from None
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     library = db.Library.library_by_name("SG13_dev")
     if library is None:

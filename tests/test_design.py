@@ -22,12 +22,14 @@ def test_committed_design_loads():
     ("design_nx0.toml", "q1.nx = 0 is outside 1 to 10"),
     ("design_nx11.toml", "q1.nx = 11 is outside 1 to 10"),
     ("design_cap_small.toml", "cmid.l = 1.13 um is outside 1.14 um to 1 mm"),
+    ("design_coupling_1e-16.toml", "q1.coupling.w = 0.1 fm is outside 1.14 um to 1 mm"),
     ("design_missing_nx.toml", "q1 lacks nx"),
     ("design_garbled_value.toml", "q1.instances = 'four' is not a whole number"),
     ("design_garbled_toml.toml", "not valid TOML"),
     ("design_unknown_entry.toml", "cmid.width is not a known entry"),
     ("design_override_no_reason.toml", "override.q2.cb.w gives no reason"),
     ("no_such_design.toml", "no such file"),
+    (".", "cannot be read (Is a directory)"),
 ])
 def test_bad_design_names_the_fault(name, message):
     with pytest.raises(DesignError) as caught:

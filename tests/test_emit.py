@@ -129,7 +129,7 @@ def test_lef_refuses_a_lost_label(tmp_path, damage):
 # BAD INPUT LEAVES THE BUILD ALONE
 @pytest.mark.parametrize("name", ["design_nx11.toml", "design_garbled_toml.toml",
                                   "design_nokit.toml", "design_tall_cap.toml",
-                                  "no_such_design.toml"])
+                                  "design_coupling_1e-16.toml", "no_such_design.toml"])
 def test_bad_design_writes_nothing(tmp_path, name):
     out = tmp_path / "build"
     first = run_cli("emit", "--design", DESIGN, "--out", str(out))
@@ -151,6 +151,207 @@ def test_bad_arguments_exit_2_with_one_line(tmp_path, arguments):
     assert result.returncode == 2
     assert len(result.stderr.strip().splitlines()) == 1
     assert not (tmp_path / "build" / "gds").exists()
+
+
+# OUTPUT FOLDER FAULTS
+def first_build(out):
+    result = run_cli("emit", "--design", DESIGN, "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    return digest(out)
+
+
+def assert_refused(result):
+    assert result.returncode == 2, result.stderr
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
+
+
+@pytest.mark.parametrize("view", ["spice", "gds", "lef"])
+def test_a_view_path_that_is_a_file_leaves_the_build_alone(tmp_path, view):
+    out = tmp_path / "build"
+    first_build(out)
+    shutil.rmtree(out / view)
+    (out / view).write_text("in the way\n")
+    before = digest(out)
+
+    result = run_cli("emit", "--design", os.path.join(CASES, "design_nx9.toml"),
+                     "--out", str(out))
+    assert_refused(result)
+    assert f"{out / view}" in result.stderr
+    assert digest(out) == before
+    assert sorted(os.listdir(out)) == ["gds", "lef", "spice"]
+
+
+def test_a_view_file_that_is_a_folder_leaves_the_build_alone(tmp_path):
+    out = tmp_path / "build"
+    first_build(out)
+    os.remove(out / "lef" / "hbt_stack.lef")
+    (out / "lef" / "hbt_stack.lef").mkdir()
+    before = digest(out)
+
+    result = run_cli("emit", "--design", os.path.join(CASES, "design_nx9.toml"),
+                     "--out", str(out))
+    assert_refused(result)
+    assert digest(out) == before
+
+
+def test_out_that_is_a_file_is_refused(tmp_path):
+    out = tmp_path / "build"
+    out.write_text("not a folder\n")
+    result = run_cli("emit", "--out", str(out))
+    assert_refused(result)
+    assert out.read_text() == "not a folder\n"
+
+
+def test_out_under_a_file_is_refused(tmp_path):
+    (tmp_path / "file").write_text("")
+    result = run_cli("emit", "--out", str(tmp_path / "file" / "build"))
+    assert_refused(result)
+
+
+def lock(path):
+    """Make a folder unwritable; root needs the immutable flag, others a mode."""
+    if os.geteuid() == 0:
+        subprocess.run(["chattr", "+i", str(path)], check=True)
+    else:
+        os.chmod(path, 0o555)
+
+
+def unlock(path):
+    if os.geteuid() == 0:
+        subprocess.run(["chattr", "-i", str(path)], check=True)
+    else:
+        os.chmod(path, 0o755)
+
+
+@pytest.mark.parametrize("where", ["out", "lef"])
+def test_an_unwritable_folder_leaves_the_build_alone(tmp_path, where):
+    out = tmp_path / "build"
+    first_build(out)
+    locked = out if where == "out" else out / "lef"
+    lock(locked)
+    try:
+        before = digest(out)
+        result = run_cli("emit", "--design", os.path.join(CASES, "design_nx9.toml"),
+                         "--out", str(out))
+        after = digest(out)
+    finally:
+        unlock(locked)
+    assert_refused(result)
+    assert after == before
+
+
+def count_moves(monkeypatch, design, out):
+    from shale_stack import emit
+
+    calls = []
+    replace = os.replace
+
+    def counted(source, target):
+        calls.append(target)
+        replace(source, target)
+
+    monkeypatch.setattr(emit.os, "replace", counted)
+    emit.emit(design, str(out), list(emit.VIEWS))
+    monkeypatch.setattr(emit.os, "replace", replace)
+    return len(calls)
+
+
+def test_a_failed_move_at_any_step_restores_the_previous_build(tmp_path, monkeypatch):
+    from shale_stack import design, emit
+
+    out = tmp_path / "build"
+    first_build(out)
+    before = digest(out)
+    nx9 = design.load(os.path.join(CASES, "design_nx9.toml"))
+    shutil.copytree(out, tmp_path / "count")
+    moves = count_moves(monkeypatch, nx9, tmp_path / "count")
+    assert moves >= 3
+    replace = os.replace
+
+    # Fail each move in turn, the last one included.
+    for failing in range(1, moves + 1):
+        calls = []
+
+        def flaky(source, target):
+            calls.append(target)
+            if len(calls) == failing:
+                raise PermissionError(1, "Operation not permitted", target)
+            replace(source, target)
+
+        monkeypatch.setattr(emit.os, "replace", flaky)
+        with pytest.raises(emit.EmitError, match="Operation not permitted"):
+            emit.emit(nx9, str(out), list(emit.VIEWS))
+        monkeypatch.setattr(emit.os, "replace", replace)
+        assert digest(out) == before, f"move {failing} of {moves}"
+        assert sorted(os.listdir(out)) == ["gds", "lef", "spice"], f"move {failing} of {moves}"
+
+
+def test_an_interrupt_between_moves_restores_the_previous_build(tmp_path, monkeypatch):
+    from shale_stack import design, emit
+
+    out = tmp_path / "build"
+    first_build(out)
+    before = digest(out)
+    calls = []
+    replace = os.replace
+
+    def interrupted(source, target):
+        calls.append(target)
+        if len(calls) == 4:
+            raise KeyboardInterrupt
+        replace(source, target)
+
+    monkeypatch.setattr(emit.os, "replace", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        emit.emit(design.load(os.path.join(CASES, "design_nx9.toml")), str(out),
+                  list(emit.VIEWS))
+    monkeypatch.setattr(emit.os, "replace", replace)
+    assert digest(out) == before
+    assert sorted(os.listdir(out)) == ["gds", "lef", "spice"]
+
+
+def test_a_failed_first_build_leaves_no_folder(tmp_path, monkeypatch):
+    from shale_stack import design, emit
+
+    def refuse(source, target):
+        raise PermissionError(1, "Operation not permitted", target)
+
+    monkeypatch.setattr(emit.os, "replace", refuse)
+    with pytest.raises(emit.EmitError):
+        emit.emit(design.load(DESIGN), str(tmp_path / "build"), list(emit.VIEWS))
+    assert not (tmp_path / "build").exists()
+
+
+# PARALLEL RUNS
+def test_six_emits_at_once_share_one_temporary_folder(tmp_path):
+    shared = tmp_path / "tmp"
+    shared.mkdir()
+    env = dict(os.environ, TMPDIR=str(shared))
+    runs = [subprocess.Popen([sys.executable, "-m", "shale_stack", "emit", "--design", DESIGN,
+                              "--out", str(tmp_path / f"build{index}")],
+                             cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                             text=True)
+            for index in range(6)]
+    results = [(run.wait(timeout=300), run.stderr.read()) for run in runs]
+    for run in runs:
+        run.stdout.close()
+        run.stderr.close()
+    assert [code for code, _ in results] == [0] * 6, [error for _, error in results]
+    views = [digest(tmp_path / f"build{index}") for index in range(6)]
+    assert all(view == views[0] for view in views)
+    assert len(views[0]) == 3
+    assert os.listdir(shared) == []
+
+
+def test_the_kit_does_not_use_the_shared_temporary_folder(tmp_path):
+    # A folder of the kit's fixed file name makes a shared temporary folder unusable.
+    shared = tmp_path / "tmp"
+    (shared / "bondpad_code_pre.py").mkdir(parents=True)
+    env = dict(os.environ, TMPDIR=str(shared))
+    result = run_cli("emit", "--out", str(tmp_path / "build"), env=env)
+    assert result.returncode == 0, result.stderr
+    assert sorted(os.listdir(shared)) == ["bondpad_code_pre.py"]
 
 
 def test_missing_kit_is_a_clear_error(tmp_path):
@@ -176,3 +377,5 @@ def test_make_block_leaves_the_design_file_alone(tmp_path):
     assert result.returncode == 0, result.stderr[-2000:]
     assert (copy / "build" / "gds" / "hbt_stack.gds").exists()
     assert design.read_bytes() == before
+    assert sorted(os.listdir(copy / "build")) == ["gds", "lef", "spice"]
+    assert not [name for name in os.listdir(copy) if name.endswith(".egg-info")]

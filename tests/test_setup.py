@@ -1,0 +1,37 @@
+import os
+import re
+import subprocess
+
+from conftest import ROOT
+from shale_stack import emit
+from shale_stack.design import KIT
+
+
+def test_readme_says_where_the_kit_sits_and_that_signoff_is_not_shipped():
+    with open(os.path.join(ROOT, "README.md")) as handle:
+        text = " ".join(handle.read().split())
+    assert f"$PDK_ROOT/{KIT}" in text
+    assert "`signoff`" in text and "does not ship it" in text
+
+
+def test_make_test_ends_with_the_signoff_verdict():
+    result = subprocess.run(["make", "-n", "test"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    commands = result.stdout.strip().splitlines()
+    assert commands[-1].startswith("signoff run signoff/stack_pa.toml")
+    assert any("signoff/pending" in command for command in commands[:-1])
+
+
+def test_no_pending_view_row_names_a_view_that_emit_writes():
+    rows = {}
+    with open(os.path.join(ROOT, "signoff", "pending")) as handle:
+        for line in handle:
+            if line.strip() and not line.startswith("#"):
+                key, reason = line.split(None, 1)
+                rows[key] = reason
+    for view in emit.VIEWS:
+        reason = rows.get(f"shale-stack:view:{view}")
+        if reason is None:
+            continue
+        named = set(re.findall(r"\b(stack_pa|hbt_stack|bias_ref)\b", reason))
+        assert named - set(emit.CELLS), f"{view}: {reason.strip()}"

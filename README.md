@@ -6,14 +6,18 @@ The Python package `shale_stack` reads the committed design file `design/stack_p
 
 ## Set-up
 
-The machine needs the IHP SG13G2 kit under `PDK_ROOT`, `python3` (3.11 or later) and the sign-off command `signoff`, which this project needs and does not ship.
+The machine needs:
+
+- the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` must be set),
+- `python3` 3.11 or later with the `venv` module,
+- the sign-off command `signoff` on `PATH`. The project needs it and does not ship it.
 
 ```
 make block      # install the package into .venv and emit every view into build/
-make test       # pytest, then signoff run signoff/stack_pa.toml, then the open items
+make test       # print the open items, run pytest, then signoff run signoff/stack_pa.toml
 ```
 
-`make block` only emits. It never re-sizes, so it leaves `design/stack_pa.toml` as committed. `make lef` copies a fresh abstract over the committed `lef/hbt_stack.lef`, which signoff compares with the built one.
+`make block` only emits. It never re-sizes, so it leaves `design/stack_pa.toml` as committed. pip is given a copy of the sources to build from, so it leaves no setuptools output (`build/lib`, `build/bdist.*`) beside the views and no `*.egg-info` folder in the tree. `make lef` copies a fresh abstract over the committed `lef/hbt_stack.lef`, which signoff compares with the built one. The last line that `make test` prints is signoff's verdict.
 
 ## The tool
 
@@ -21,7 +25,7 @@ make test       # pytest, then signoff run signoff/stack_pa.toml, then the open 
 shale-stack emit --design design/stack_pa.toml --out build --views spice,gds,lef
 ```
 
-`emit` writes `build/spice/hbt_stack.spice`, `build/gds/hbt_stack.gds` and `build/lef/hbt_stack.lef`. Every view is built in a scratch folder first and moved into place only when all are written. A bad design file or argument gives one line on stderr and exit status 2, and the previous build stays as it was. The `switch`, `size` and `sweep` commands are not built yet.
+`emit` writes `build/spice/hbt_stack.spice`, `build/gds/hbt_stack.gds` and `build/lef/hbt_stack.lef`. Every view is built in a scratch folder inside `--out` first, and the files it replaces are kept there until every view has been moved into place. A bad design file or argument, and an output folder that is a file or cannot be written, give one line on stderr and exit status 2. The previous build then stays as it was, also when a move fails halfway. Each run gives the kit's PCell library a temporary folder of its own, so emits can run side by side. `shale-stack --help` lists the commands, `shale-stack emit --help` gives each option with its default, and `--version` prints the version. The `switch`, `size` and `sweep` commands are not built yet.
 
 ## Sign-off
 
