@@ -15,7 +15,11 @@ def test_readme_says_where_the_kit_sits_and_that_signoff_is_not_shipped():
 
 
 def test_make_test_ends_with_the_signoff_verdict():
-    result = subprocess.run(["make", "-n", "test"], cwd=ROOT, capture_output=True, text=True)
+    # Under make test itself, the outer make's flags would add directory lines.
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    result = subprocess.run(["make", "-n", "--no-print-directory", "test"], cwd=ROOT,
+                            capture_output=True, text=True, env=env)
     assert result.returncode == 0, result.stderr
     commands = result.stdout.strip().splitlines()
     assert commands[-1].startswith("signoff run signoff/stack_pa.toml")
