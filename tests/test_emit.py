@@ -241,20 +241,19 @@ def test_an_unwritable_folder_leaves_the_build_alone(tmp_path, where):
     assert after == before
 
 
-def count_moves(monkeypatch, design, out):
-    from shale_stack import emit
-
+def failing_move(count, error):
+    """os.replace that raises error on its count-th call, counted from 1."""
     calls = []
     replace = os.replace
 
-    def counted(source, target):
+    def move(source, target):
         calls.append(target)
+        if len(calls) == count:
+            raise error
         replace(source, target)
 
-    monkeypatch.setattr(emit.os, "replace", counted)
-    emit.emit(design, str(out), list(emit.VIEWS))
-    monkeypatch.setattr(emit.os, "replace", replace)
-    return len(calls)
+    move.calls = calls
+    return move
 
 
 def test_a_failed_move_at_any_step_restores_the_previous_build(tmp_path, monkeypatch):
@@ -264,25 +263,23 @@ def test_a_failed_move_at_any_step_restores_the_previous_build(tmp_path, monkeyp
     first_build(out)
     before = digest(out)
     nx9 = design.load(os.path.join(CASES, "design_nx9.toml"))
+
+    # Count the moves of a good run over a copy of the same build.
     shutil.copytree(out, tmp_path / "count")
-    moves = count_moves(monkeypatch, nx9, tmp_path / "count")
+    counter = failing_move(0, None)
+    monkeypatch.setattr(emit.os, "replace", counter)
+    emit.emit(nx9, str(tmp_path / "count"), list(emit.VIEWS))
+    monkeypatch.undo()
+    moves = len(counter.calls)
     assert moves >= 3
-    replace = os.replace
 
     # Fail each move in turn, the last one included.
     for failing in range(1, moves + 1):
-        calls = []
-
-        def flaky(source, target):
-            calls.append(target)
-            if len(calls) == failing:
-                raise PermissionError(1, "Operation not permitted", target)
-            replace(source, target)
-
-        monkeypatch.setattr(emit.os, "replace", flaky)
+        error = PermissionError(1, "Operation not permitted", "target")
+        monkeypatch.setattr(emit.os, "replace", failing_move(failing, error))
         with pytest.raises(emit.EmitError, match="Operation not permitted"):
             emit.emit(nx9, str(out), list(emit.VIEWS))
-        monkeypatch.setattr(emit.os, "replace", replace)
+        monkeypatch.undo()
         assert digest(out) == before, f"move {failing} of {moves}"
         assert sorted(os.listdir(out)) == ["gds", "lef", "spice"], f"move {failing} of {moves}"
 
@@ -293,20 +290,11 @@ def test_an_interrupt_between_moves_restores_the_previous_build(tmp_path, monkey
     out = tmp_path / "build"
     first_build(out)
     before = digest(out)
-    calls = []
-    replace = os.replace
-
-    def interrupted(source, target):
-        calls.append(target)
-        if len(calls) == 4:
-            raise KeyboardInterrupt
-        replace(source, target)
-
-    monkeypatch.setattr(emit.os, "replace", interrupted)
+    monkeypatch.setattr(emit.os, "replace", failing_move(4, KeyboardInterrupt()))
     with pytest.raises(KeyboardInterrupt):
         emit.emit(design.load(os.path.join(CASES, "design_nx9.toml")), str(out),
                   list(emit.VIEWS))
-    monkeypatch.setattr(emit.os, "replace", replace)
+    monkeypatch.undo()
     assert digest(out) == before
     assert sorted(os.listdir(out)) == ["gds", "lef", "spice"]
 
@@ -314,10 +302,8 @@ def test_an_interrupt_between_moves_restores_the_previous_build(tmp_path, monkey
 def test_a_failed_first_build_leaves_no_folder(tmp_path, monkeypatch):
     from shale_stack import design, emit
 
-    def refuse(source, target):
-        raise PermissionError(1, "Operation not permitted", target)
-
-    monkeypatch.setattr(emit.os, "replace", refuse)
+    error = PermissionError(1, "Operation not permitted")
+    monkeypatch.setattr(emit.os, "replace", failing_move(1, error))
     with pytest.raises(emit.EmitError):
         emit.emit(design.load(DESIGN), str(tmp_path / "build"), list(emit.VIEWS))
     assert not (tmp_path / "build").exists()
