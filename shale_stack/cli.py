@@ -7,6 +7,7 @@ from .emit import VIEWS, EmitError, emit, parse_views
 from .kit import KitError
 from .layout.hbt_stack import FloorplanError
 from .lef import LefError
+from .signals import Stopped
 
 FAILURES = (DesignError, EmitError, FloorplanError, KitError, LefError)
 
@@ -55,6 +56,10 @@ def main(argv=None):
     except FAILURES as error:
         print(f"shale-stack {arguments.command}: {error}", file=sys.stderr)
         return 2
+    except Stopped as stop:
+        print(f"shale-stack {arguments.command}: {stop}; nothing was moved into place",
+              file=sys.stderr)
+        return 128 + stop.number
     except KeyboardInterrupt:
         print(f"shale-stack {arguments.command}: interrupted", file=sys.stderr)
         return 130

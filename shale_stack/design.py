@@ -123,6 +123,8 @@ def load(path):
         raise DesignError(f"{path}: cannot be read ({error.strerror or error})") from None
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
+    except UnicodeDecodeError as error:
+        raise DesignError(f"{path}: not UTF-8 text (byte {error.start})") from None
     try:
         return parse(data)
     except DesignError as error:

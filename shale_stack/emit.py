@@ -5,6 +5,7 @@ import tempfile
 from . import netlist
 from .layout.hbt_stack import draw_hbt_stack
 from .lef import write_lef
+from .signals import deferred, held, raise_if_stopped
 
 VIEWS = ("spice", "gds", "lef")
 CELLS = ("hbt_stack",)
@@ -37,10 +38,19 @@ def build_views(design, folder, views):
             canvas = draw_hbt_stack(design)
         if "gds" in views:
             os.makedirs(os.path.join(folder, "gds"), exist_ok=True)
-            canvas.write(os.path.join(folder, "gds", f"{cell}.gds"))
+            write_gds(canvas, os.path.join(folder, "gds", f"{cell}.gds"))
         if "lef" in views:
             os.makedirs(os.path.join(folder, "lef"), exist_ok=True)
             write_lef(canvas, cell, os.path.join(folder, "lef", f"{cell}.lef"))
+
+
+def write_gds(canvas, path):
+    # KLayout reports a failed write as RuntimeError, and a path it cannot encode
+    # as UnicodeEncodeError, where Python would raise OSError.
+    try:
+        canvas.write(path)
+    except (RuntimeError, UnicodeError) as error:
+        raise OSError(0, " ".join(str(error).split()), path) from None
 
 
 def reason(error):
@@ -49,16 +59,33 @@ def reason(error):
 
 # OUTPUT FOLDER
 def make_out(out):
-    """Create out where it is missing; returns True when this run made it."""
+    """Create out where it is missing; returns the folders made, outermost first."""
     if os.path.isdir(out):
-        return False
+        return []
     if os.path.lexists(out):
         raise EmitError(f"--out {out} is not a folder")
+    missing = []
+    folder = os.path.normpath(out)
+    while folder and not os.path.lexists(folder):
+        missing.insert(0, folder)
+        folder = os.path.dirname(folder)
+    made = []
     try:
-        os.makedirs(out)
+        for folder in missing:
+            os.mkdir(folder)
+            made.append(folder)
     except OSError as error:
+        remove_empty(made)
         raise EmitError(f"--out {out} cannot be made ({reason(error)})") from None
-    return True
+    return made
+
+
+def remove_empty(folders):
+    for folder in reversed(folders):
+        try:
+            os.rmdir(folder)
+        except OSError:
+            return
 
 
 def planned_moves(staged, out, views):
@@ -81,44 +108,44 @@ def check_destinations(moves):
             raise EmitError(f"{target} is a folder, where the view file goes")
 
 
-def install(moves, backup):
+def install(moves, backup, out):
     """Move each staged file into place, keeping what it replaces until all are in.
 
     On a failed move every step done so far is undone, so the previous build stands.
     """
     done = []
-    try:
-        for source, target in moves:
-            step = {"target": target, "made": None, "saved": None, "placed": False}
-            done.append(step)
-            folder = os.path.dirname(target)
-            if not os.path.isdir(folder):
-                os.mkdir(folder)
-                step["made"] = folder
-            if os.path.lexists(target):
-                saved = os.path.join(backup, str(len(done)))
-                os.replace(target, saved)
-                step["saved"] = saved
-            os.replace(source, target)
-            step["placed"] = True
-    except BaseException as error:
-        # An interrupt between two moves is undone too, then passed on.
-        if not isinstance(error, OSError):
-            undo(done, backup, type(error).__name__)
-            raise
-        failed = f"{error.filename or target}: {reason(error)}"
-        undo(done, backup, failed)
-        raise EmitError(f"could not move a view into place ({failed}); "
-                        "the previous build is left as it was") from None
+    with deferred():
+        try:
+            for source, target in moves:
+                step = {"source": source, "target": target, "made": None, "saved": None}
+                done.append(step)
+                folder = os.path.dirname(target)
+                if not os.path.isdir(folder):
+                    os.mkdir(folder)
+                    step["made"] = folder
+                if os.path.lexists(target):
+                    step["saved"] = os.path.join(backup, str(len(done)))
+                    os.replace(target, step["saved"])
+                os.replace(source, target)
+        except BaseException as error:
+            if not isinstance(error, OSError):
+                undo(done, backup, type(error).__name__)
+                raise
+            failed = f"{error.filename or target}: {reason(error)}"
+            undo(done, backup, failed)
+            raise EmitError(f"could not move a view into place ({failed}); every file "
+                            f"in {out} is left as it was") from None
     return [target for _, target in moves]
 
 
 def undo(done, backup, failed):
+    # Each step is read back from the files, so a step cut short is undone as far
+    # as it went.
     for step in reversed(done):
         try:
-            if step["placed"]:
+            if not os.path.lexists(step["source"]) and os.path.lexists(step["target"]):
                 os.remove(step["target"])
-            if step["saved"]:
+            if step["saved"] and os.path.lexists(step["saved"]):
                 os.replace(step["saved"], step["target"])
             if step["made"]:
                 os.rmdir(step["made"])
@@ -130,30 +157,37 @@ def undo(done, backup, failed):
 
 def emit(design, out, views):
     """Build the views in a scratch folder inside out, then move them into place."""
-    made = make_out(out)
-    try:
-        scratch = tempfile.mkdtemp(prefix=".emit-", dir=out)
-    except OSError as error:
-        raise EmitError(f"--out {out} cannot be written ({reason(error)})") from None
-
-    staged = os.path.join(scratch, "new")
-    backup = os.path.join(scratch, "old")
-    keep = False
-    try:
+    with held() as stops:
+        made = make_out(out)
         try:
-            os.mkdir(staged)
-            os.mkdir(backup)
-            build_views(design, staged, views)
+            scratch = tempfile.mkdtemp(prefix=".emit-", dir=out)
         except OSError as error:
-            raise EmitError(f"could not write the views into {scratch} ({reason(error)})") from None
-        moves = planned_moves(staged, out, views)
-        check_destinations(moves)
-        return install(moves, backup)
-    except KeptBackup:
-        keep = True
-        raise
-    finally:
-        if not keep:
-            shutil.rmtree(scratch, ignore_errors=True)
-            if made and not os.listdir(out):
-                os.rmdir(out)
+            remove_empty(made)
+            raise EmitError(f"--out {out} cannot be written ({reason(error)})") from None
+
+        staged = os.path.join(scratch, "new")
+        backup = os.path.join(scratch, "old")
+        keep = False
+        try:
+            try:
+                os.mkdir(staged)
+                os.mkdir(backup)
+                build_views(design, staged, views)
+            except OSError as error:
+                raise EmitError(f"could not write the views into {scratch} "
+                                f"({reason(error)})") from None
+            moves = planned_moves(staged, out, views)
+            check_destinations(moves)
+
+            # The last point at which a stop leaves out as it was; a stop that comes
+            # during the moves waits until they are done.
+            raise_if_stopped(stops)
+            written = install(moves, backup, out)
+        except KeptBackup:
+            keep = True
+            raise
+        finally:
+            if not keep:
+                shutil.rmtree(scratch, ignore_errors=True)
+                remove_empty(made)
+        return written

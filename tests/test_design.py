@@ -30,6 +30,7 @@ def test_committed_design_loads():
     ("design_override_no_reason.toml", "override.q2.cb.w gives no reason"),
     ("no_such_design.toml", "no such file"),
     (".", "cannot be read (Is a directory)"),
+    ("design_latin1.toml", "not UTF-8 text (byte 24)"),
 ])
 def test_bad_design_names_the_fault(name, message):
     with pytest.raises(DesignError) as caught:

@@ -2,6 +2,7 @@ import hashlib
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 
@@ -129,7 +130,8 @@ def test_lef_refuses_a_lost_label(tmp_path, damage):
 # BAD INPUT LEAVES THE BUILD ALONE
 @pytest.mark.parametrize("name", ["design_nx11.toml", "design_garbled_toml.toml",
                                   "design_nokit.toml", "design_tall_cap.toml",
-                                  "design_coupling_1e-16.toml", "no_such_design.toml"])
+                                  "design_coupling_1e-16.toml", "design_latin1.toml",
+                                  "no_such_design.toml"])
 def test_bad_design_writes_nothing(tmp_path, name):
     out = tmp_path / "build"
     first = run_cli("emit", "--design", DESIGN, "--out", str(out))
@@ -241,37 +243,46 @@ def test_an_unwritable_folder_leaves_the_build_alone(tmp_path, where):
     assert after == before
 
 
-def failing_move(count, error):
-    """os.replace that raises error on its count-th call, counted from 1."""
+def failing_move(count, error, after=False):
+    """os.replace that raises error on its count-th call, counted from 1, before or
+    after that call has moved the file."""
     calls = []
     replace = os.replace
 
     def move(source, target):
         calls.append(target)
-        if len(calls) == count:
+        if len(calls) == count and not after:
             raise error
         replace(source, target)
+        if len(calls) == count:
+            raise error
 
     move.calls = calls
     return move
+
+
+def moves_over(monkeypatch, out, design):
+    """How many renames emit makes over a copy of the build in out."""
+    from shale_stack import emit
+
+    copy = out.parent / "count"
+    shutil.copytree(out, copy)
+    counter = failing_move(0, None)
+    monkeypatch.setattr(emit.os, "replace", counter)
+    emit.emit(design, str(copy), list(emit.VIEWS))
+    monkeypatch.undo()
+    shutil.rmtree(copy)
+    assert len(counter.calls) >= 3
+    return len(counter.calls)
 
 
 def test_a_failed_move_at_any_step_restores_the_previous_build(tmp_path, monkeypatch):
     from shale_stack import design, emit
 
     out = tmp_path / "build"
-    first_build(out)
-    before = digest(out)
+    before = first_build(out)
     nx9 = design.load(os.path.join(CASES, "design_nx9.toml"))
-
-    # Count the moves of a good run over a copy of the same build.
-    shutil.copytree(out, tmp_path / "count")
-    counter = failing_move(0, None)
-    monkeypatch.setattr(emit.os, "replace", counter)
-    emit.emit(nx9, str(tmp_path / "count"), list(emit.VIEWS))
-    monkeypatch.undo()
-    moves = len(counter.calls)
-    assert moves >= 3
+    moves = moves_over(monkeypatch, out, nx9)
 
     # Fail each move in turn, the last one included.
     for failing in range(1, moves + 1):
@@ -284,19 +295,53 @@ def test_a_failed_move_at_any_step_restores_the_previous_build(tmp_path, monkeyp
         assert sorted(os.listdir(out)) == ["gds", "lef", "spice"], f"move {failing} of {moves}"
 
 
-def test_an_interrupt_between_moves_restores_the_previous_build(tmp_path, monkeypatch):
+def test_an_interrupt_just_after_any_move_restores_the_previous_build(tmp_path, monkeypatch):
+    from shale_stack import design, emit
+
+    out = tmp_path / "build"
+    before = first_build(out)
+    nx9 = design.load(os.path.join(CASES, "design_nx9.toml"))
+    moves = moves_over(monkeypatch, out, nx9)
+
+    for failing in range(1, moves + 1):
+        monkeypatch.setattr(emit.os, "replace",
+                            failing_move(failing, KeyboardInterrupt(), after=True))
+        with pytest.raises(KeyboardInterrupt):
+            emit.emit(nx9, str(out), list(emit.VIEWS))
+        monkeypatch.undo()
+        assert digest(out) == before, f"move {failing} of {moves}"
+        assert sorted(os.listdir(out)) == ["gds", "lef", "spice"], f"move {failing} of {moves}"
+
+
+def test_a_signal_during_the_moves_waits_until_they_are_done(tmp_path, monkeypatch):
     from shale_stack import design, emit
 
     out = tmp_path / "build"
     first_build(out)
-    before = digest(out)
-    monkeypatch.setattr(emit.os, "replace", failing_move(4, KeyboardInterrupt()))
-    with pytest.raises(KeyboardInterrupt):
-        emit.emit(design.load(os.path.join(CASES, "design_nx9.toml")), str(out),
-                  list(emit.VIEWS))
-    monkeypatch.undo()
-    assert digest(out) == before
-    assert sorted(os.listdir(out)) == ["gds", "lef", "spice"]
+    nx9 = design.load(os.path.join(CASES, "design_nx9.toml"))
+    new = tmp_path / "new"
+    emit.emit(nx9, str(new), list(emit.VIEWS))
+    expected = digest(new)
+    moves = moves_over(monkeypatch, out, nx9)
+    replace = os.replace
+
+    for signalled in range(1, moves + 1):
+        first_build(out)
+        calls = []
+
+        def move(source, target):
+            replace(source, target)
+            calls.append(target)
+            if len(calls) == signalled:
+                os.kill(os.getpid(), signal.SIGINT)
+
+        monkeypatch.setattr(emit.os, "replace", move)
+        try:
+            emit.emit(nx9, str(out), list(emit.VIEWS))
+        except KeyboardInterrupt:
+            pytest.fail(f"interrupt raised after move {signalled} of {moves}")
+        monkeypatch.undo()
+        assert digest(out) == expected, f"move {signalled} of {moves}"
 
 
 def test_a_failed_first_build_leaves_no_folder(tmp_path, monkeypatch):
@@ -305,8 +350,85 @@ def test_a_failed_first_build_leaves_no_folder(tmp_path, monkeypatch):
     error = PermissionError(1, "Operation not permitted")
     monkeypatch.setattr(emit.os, "replace", failing_move(1, error))
     with pytest.raises(emit.EmitError):
-        emit.emit(design.load(DESIGN), str(tmp_path / "build"), list(emit.VIEWS))
-    assert not (tmp_path / "build").exists()
+        emit.emit(design.load(DESIGN), str(tmp_path / "new" / "deeper" / "build"),
+                  list(emit.VIEWS))
+    assert os.listdir(tmp_path) == []
+
+
+def test_a_design_that_fails_to_draw_leaves_no_new_folders(tmp_path):
+    result = run_cli("emit", "--design", os.path.join(CASES, "design_tall_cap.toml"),
+                     "--out", str(tmp_path / "new" / "deeper" / "build"))
+    assert_refused(result)
+    assert os.listdir(tmp_path) == []
+
+
+def test_a_path_that_klayout_cannot_write_is_one_line(tmp_path):
+    # KLayout refuses a file name that is not UTF-8.
+    out = tmp_path / os.fsdecode(b"b\xfcld")
+    result = run_cli("emit", "--out", str(out))
+    assert_refused(result)
+    assert os.listdir(tmp_path) == []
+
+
+# STOP SIGNALS
+def test_a_stop_while_drawing_is_not_raised_inside_the_drawing(tmp_path, monkeypatch, capsys):
+    # KLayout swallows an exception raised inside a PCell and writes a broken cell.
+    from shale_stack import cli, emit
+
+    out = tmp_path / "build"
+    before = first_build(out)
+    draw = emit.draw_hbt_stack
+    drawn = []
+
+    def interrupted_draw(design):
+        os.kill(os.getpid(), signal.SIGINT)
+        drawn.append(True)
+        return draw(design)
+
+    monkeypatch.setattr(emit, "draw_hbt_stack", interrupted_draw)
+    try:
+        code = cli.main(["emit", "--design", os.path.join(CASES, "design_nx9.toml"),
+                         "--out", str(out)])
+    except KeyboardInterrupt:
+        pytest.fail("interrupt raised inside the drawing")
+    captured = capsys.readouterr()
+    assert drawn == [True]
+    assert code == 128 + signal.SIGINT
+    assert captured.out == ""
+    assert captured.err.strip() == ("shale-stack emit: stopped by SIGINT; "
+                                    "nothing was moved into place")
+    assert digest(out) == before
+    assert sorted(os.listdir(out)) == ["gds", "lef", "spice"]
+
+
+STOPPED_EMIT = """
+import os, signal, sys
+from shale_stack import cli, emit
+draw = emit.draw_hbt_stack
+def stopped_draw(design):
+    os.kill(os.getpid(), signal.{name})
+    return draw(design)
+emit.draw_hbt_stack = stopped_draw
+sys.exit(cli.main(sys.argv[1:]))
+"""
+
+
+@pytest.mark.parametrize("name", ["SIGTERM", "SIGHUP"])
+def test_a_stop_signal_cleans_up_and_leaves_the_build_alone(tmp_path, name):
+    out = tmp_path / "build"
+    before = first_build(out)
+    private = tmp_path / "tmp"
+    private.mkdir()
+    result = subprocess.run([sys.executable, "-c", STOPPED_EMIT.format(name=name), "emit",
+                             "--design", os.path.join(CASES, "design_nx9.toml"),
+                             "--out", str(out)],
+                            cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, TMPDIR=str(private)))
+    assert result.returncode == 128 + getattr(signal, name), result.stderr
+    assert result.stderr.strip() == f"shale-stack emit: stopped by {name}; nothing was moved into place"
+    assert digest(out) == before
+    assert sorted(os.listdir(out)) == ["gds", "lef", "spice"]
+    assert os.listdir(private) == []
 
 
 # PARALLEL RUNS

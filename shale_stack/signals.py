@@ -1,0 +1,46 @@
+from contextlib import contextmanager
+import signal
+import threading
+
+STOPS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
+
+
+class Stopped(BaseException):
+    def __init__(self, number):
+        self.number = number
+        super().__init__(f"stopped by {signal.Signals(number).name}")
+
+
+@contextmanager
+def held():
+    """Record stop signals instead of acting on them; raise_if_stopped() acts later.
+
+    KLayout catches an interrupt raised inside a PCell and goes on with a broken
+    cell, and the kit's library turns one into exit 1, so none may be raised there.
+    """
+    if threading.current_thread() is not threading.main_thread():
+        yield []
+        return
+    pending = []
+    previous = {number: signal.signal(number, lambda number, frame: pending.append(number))
+                for number in STOPS}
+    try:
+        yield pending
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+
+
+def raise_if_stopped(pending):
+    if pending:
+        raise Stopped(pending[0])
+
+
+@contextmanager
+def deferred():
+    """Block stop signals over a few renames that must not be cut in two."""
+    previous = signal.pthread_sigmask(signal.SIG_BLOCK, STOPS)
+    try:
+        yield
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, previous)
