@@ -5,7 +5,7 @@ import tempfile
 from . import netlist
 from .layout.hbt_stack import draw_hbt_stack
 from .lef import write_lef
-from .signals import deferred, held, raise_if_stopped
+from .signals import held, raise_if_stopped
 
 VIEWS = ("spice", "gds", "lef")
 CELLS = ("hbt_stack",)
@@ -100,7 +100,7 @@ def check_destinations(moves):
     """Refuse every destination that a move would fail on, before the first move."""
     for folder in sorted({os.path.dirname(target) for _, target in moves}):
         if os.path.lexists(folder) and not os.path.isdir(folder):
-            raise EmitError(f"{folder} is in the way of the view folder; it is not a folder")
+            raise EmitError(f"{folder} is a file where a view folder goes")
         if os.path.isdir(folder) and not os.access(folder, os.W_OK | os.X_OK):
             raise EmitError(f"{folder} cannot be written")
     for _, target in moves:
@@ -114,27 +114,26 @@ def install(moves, backup, out):
     On a failed move every step done so far is undone, so the previous build stands.
     """
     done = []
-    with deferred():
-        try:
-            for source, target in moves:
-                step = {"source": source, "target": target, "made": None, "saved": None}
-                done.append(step)
-                folder = os.path.dirname(target)
-                if not os.path.isdir(folder):
-                    os.mkdir(folder)
-                    step["made"] = folder
-                if os.path.lexists(target):
-                    step["saved"] = os.path.join(backup, str(len(done)))
-                    os.replace(target, step["saved"])
-                os.replace(source, target)
-        except BaseException as error:
-            if not isinstance(error, OSError):
-                undo(done, backup, type(error).__name__)
-                raise
-            failed = f"{error.filename or target}: {reason(error)}"
-            undo(done, backup, failed)
-            raise EmitError(f"could not move a view into place ({failed}); every file "
-                            f"in {out} is left as it was") from None
+    try:
+        for source, target in moves:
+            step = {"source": source, "target": target, "made": None, "saved": None}
+            done.append(step)
+            folder = os.path.dirname(target)
+            if not os.path.isdir(folder):
+                os.mkdir(folder)
+                step["made"] = folder
+            if os.path.lexists(target):
+                step["saved"] = os.path.join(backup, str(len(done)))
+                os.replace(target, step["saved"])
+            os.replace(source, target)
+    except BaseException as error:
+        if not isinstance(error, OSError):
+            undo(done, backup, type(error).__name__)
+            raise
+        failed = f"{error.filename or target}: {reason(error)}"
+        undo(done, backup, failed)
+        raise EmitError(f"could not move a view into place ({failed}); every file "
+                        f"in {out} is left as it was") from None
     return [target for _, target in moves]
 
 

@@ -35,12 +35,3 @@ def raise_if_stopped(pending):
     if pending:
         raise Stopped(pending[0])
 
-
-@contextmanager
-def deferred():
-    """Block stop signals over a few renames that must not be cut in two."""
-    previous = signal.pthread_sigmask(signal.SIG_BLOCK, STOPS)
-    try:
-        yield
-    finally:
-        signal.pthread_sigmask(signal.SIG_SETMASK, previous)

@@ -25,7 +25,7 @@ make test       # print the open items, run pytest, then signoff run signoff/sta
 shale-stack emit --design design/stack_pa.toml --out build --views spice,gds,lef
 ```
 
-`emit` writes `build/spice/hbt_stack.spice`, `build/gds/hbt_stack.gds` and `build/lef/hbt_stack.lef`. Every view is built in a scratch folder inside `--out` first, and the files it replaces are kept there until every view has been moved into place. A bad design file or argument, and an output folder that is a file or cannot be written, give one line on stderr and exit status 2. The previous build then stays as it was, also when a move fails halfway. Each run gives the kit's PCell library a temporary folder of its own, so emits can run side by side. `shale-stack --help` lists the commands, `shale-stack emit --help` gives each option with its default, and `--version` prints the version. The `switch`, `size` and `sweep` commands are not built yet.
+`emit` writes `build/spice/hbt_stack.spice`, `build/gds/hbt_stack.gds` and `build/lef/hbt_stack.lef`. Every view is built in a scratch folder inside `--out` first, and the files it replaces are kept there until every view has been moved into place. A bad design file or argument, and an output folder that is a file or cannot be written, give one line on stderr and exit status 2. The previous build then stays as it was, also when a move fails halfway. Ctrl-C, SIGTERM or SIGHUP stop a run before anything is moved into place (exit status 128 plus the signal number); one that comes during the moves waits until they are done. Each run gives the kit's PCell library a temporary folder of its own, so emits can run side by side. `shale-stack --help` lists the commands, `shale-stack emit --help` gives each option with its default, and `--version` prints the version. The `switch`, `size` and `sweep` commands are not built yet.
 
 ## Sign-off
 
