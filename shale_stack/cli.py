@@ -7,7 +7,7 @@ from .emit import VIEWS, EmitError, emit, parse_views
 from .kit import KitError
 from .layout.hbt_stack import FloorplanError
 from .lef import LefError
-from .signals import Stopped
+from .signals import Stopped, ignore_from_now
 
 FAILURES = (DesignError, EmitError, FloorplanError, KitError, LefError)
 
@@ -54,17 +54,28 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except FAILURES as error:
-        print(f"shale-stack {arguments.command}: {error}", file=sys.stderr)
+        say(arguments.command, error)
         return 2
     except Stopped as stop:
-        print(f"shale-stack {arguments.command}: {stop}; nothing was moved into place",
-              file=sys.stderr)
+        say(arguments.command, f"{stop}; nothing was moved into place")
         return 128 + stop.number
     except KeyboardInterrupt:
-        print(f"shale-stack {arguments.command}: interrupted", file=sys.stderr)
+        say(arguments.command, "interrupted")
         return 130
     return 0
 
 
+def run():
+    # Once the command is done, a late stop would only make the exit status untrue.
+    code = main()
+    ignore_from_now()
+    sys.exit(code)
+
+
+def say(command, message):
+    # A path may hold a newline, and the message must stay one line.
+    print(f"shale-stack {command}: " + str(message).replace("\n", "\\n"), file=sys.stderr)
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    run()

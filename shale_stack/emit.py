@@ -60,6 +60,8 @@ def reason(error):
 # OUTPUT FOLDER
 def make_out(out):
     """Create out where it is missing; returns the folders made, outermost first."""
+    if not out:
+        raise EmitError("--out is empty")
     if os.path.isdir(out):
         return []
     if os.path.lexists(out):

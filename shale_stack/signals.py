@@ -22,8 +22,12 @@ def held():
         yield []
         return
     pending = []
-    previous = {number: signal.signal(number, lambda number, frame: pending.append(number))
-                for number in STOPS}
+    previous = {}
+    for number in STOPS:
+        # A signal the caller ignores (nohup, a background job) stays ignored.
+        if signal.getsignal(number) is not signal.SIG_IGN:
+            previous[number] = signal.signal(number,
+                                             lambda number, frame: pending.append(number))
     try:
         yield pending
     finally:
@@ -35,3 +39,9 @@ def raise_if_stopped(pending):
     if pending:
         raise Stopped(pending[0])
 
+
+
+def ignore_from_now():
+    """A finished run is not stopped any more, so its exit status stays true."""
+    for number in STOPS:
+        signal.signal(number, signal.SIG_IGN)

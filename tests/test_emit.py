@@ -404,6 +404,8 @@ def test_a_stop_while_drawing_is_not_raised_inside_the_drawing(tmp_path, monkeyp
 STOPPED_EMIT = """
 import os, signal, sys
 from shale_stack import cli, emit
+if {ignored}:
+    signal.signal(signal.{name}, signal.SIG_IGN)
 draw = emit.draw_hbt_stack
 def stopped_draw(design):
     os.kill(os.getpid(), signal.{name})
@@ -419,7 +421,8 @@ def test_a_stop_signal_cleans_up_and_leaves_the_build_alone(tmp_path, name):
     before = first_build(out)
     private = tmp_path / "tmp"
     private.mkdir()
-    result = subprocess.run([sys.executable, "-c", STOPPED_EMIT.format(name=name), "emit",
+    script = STOPPED_EMIT.format(name=name, ignored=False)
+    result = subprocess.run([sys.executable, "-c", script, "emit",
                              "--design", os.path.join(CASES, "design_nx9.toml"),
                              "--out", str(out)],
                             cwd=ROOT, capture_output=True, text=True,
@@ -460,6 +463,51 @@ def test_the_kit_does_not_use_the_shared_temporary_folder(tmp_path):
     result = run_cli("emit", "--out", str(tmp_path / "build"), env=env)
     assert result.returncode == 0, result.stderr
     assert sorted(os.listdir(shared)) == ["bondpad_code_pre.py"]
+
+
+def test_an_ignored_signal_stays_ignored(tmp_path):
+    # nohup ignores SIGHUP, and the run must then go on to the end.
+    out = tmp_path / "build"
+    first_build(out)
+    script = STOPPED_EMIT.format(name="SIGHUP", ignored=True)
+    result = subprocess.run([sys.executable, "-c", script, "emit",
+                             "--design", os.path.join(CASES, "design_nx9.toml"),
+                             "--out", str(out)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "hbt_stack.gds" in result.stdout
+
+
+LATE_STOP = """
+import atexit, os, signal
+from shale_stack import cli
+atexit.register(lambda: os.kill(os.getpid(), signal.SIGTERM))
+cli.run()
+"""
+
+
+def test_a_stop_after_a_finished_run_keeps_its_status(tmp_path):
+    result = subprocess.run([sys.executable, "-c", LATE_STOP, "emit",
+                             "--out", str(tmp_path / "build")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert len(digest(tmp_path / "build")) == 3
+
+
+def test_empty_out_is_refused_and_writes_nothing(tmp_path):
+    env = dict(os.environ, PYTHONPATH=ROOT)
+    result = run_cli("emit", "--design", DESIGN, "--out", "", cwd=tmp_path, env=env)
+    assert_refused(result)
+    assert os.listdir(tmp_path) == []
+
+
+def test_a_newline_in_a_path_keeps_the_message_one_line(tmp_path):
+    (tmp_path / "file").write_text("")
+    result = run_cli("emit", "--out", str(tmp_path / "file" / "a\nb"))
+    assert_refused(result)
+    result = run_cli("emit", "--design", str(tmp_path / "no\nsuch.toml"),
+                     "--out", str(tmp_path / "build"))
+    assert_refused(result)
 
 
 def test_missing_kit_is_a_clear_error(tmp_path):
