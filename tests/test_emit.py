@@ -1,3 +1,4 @@
+import functools
 import hashlib
 import os
 import re
@@ -276,37 +277,25 @@ def moves_over(monkeypatch, out, design):
     return len(counter.calls)
 
 
-def test_a_failed_move_at_any_step_restores_the_previous_build(tmp_path, monkeypatch):
+@pytest.mark.parametrize("fault", ["refused", "interrupted after"])
+def test_a_fault_at_any_move_restores_the_previous_build(tmp_path, monkeypatch, fault):
     from shale_stack import design, emit
 
     out = tmp_path / "build"
     before = first_build(out)
     nx9 = design.load(os.path.join(CASES, "design_nx9.toml"))
     moves = moves_over(monkeypatch, out, nx9)
+    if fault == "refused":
+        error, after = PermissionError(1, "Operation not permitted", "target"), False
+        expected = functools.partial(pytest.raises, emit.EmitError, match="Operation not permitted")
+    else:
+        error, after = KeyboardInterrupt(), True
+        expected = functools.partial(pytest.raises, KeyboardInterrupt)
 
-    # Fail each move in turn, the last one included.
+    # Each move in turn, the last one included.
     for failing in range(1, moves + 1):
-        error = PermissionError(1, "Operation not permitted", "target")
-        monkeypatch.setattr(emit.os, "replace", failing_move(failing, error))
-        with pytest.raises(emit.EmitError, match="Operation not permitted"):
-            emit.emit(nx9, str(out), list(emit.VIEWS))
-        monkeypatch.undo()
-        assert digest(out) == before, f"move {failing} of {moves}"
-        assert sorted(os.listdir(out)) == ["gds", "lef", "spice"], f"move {failing} of {moves}"
-
-
-def test_an_interrupt_just_after_any_move_restores_the_previous_build(tmp_path, monkeypatch):
-    from shale_stack import design, emit
-
-    out = tmp_path / "build"
-    before = first_build(out)
-    nx9 = design.load(os.path.join(CASES, "design_nx9.toml"))
-    moves = moves_over(monkeypatch, out, nx9)
-
-    for failing in range(1, moves + 1):
-        monkeypatch.setattr(emit.os, "replace",
-                            failing_move(failing, KeyboardInterrupt(), after=True))
-        with pytest.raises(KeyboardInterrupt):
+        monkeypatch.setattr(emit.os, "replace", failing_move(failing, error, after))
+        with expected():
             emit.emit(nx9, str(out), list(emit.VIEWS))
         monkeypatch.undo()
         assert digest(out) == before, f"move {failing} of {moves}"
@@ -428,7 +417,8 @@ def test_a_stop_signal_cleans_up_and_leaves_the_build_alone(tmp_path, name):
                             cwd=ROOT, capture_output=True, text=True,
                             env=dict(os.environ, TMPDIR=str(private)))
     assert result.returncode == 128 + getattr(signal, name), result.stderr
-    assert result.stderr.strip() == f"shale-stack emit: stopped by {name}; nothing was moved into place"
+    assert result.stderr.strip() == (f"shale-stack emit: stopped by {name}; "
+                                     "nothing was moved into place")
     assert digest(out) == before
     assert sorted(os.listdir(out)) == ["gds", "lef", "spice"]
     assert os.listdir(private) == []

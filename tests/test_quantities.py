@@ -94,7 +94,8 @@ def test_format_value():
 
 def test_format_value_below_the_smallest_prefix():
     assert format_value(1e-16, "m") == "0.1 fm"
-    assert str(RangeError("w", 1e-16, 1.14e-6, 1e-3, "m")) == "w = 0.1 fm is outside 1.14 um to 1 mm"
+    error = RangeError("w", 1e-16, 1.14e-6, 1e-3, "m")
+    assert str(error) == "w = 0.1 fm is outside 1.14 um to 1 mm"
 
 
 def test_error_names_field_value_and_range():
