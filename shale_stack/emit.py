@@ -38,19 +38,10 @@ def build_views(design, folder, views):
             canvas = draw_hbt_stack(design)
         if "gds" in views:
             os.makedirs(os.path.join(folder, "gds"), exist_ok=True)
-            write_gds(canvas, os.path.join(folder, "gds", f"{cell}.gds"))
+            canvas.write(os.path.join(folder, "gds", f"{cell}.gds"))
         if "lef" in views:
             os.makedirs(os.path.join(folder, "lef"), exist_ok=True)
             write_lef(canvas, cell, os.path.join(folder, "lef", f"{cell}.lef"))
-
-
-def write_gds(canvas, path):
-    # KLayout reports a failed write as RuntimeError, and a path it cannot encode
-    # as UnicodeEncodeError, where Python would raise OSError.
-    try:
-        canvas.write(path)
-    except (RuntimeError, UnicodeError) as error:
-        raise OSError(0, " ".join(str(error).split()), path) from None
 
 
 def reason(error):

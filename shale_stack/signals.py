@@ -40,7 +40,6 @@ def raise_if_stopped(pending):
         raise Stopped(pending[0])
 
 
-
 def ignore_from_now():
     """A finished run is not stopped any more, so its exit status stays true."""
     for number in STOPS:

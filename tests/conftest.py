@@ -1,10 +1,17 @@
 import os
+import subprocess
+import sys
 
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 DESIGN = os.path.join(ROOT, "design", "stack_pa.toml")
+
+
+def run_cli(*arguments, cwd=ROOT, env=None):
+    return subprocess.run([sys.executable, "-m", "shale_stack", *arguments], cwd=cwd,
+                          capture_output=True, text=True, env=env)
 
 
 @pytest.fixture(scope="session")

@@ -1,15 +1,7 @@
-import subprocess
-import sys
-
 import pytest
 
 import shale_stack
-from conftest import ROOT
-
-
-def run_cli(*arguments):
-    return subprocess.run([sys.executable, "-m", "shale_stack", *arguments], cwd=ROOT,
-                          capture_output=True, text=True)
+from conftest import run_cli
 
 
 def test_help_says_what_the_tool_does_and_lists_its_commands():

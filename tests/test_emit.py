@@ -11,13 +11,8 @@ import klayout.db as db
 import pytest
 
 import shale_stack
-from conftest import CASES, DESIGN, ROOT
+from conftest import CASES, DESIGN, ROOT, run_cli
 from shale_stack.netlist import HBT_STACK_PORTS
-
-
-def run_cli(*arguments, cwd=ROOT, env=None):
-    return subprocess.run([sys.executable, "-m", "shale_stack", *arguments], cwd=cwd,
-                          capture_output=True, text=True, env=env)
 
 
 def digest(folder):

@@ -105,4 +105,10 @@ class Canvas:
         options = db.SaveLayoutOptions()
         options.write_context_info = False
         options.gds2_write_timestamps = False
-        self.layout.write(path, options)
+
+        # KLayout reports a failed write as RuntimeError, and a path it cannot
+        # encode as UnicodeEncodeError, where Python would raise OSError.
+        try:
+            self.layout.write(path, options)
+        except (RuntimeError, UnicodeError) as error:
+            raise OSError(0, " ".join(str(error).split()), path) from None
