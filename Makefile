@@ -3,7 +3,7 @@ PYTHON ?= $(VENV)/bin/python
 DESIGN ?= design/stack_pa.toml
 VIEWS ?= spice,gds,lef
 
-.PHONY: block install emit lef test pytest signoff pending clean
+.PHONY: block install emit lef switch test pytest signoff pending clean
 
 block: install emit
 
@@ -24,14 +24,21 @@ emit:
 lef: emit
 	cp build/lef/hbt_stack.lef lef/hbt_stack.lef
 
+# Renew the committed switch figures and drift study (needs ngspice).
+switch:
+	$(PYTHON) -m shale_stack switch --cell npn13g2 --nx 1,4,10 \
+		--json design/switch_npn13g2.json --drift --csv design/drift_npn13g2.csv \
+		--plot doc/drift_npn13g2.png
+
 # signoff's verdict is the last line.
 test: pending pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
 
+# The fault commands call python, which must be the environment's.
 signoff:
-	signoff run signoff/stack_pa.toml
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/stack_pa.toml
 
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"

@@ -25,7 +25,10 @@ First review
      - high
      - ``size`` prints the limit, sizes Q1 from the current and resonates the excess shunt
        capacitance with a finite DC-feed inductor, counting its Q = 15 loss.
-     - Not written yet: ``size`` does not exist (pending ``shale-stack:command:size``).
+     - ``equations.class_e_frequency_limit`` gives 29.5 GHz and 39.3 GHz for the stack at
+       2.8 fF and 2.1 fF per emitter (``tests/test_equations.py``). With the committed switch
+       figures at Nx = 10 it is 39.4 GHz at typ, 42.8 GHz at bcs and 36.4 GHz at wcs. ``size``
+       does not exist yet (pending ``shale-stack:command:size``).
    * - DR2
      - ``make block`` ran ``size``, which rewrote the design file, so planted faults and tuned
        values were lost.
@@ -41,7 +44,8 @@ First review
      - high
      - CB = CBE2 + 3 CBC2 from off-state values. The first cut uses 72.5 fF per Nx = 10 device
        from one typ run at VBE = -0.4 V.
-     - The equation test and ``balance.b2_swing_ratio`` are not written yet. The second review
+     - ``tests/test_equations.py::test_cb_for_half_swing_against_charge_balance`` at
+       CBC/CBE of 0.25 and 1.5. ``balance.b2_swing_ratio`` is not written yet. The second review
        study (case 2) measured V(B2)/V(MID) = 0.502 at typ with this CB.
    * - DR4
      - Constant-IC gain drift from 25 C to 75 C exceeds 1.0 dB at the usual quiescent
@@ -49,7 +53,10 @@ First review
      - high
      - A unit-cell drift study comes before the bias, and ``size`` takes the lowest density
        with at most 0.8 dB.
-     - Not run yet (pending ``shale-stack:study:quiescent_drift``).
+     - ``shale-stack switch --drift``, committed as ``design/drift_npn13g2.csv`` (see
+       ``doc/switch.md``): at typ the pair drifts 1.39 dB at 0.1 mA per emitter and at least
+       0.85 dB at 1.5 mA, and no density up to 3 mA reaches 0.8 dB. The block's row is open
+       (pending ``stack_pa:spec:gain_drift``).
    * - DR5
      - Pout at 50 ohm has no margin, 13.0 dBm needs R = 12.9 ohm at the stack.
      - high
@@ -86,7 +93,9 @@ First review
      - medium
      - ``pythonpath = ["."]`` and ``python -m pytest`` from the root. ``make block`` installs a
        copy for the console script, and the tests import the working tree.
-     - ``tests/test_emit.py::test_package_comes_from_the_working_tree``.
+     - ``tests/test_emit.py::test_package_comes_from_the_working_tree``, and the
+       ``omega_swapped`` fault, a patch on the equation module that signoff plants in a copy
+       and that ``tests/test_equations.py`` catches.
 
 Second review
 -------------

@@ -4,12 +4,16 @@ import sys
 from . import __version__
 from .design import DesignError, load
 from .emit import VIEWS, EmitError, emit, parse_views
+from .files import OutputError, check_outputs, text_writer, write_all
 from .kit import KitError
 from .layout.hbt_stack import FloorplanError
 from .lef import LefError
 from .signals import Stopped, ignore_from_now
+from .spice import SpiceError
+from .switch import SwitchError
 
-FAILURES = (DesignError, EmitError, FloorplanError, KitError, LefError)
+FAILURES = (DesignError, EmitError, FloorplanError, KitError, LefError, OutputError,
+            SpiceError, SwitchError)
 
 
 class Parser(argparse.ArgumentParser):
@@ -24,11 +28,59 @@ def command_emit(arguments):
         print(f"wrote {path}")
 
 
+def command_switch(arguments):
+    from . import switch
+
+    cell = switch.parse_cell(arguments.cell)
+    nx_list = switch.parse_nx(arguments.nx)
+    for option in ("csv", "plot"):
+        if getattr(arguments, option) and not arguments.drift:
+            raise SwitchError(f"--{option} writes the drift study, so it needs --drift")
+    outputs = [path for path in (arguments.json, arguments.csv, arguments.plot) if path]
+    check_outputs(outputs)
+
+    generator = switch_generator(arguments)
+    run, figures, points = switch.characterise(cell, nx_list, arguments.work,
+                                               drift=arguments.drift)
+    conditions = switch.Conditions()
+    print(switch.conditions_text(cell, conditions))
+    print(switch.figures_table(figures, conditions))
+    if points:
+        print()
+        print(switch.drift_table(points))
+    print(f"run folder {run}")
+
+    writers = []
+    if arguments.json:
+        writers.append((arguments.json, text_writer(
+            switch.figures_json(cell, figures, conditions, generator))))
+    if arguments.csv:
+        writers.append((arguments.csv, text_writer(
+            switch.drift_csv(points, conditions, generator))))
+    if arguments.plot:
+        writers.append((arguments.plot,
+                        lambda path: switch.drift_plot(points, path, generator)))
+    write_all(writers)
+    for path in outputs:
+        print(f"wrote {path}")
+
+
+def switch_generator(arguments):
+    words = ["shale-stack", "switch", "--cell", arguments.cell, "--nx", arguments.nx]
+    for option in ("json", "drift", "csv", "plot"):
+        value = getattr(arguments, option)
+        if value is True:
+            words.append(f"--{option}")
+        elif value:
+            words += [f"--{option}", value]
+    return " ".join(words)
+
+
 def parser():
     top = Parser(prog="shale-stack",
                  description="shale-stack sizes and draws a double-stacked Class-E driver "
                              "(stack_pa, IHP SG13G2, 45 GHz into 50 ohm from 1.5 V).",
-                 epilog="switch, size and sweep are not built yet.")
+                 epilog="size and sweep are not built yet.")
     top.add_argument("--version", action="version", version=f"shale-stack {__version__}")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser,
                                   title="commands", metavar="COMMAND")
@@ -46,6 +98,26 @@ def parser():
     emitter.add_argument("--views", default=",".join(VIEWS), metavar="LIST",
                          help=f"comma-separated views to write, from {', '.join(VIEWS)}")
     emitter.set_defaults(run=command_emit)
+
+    switcher = commands.add_parser(
+        "switch", help="characterise the kit's npn13G2 as a switch at each cornerHBT corner",
+        description="Run ngspice on the npn13G2 at cornerHBT typ (27 C), bcs (25 C) and wcs "
+                    "(75 C), one deck and one thread per corner, and print per emitter rON, "
+                    "COFF, CBE, CBC and omega_switch with the Class-E efficiency limits at "
+                    "45 GHz. --drift adds the constant-IC gain drift of a Q1/Q2 pair from "
+                    "25 C to 75 C against quiescent current per emitter.",
+        formatter_class=argparse.ArgumentDefaultsHelpFormatter)
+    switcher.add_argument("--cell", required=True, help="device, npn13g2")
+    switcher.add_argument("--nx", required=True, metavar="N[,N...]",
+                          help="emitter counts per instance, 1 to 10, comma-separated")
+    switcher.add_argument("--json", metavar="FILE", help="write the figures for size")
+    switcher.add_argument("--drift", action="store_true",
+                          help="also run the gain drift study at typ")
+    switcher.add_argument("--csv", metavar="FILE", help="write the drift table")
+    switcher.add_argument("--plot", metavar="FILE", help="draw the drift against density as PNG")
+    switcher.add_argument("--work", default="build/switch", metavar="FOLDER",
+                          help="each run makes a folder here with one run folder per deck")
+    switcher.set_defaults(run=command_switch)
     return top
 
 

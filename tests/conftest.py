@@ -10,6 +10,8 @@ DESIGN = os.path.join(ROOT, "design", "stack_pa.toml")
 
 
 def run_cli(*arguments, cwd=ROOT, env=None):
+    # The working tree is imported from any folder, never the installed copy.
+    env = dict(os.environ if env is None else env, PYTHONPATH=ROOT)
     return subprocess.run([sys.executable, "-m", "shale_stack", *arguments], cwd=cwd,
                           capture_output=True, text=True, env=env)
 

@@ -14,7 +14,7 @@ def test_committed_design_loads():
     design = load(DESIGN)
     assert design.kit == "ihp-sg13g2"
     assert design.q1.emitters == 40 and design.q2.emitters == 40
-    assert design.cb.capacitance == pytest.approx(72.5e-15, rel=0.01)
+    assert design.cb.capacitance == pytest.approx(72.5e-15, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("name, message", [

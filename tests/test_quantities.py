@@ -55,8 +55,8 @@ def test_cmim_garbled(value):
 def test_cmim_against_hand_calculation():
     # 1.5 fF/um2 times 10.8 um x 4.4 um, plus 40 aF/um of perimeter
     hand = 1.5e-15 * 10.8 * 4.4 + 40e-18 * 2 * (10.8 + 4.4)
-    assert CapCmim(w=10.8e-6, l=4.4e-6).capacitance == pytest.approx(hand, rel=1e-9)
-    assert hand == pytest.approx(72.5e-15, rel=1e-3)
+    assert CapCmim(w=10.8e-6, l=4.4e-6).capacitance == pytest.approx(hand, rel=1e-9, abs=0)
+    assert hand == pytest.approx(72.5e-15, rel=1e-3, abs=0)
 
 
 # RPPD

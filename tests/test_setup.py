@@ -22,7 +22,8 @@ def test_make_test_ends_with_the_signoff_verdict():
                             capture_output=True, text=True, env=env)
     assert result.returncode == 0, result.stderr
     commands = result.stdout.strip().splitlines()
-    assert commands[-1].startswith("signoff run signoff/stack_pa.toml")
+    assert re.match(r'PATH="\S+/\.venv/bin:\$PATH" signoff run signoff/stack_pa\.toml$',
+                    commands[-1])
     assert any("signoff/pending" in command for command in commands[:-1])
 
 

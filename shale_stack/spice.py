@@ -1,0 +1,100 @@
+from concurrent.futures import ThreadPoolExecutor
+import math
+import os
+import re
+import shutil
+import subprocess
+
+from .design import KIT
+from .kit import KitError, pdk_root
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+VALUE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$")
+ERROR_LINE = re.compile(r"^\s*(Error|Fatal)\b|\bnan\b|\binf\b", re.IGNORECASE)
+
+# ngspice-45 prints this once in every deck with the kit's VBIC card, a lone
+# device at rest included, from a trial Newton step. The figures themselves are
+# checked to be finite, and the benches check the bias that they held.
+SETUP_NOTICE = "The temperature limiting function received NaN."
+
+
+def ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        raise SpiceError("ngspice is not on PATH")
+    return path
+
+
+def run_deck(deck, folder, name="deck"):
+    """Run one deck in batch mode in its own folder with one thread; return the log."""
+    program = ngspice()
+    spiceinit = os.path.join(pdk_root(), "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(spiceinit):
+        raise KitError(f"the kit's ngspice set-up is missing ({spiceinit})")
+
+    # The kit's .spiceinit is read from the folder that ngspice runs in.
+    scratch = os.path.join(folder, "tmp")
+    deck_path = os.path.join(folder, f"{name}.cir")
+    log_path = os.path.join(folder, f"{name}.log")
+    environment = dict(os.environ, PDK=KIT, TMPDIR=scratch, OMP_NUM_THREADS="1")
+    try:
+        os.makedirs(scratch, exist_ok=True)
+        shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
+        with open(deck_path, "w", encoding="utf-8") as file:
+            file.write(deck)
+        with open(log_path, "w", encoding="utf-8") as log:
+            finished = subprocess.run([program, "-b", f"{name}.cir"], cwd=folder, stdout=log,
+                                      stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                      env=environment)
+        with open(log_path, encoding="utf-8", errors="replace") as log:
+            text = log.read()
+    except OSError as error:
+        raise SpiceError(f"ngspice could not run in {folder} ({error.strerror})") from None
+    if finished.returncode != 0:
+        raise SpiceError(f"ngspice exited with status {finished.returncode} on {deck_path} "
+                         f"(log {log_path})")
+    return text
+
+
+def run_decks(jobs, workers=None):
+    """Run (deck, folder, name) jobs side by side, one thread each; logs in job order."""
+    workers = workers or min(len(jobs), os.cpu_count() or 1)
+    with ThreadPoolExecutor(max_workers=max(workers, 1)) as pool:
+        futures = [pool.submit(run_deck, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def parse_values(text, names, source="ngspice log"):
+    """Pick `name = number` lines for every name asked for.
+
+    A name that is missing, printed twice or not a finite number is an error, and
+    so is any ngspice error line, so a failed analysis never reads as a zero.
+    """
+    wanted = set(names)
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.strip() == SETUP_NOTICE:
+            continue
+        if ERROR_LINE.search(line):
+            raise SpiceError(f"{source} line {number}: {line.strip()}")
+        match = VALUE_LINE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, field = match.groups()
+        if name in values:
+            raise SpiceError(f"{source}: {name} is printed twice")
+        try:
+            value = float(field)
+        except ValueError:
+            raise SpiceError(f"{source} line {number}: {name} = {field} is not a number") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{source} line {number}: {name} = {field} is not finite")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SpiceError(f"{source}: no value for {', '.join(missing)}")
+    return values

@@ -15,6 +15,7 @@ The machine needs:
 ```
 make block      # install the package into .venv and emit every view into build/
 make test       # print the open items, run pytest, then signoff run signoff/stack_pa.toml
+make switch     # renew the committed switch figures and drift study
 ```
 
 `make block` only emits. It never re-sizes, so it leaves `design/stack_pa.toml` as committed. pip is given a copy of the sources to build from, so it leaves no setuptools output (`build/lib`, `build/bdist.*`) beside the views and no `*.egg-info` folder in the tree. `make lef` copies a fresh abstract over the committed `lef/hbt_stack.lef`, which signoff compares with the built one. The last line that `make test` prints is signoff's verdict.
@@ -25,7 +26,14 @@ make test       # print the open items, run pytest, then signoff run signoff/sta
 shale-stack emit --design design/stack_pa.toml --out build --views spice,gds,lef
 ```
 
-`emit` writes `build/spice/hbt_stack.spice`, `build/gds/hbt_stack.gds` and `build/lef/hbt_stack.lef`. Every view is built in a scratch folder inside `--out` first, and the files it replaces are kept there until every view has been moved into place. A bad design file or argument, and an output folder that is a file or cannot be written, give one line on stderr and exit status 2. The previous build then stays as it was, also when a move fails halfway. Ctrl-C, SIGTERM or SIGHUP stop a run before anything is moved into place (exit status 128 plus the signal number); one that comes during the moves waits until they are done. Each run gives the kit's PCell library a temporary folder of its own, so emits can run side by side. `shale-stack --help` lists the commands, `shale-stack emit --help` gives each option with its default, and `--version` prints the version. The `switch`, `size` and `sweep` commands are not built yet.
+`emit` writes `build/spice/hbt_stack.spice`, `build/gds/hbt_stack.gds` and `build/lef/hbt_stack.lef`. Every view is built in a scratch folder inside `--out` first, and the files it replaces are kept there until every view has been moved into place. A bad design file or argument, and an output folder that is a file or cannot be written, give one line on stderr and exit status 2. The previous build then stays as it was, also when a move fails halfway. Ctrl-C, SIGTERM or SIGHUP stop a run before anything is moved into place (exit status 128 plus the signal number); one that comes during the moves waits until they are done. Each run gives the kit's PCell library a temporary folder of its own, so emits can run side by side. `shale-stack --help` lists the commands, `shale-stack emit --help` gives each option with its default, and `--version` prints the version.
+
+```
+shale-stack switch --cell npn13g2 --nx 1,4,10 --json design/switch_npn13g2.json \
+    --drift --csv design/drift_npn13g2.csv --plot doc/drift_npn13g2.png
+```
+
+`switch` runs ngspice (which must be on `PATH`) on the kit's npn13G2 at cornerHBT typ, bcs and wcs, one deck and one thread per corner in its own folder under `--work` (default `build/switch`), and prints rON, COFF, CBE, CBC and omega_switch per emitter with the run conditions and the Class-E efficiency limits at 45 GHz. `--drift` adds the gain drift of a Q1/Q2 pair at constant collector current from 25 C to 75 C against the quiescent current per emitter. The committed figures and their reading are in `doc/switch.md`. A bad argument, an output that cannot be written, and an ngspice run that fails or prints a missing or garbled figure give one line on stderr and exit status 2, and no output file is written or changed. The `size` and `sweep` commands are not built yet.
 
 ## Sign-off
 
