@@ -388,8 +388,8 @@ def test_a_stop_while_drawing_is_not_raised_inside_the_drawing(tmp_path, monkeyp
 STOPPED_EMIT = """
 import os, signal, sys
 from shale_stack import cli, emit
-if {ignored}:
-    signal.signal(signal.{name}, signal.SIG_IGN)
+# The caller's disposition is inherited (nohup ignores SIGHUP), so it is set here.
+signal.signal(signal.{name}, signal.SIG_IGN if {ignored} else signal.SIG_DFL)
 draw = emit.draw_hbt_stack
 def stopped_draw(design):
     os.kill(os.getpid(), signal.{name})
