@@ -1,4 +1,6 @@
 import argparse
+import os
+import shlex
 import sys
 
 from . import __version__
@@ -8,12 +10,15 @@ from .files import OutputError, check_outputs, text_writer, write_all
 from .kit import KitError
 from .layout.hbt_stack import FloorplanError
 from .lef import LefError
-from .signals import Stopped, ignore_from_now
+from .signals import Stopped, held, ignore_from_now, raise_if_stopped
 from .spice import SpiceError
 from .switch import SwitchError
 
 FAILURES = (DesignError, EmitError, FloorplanError, KitError, LefError, OutputError,
             SpiceError, SwitchError)
+
+
+STOP_NOTES = {"emit": "nothing was moved into place", "switch": "no output was written"}
 
 
 class Parser(argparse.ArgumentParser):
@@ -34,38 +39,45 @@ def command_switch(arguments):
     cell = switch.parse_cell(arguments.cell)
     nx_list = switch.parse_nx(arguments.nx)
     for option in ("csv", "plot"):
-        if getattr(arguments, option) and not arguments.drift:
+        if getattr(arguments, option) is not None and not arguments.drift:
             raise SwitchError(f"--{option} writes the drift study, so it needs --drift")
-    outputs = [path for path in (arguments.json, arguments.csv, arguments.plot) if path]
-    check_outputs(outputs)
+    if arguments.plot is not None and not arguments.plot.lower().endswith(".png"):
+        raise SwitchError(f"--plot {arguments.plot} must name a .png file")
+    outputs = [path for path in (arguments.json, arguments.csv, arguments.plot)
+               if path is not None]
+    check_outputs(outputs, arguments.work)
 
-    generator = switch_generator(arguments)
-    run, figures, points = switch.characterise(cell, nx_list, arguments.work,
-                                               drift=arguments.drift)
-    conditions = switch.Conditions()
-    print(switch.conditions_text(cell, conditions))
-    print(switch.figures_table(figures, conditions))
-    if points:
-        print()
-        print(switch.drift_table(points))
-    print(f"run folder {run}")
+    generator = command_line(switch_words(arguments))
+    with held() as stops:
+        run, figures, points = switch.characterise(cell, nx_list, arguments.work,
+                                                   drift=arguments.drift, stops=stops)
+        conditions = switch.Conditions()
+        print(switch.conditions_text(cell, conditions))
+        print(switch.figures_table(figures, conditions))
+        if points:
+            print()
+            print(switch.drift_table(points))
+        print(f"run folder {run}")
 
-    writers = []
-    if arguments.json:
-        writers.append((arguments.json, text_writer(
-            switch.figures_json(cell, figures, conditions, generator))))
-    if arguments.csv:
-        writers.append((arguments.csv, text_writer(
-            switch.drift_csv(points, conditions, generator))))
-    if arguments.plot:
-        writers.append((arguments.plot,
-                        lambda path: switch.drift_plot(points, path, generator)))
-    write_all(writers)
+        writers = []
+        if arguments.json:
+            writers.append((arguments.json, text_writer(
+                switch.figures_json(cell, figures, conditions, generator))))
+        if arguments.csv:
+            writers.append((arguments.csv, text_writer(
+                switch.drift_csv(points, conditions, generator))))
+        if arguments.plot:
+            writers.append((arguments.plot,
+                            lambda path: switch.drift_plot(points, path, generator)))
+
+        # The last point at which a stop leaves every output as it was.
+        raise_if_stopped(stops)
+        write_all(writers)
     for path in outputs:
         print(f"wrote {path}")
 
 
-def switch_generator(arguments):
+def switch_words(arguments):
     words = ["shale-stack", "switch", "--cell", arguments.cell, "--nx", arguments.nx]
     for option in ("json", "drift", "csv", "plot"):
         value = getattr(arguments, option)
@@ -73,7 +85,14 @@ def switch_generator(arguments):
             words.append(f"--{option}")
         elif value:
             words += [f"--{option}", value]
-    return " ".join(words)
+    return words
+
+
+def command_line(words):
+    """The command for the made-by lines, quoted as for a shell, line breaks escaped."""
+    text = " ".join(shlex.quote(os.fsencode(word).decode("utf-8", "backslashreplace"))
+                    for word in words)
+    return text.replace("\n", "\\n").replace("\r", "\\r")
 
 
 def parser():
@@ -129,7 +148,7 @@ def main(argv=None):
         say(arguments.command, error)
         return 2
     except Stopped as stop:
-        say(arguments.command, f"{stop}; nothing was moved into place")
+        say(arguments.command, f"{stop}; {STOP_NOTES[arguments.command]}")
         return 128 + stop.number
     except KeyboardInterrupt:
         say(arguments.command, "interrupted")

@@ -1,4 +1,5 @@
 import os
+import stat
 import tempfile
 
 
@@ -6,13 +7,13 @@ class OutputError(ValueError):
     pass
 
 
-def check_outputs(paths):
+def check_outputs(paths, work=None):
     """Refuse outputs that cannot be written, before any simulation runs."""
-    if len({os.path.abspath(path) for path in paths}) < len(paths):
+    full = [os.path.abspath(path) for path in paths if path]
+    if len(set(full)) < len(full):
         raise OutputError(f"two outputs share one path ({', '.join(paths)})")
     for path in paths:
-        if os.path.isdir(path):
-            raise OutputError(f"{path} is a folder, not a file")
+        check_target(path)
         folder = os.path.dirname(path) or "."
         while not os.path.exists(folder):
             folder = os.path.dirname(folder) or "."
@@ -20,6 +21,23 @@ def check_outputs(paths):
             raise OutputError(f"{path} cannot be written: {folder} is not a folder")
         if not os.access(folder, os.W_OK | os.X_OK):
             raise OutputError(f"{path} cannot be written: {folder} is not writable")
+        if work is not None:
+            inside = os.path.abspath(work) + os.sep
+            if inside.startswith(os.path.abspath(path) + os.sep):
+                raise OutputError(f"{path} is the run folder or holds it (--work {work})")
+
+
+def check_target(path):
+    if not path:
+        raise OutputError("an output path is empty")
+    if path.endswith(os.sep):
+        raise OutputError(f"{path} names a folder, not a file")
+    if os.path.islink(path):
+        raise OutputError(f"{path} is a link; name the file itself")
+    if os.path.isdir(path):
+        raise OutputError(f"{path} is a folder, not a file")
+    if os.path.lexists(path) and not stat.S_ISREG(os.lstat(path).st_mode):
+        raise OutputError(f"{path} is not a regular file")
 
 
 def text_writer(text):
@@ -32,16 +50,17 @@ def text_writer(text):
 def write_all(outputs):
     """Write each (path, save) through a scratch file beside its target.
 
-    Every scratch file is written before the first is renamed into place, so a
-    failed write leaves all the old files as they were.
+    Every scratch file is written before the first goes into place, and each old
+    file is kept until all are in, so a failed write leaves every output as it was.
     """
     mask = os.umask(0)
     os.umask(mask)
-    staged = []
+    staged, placed = [], []
+    finished = False
     try:
         for path, save in outputs:
-            folder = os.path.dirname(path) or "."
             try:
+                folder = os.path.dirname(path) or "."
                 os.makedirs(folder, exist_ok=True)
                 descriptor, scratch = tempfile.mkstemp(
                     prefix=".shale-stack-", suffix=os.path.splitext(path)[1], dir=folder)
@@ -49,14 +68,45 @@ def write_all(outputs):
                 staged.append((scratch, path))
                 save(scratch)
                 os.chmod(scratch, 0o666 & ~mask)
-            except OSError as error:
-                raise OutputError(f"{path} cannot be written ({error.strerror})") from None
+            except (OSError, ValueError) as error:
+                raise OutputError(f"{path} cannot be written ({reason(error)})") from None
+
         for scratch, path in staged:
+            check_target(path)
+            kept = None
             try:
+                if os.path.lexists(path):
+                    kept = scratch + ".old"
+                    os.replace(path, kept)
+                placed.append((path, kept))
                 os.replace(scratch, path)
             except OSError as error:
-                raise OutputError(f"{path} cannot be written ({error.strerror})") from None
+                raise OutputError(f"{path} cannot be written ({reason(error)})") from None
+        finished = True
+    except BaseException:
+        restore(placed)
+        raise
     finally:
+        # An old file that could not be restored stays where the message says.
         for scratch, path in staged:
-            if os.path.exists(scratch):
-                os.remove(scratch)
+            names = [scratch, scratch + ".old"] if finished else [scratch]
+            for name in names:
+                if os.path.lexists(name):
+                    os.remove(name)
+
+
+def restore(placed):
+    for path, kept in reversed(placed):
+        try:
+            if kept is None:
+                if os.path.lexists(path):
+                    os.remove(path)
+            elif os.path.lexists(kept):
+                os.replace(kept, path)
+        except OSError as error:
+            raise OutputError(f"{path} could not be restored ({reason(error)}); the old "
+                              f"file is {kept}") from None
+
+
+def reason(error):
+    return getattr(error, "strerror", None) or str(error)

@@ -1,12 +1,14 @@
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 import math
 import os
 import re
 import shutil
 import subprocess
+import threading
 
 from .design import KIT
 from .kit import KitError, pdk_root
+from .signals import raise_if_stopped
 
 
 class SpiceError(RuntimeError):
@@ -29,42 +31,88 @@ def ngspice():
     return path
 
 
-def run_deck(deck, folder, name="deck"):
+class Runs:
+    """ngspice processes of one command, so that a stop can end them all."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.processes = []
+        self.stopped = False
+
+    def start(self, arguments, **options):
+        with self.lock:
+            if self.stopped:
+                return None
+            process = subprocess.Popen(arguments, **options)
+            self.processes.append(process)
+            return process
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for process in self.processes:
+                if process.poll() is None:
+                    process.terminate()
+
+
+def run_deck(deck, folder, name="deck", runs=None):
     """Run one deck in batch mode in its own folder with one thread; return the log."""
     program = ngspice()
-    spiceinit = os.path.join(pdk_root(), "libs.tech", "ngspice", ".spiceinit")
+    root = os.path.abspath(pdk_root())
+    spiceinit = os.path.join(root, "libs.tech", "ngspice", ".spiceinit")
     if not os.path.isfile(spiceinit):
         raise KitError(f"the kit's ngspice set-up is missing ({spiceinit})")
 
-    # The kit's .spiceinit is read from the folder that ngspice runs in.
+    # The kit's .spiceinit is read from the folder that ngspice runs in, and it
+    # names the models by PDK_ROOT, which must not be relative there.
     scratch = os.path.join(folder, "tmp")
     deck_path = os.path.join(folder, f"{name}.cir")
     log_path = os.path.join(folder, f"{name}.log")
-    environment = dict(os.environ, PDK=KIT, TMPDIR=scratch, OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK_ROOT=os.path.dirname(root), PDK=KIT, TMPDIR=scratch,
+                       OMP_NUM_THREADS="1")
+    runs = runs or Runs()
     try:
         os.makedirs(scratch, exist_ok=True)
         shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
         with open(deck_path, "w", encoding="utf-8") as file:
             file.write(deck)
         with open(log_path, "w", encoding="utf-8") as log:
-            finished = subprocess.run([program, "-b", f"{name}.cir"], cwd=folder, stdout=log,
-                                      stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                      env=environment)
+            process = runs.start([program, "-b", f"{name}.cir"], cwd=folder, stdout=log,
+                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                 env=environment)
+            if process is None:
+                raise SpiceError(f"{deck_path} was not run, because the command was stopped")
+            status = process.wait()
         with open(log_path, encoding="utf-8", errors="replace") as log:
             text = log.read()
     except OSError as error:
         raise SpiceError(f"ngspice could not run in {folder} ({error.strerror})") from None
-    if finished.returncode != 0:
-        raise SpiceError(f"ngspice exited with status {finished.returncode} on {deck_path} "
+    if status != 0:
+        raise SpiceError(f"ngspice exited with status {status} on {deck_path} "
                          f"(log {log_path})")
     return text
 
 
-def run_decks(jobs, workers=None):
-    """Run (deck, folder, name) jobs side by side, one thread each; logs in job order."""
+def run_decks(jobs, workers=None, stops=None):
+    """Run (deck, folder, name) jobs side by side, one thread each; logs in job order.
+
+    A stop signal recorded in stops ends every ngspice run at once and is raised.
+    """
     workers = workers or min(len(jobs), os.cpu_count() or 1)
+    runs = Runs()
     with ThreadPoolExecutor(max_workers=max(workers, 1)) as pool:
-        futures = [pool.submit(run_deck, *job) for job in jobs]
+        futures = [pool.submit(run_deck, *job, runs=runs) for job in jobs]
+        waiting = set(futures)
+        while waiting:
+            done, waiting = wait(waiting, timeout=0.1, return_when=FIRST_EXCEPTION)
+            if stops:
+                runs.stop()
+                raise_if_stopped(stops)
+            failed = [future.exception() for future in done if future.exception()]
+            if failed:
+                # the first failure is the cause; the runs ended after it say nothing new
+                runs.stop()
+                raise failed[0]
         return [future.result() for future in futures]
 
 

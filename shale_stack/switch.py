@@ -2,6 +2,7 @@ from dataclasses import asdict, dataclass
 import json
 import math
 import os
+import re
 import tempfile
 
 from . import equations
@@ -23,6 +24,12 @@ DRIFT_TEMPERATURES = (25.0, 75.0)
 DRIFT_LIMIT = 0.8                 # dB, the density that size may take
 SERVO_STEPS = 40
 SERVO_TOLERANCE = 1e-3            # relative, on the held collector current
+
+
+# Per emitter. A figure outside these is a garbled number, not a device.
+PLAUSIBLE = {"ron": (1.0, 10e3), "coff": (0.05e-15, 100e-15), "cbc": (0.05e-15, 100e-15),
+             "cbe": (0.05e-15, 100e-15)}
+UNITS = {"ron": "ohm", "coff": "F", "cbc": "F", "cbe": "F"}
 
 
 class SwitchError(ValueError):
@@ -89,13 +96,18 @@ def parse_nx(text):
     values = []
     for item in text.split(","):
         item = item.strip()
-        if not item.isdigit() or not 1 <= int(item) <= NX_MAX:
-            raise SwitchError(f"--nx {text!r}: each entry must be a whole number from 1 to "
-                              f"{NX_MAX}, as the npn13G2 PCell allows")
+        if not re.fullmatch(r"[0-9]{1,2}", item) or not 1 <= int(item) <= NX_MAX:
+            raise SwitchError(f"--nx {shorten(text)}: each entry must be a whole number "
+                              f"from 1 to {NX_MAX}, as the npn13G2 PCell allows")
         if int(item) in values:
-            raise SwitchError(f"--nx {text!r} lists {item} twice")
+            raise SwitchError(f"--nx {shorten(text)} lists {int(item)} twice")
         values.append(int(item))
     return values
+
+
+def shorten(text, size=40):
+    text = repr(text)
+    return text if len(text) <= size else text[:size - 4] + "...'"
 
 
 # DECKS
@@ -196,10 +208,16 @@ def switch_figures(log, corner, temp, nx_list, source):
     values = parse_values(log, names, source)
     figures = []
     for nx in nx_list:
-        for kind in ("ron", "coff", "cbc", "cbe"):
-            if values[f"{kind}{nx}"] <= 0:
-                raise SpiceError(f"{source}: {kind}{nx} = {values[f'{kind}{nx}']:g} "
-                                 "is not positive")
+        for kind, (low, high) in PLAUSIBLE.items():
+            value = values[f"{kind}{nx}"] * (nx if kind == "ron" else 1 / nx)
+            if not low <= value <= high:
+                raise SpiceError(f"{source}: {kind}{nx} = {values[f'{kind}{nx}']:g} gives "
+                                 f"{format_value(value, UNITS[kind])} per emitter, outside "
+                                 f"{format_value(low, UNITS[kind])} to "
+                                 f"{format_value(high, UNITS[kind])}")
+        if values[f"coff{nx}"] <= values[f"cbc{nx}"]:
+            raise SpiceError(f"{source}: coff{nx} is not larger than cbc{nx}, so CCS would "
+                             "not be positive")
         figures.append(SwitchFigures(
             corner=corner, temp=temp, nx=nx, ron=values[f"ron{nx}"] * nx,
             coff=values[f"coff{nx}"] / nx, cbe=values[f"cbe{nx}"] / nx,
@@ -242,7 +260,7 @@ def lowest_density(points, nx, limit=DRIFT_LIMIT):
 
 
 def characterise(cell, nx_list, work, conditions=Conditions(), drift=False,
-                 corners=CORNERS, workers=None):
+                 corners=CORNERS, workers=None, stops=None):
     """Run every corner deck (and the drift deck) side by side; return the figures."""
     try:
         os.makedirs(work, exist_ok=True)
@@ -258,7 +276,7 @@ def characterise(cell, nx_list, work, conditions=Conditions(), drift=False,
         deck, pairs = drift_deck(cell, nx_list, conditions)
         jobs.append((deck, os.path.join(run, "drift"), "drift"))
 
-    logs = run_decks(jobs, workers)
+    logs = run_decks(jobs, workers, stops)
     figures = []
     for (corner, temp), log, job in zip(corners, logs, jobs):
         figures += switch_figures(log, corner, temp, nx_list,
@@ -378,5 +396,5 @@ def drift_plot(points, path, generator):
     axis.legend(fontsize=8)
     figure.text(0.01, 0.01, f"made by {generator}", fontsize=6, color="gray")
     figure.tight_layout()
-    figure.savefig(path, metadata={"Software": None})
+    figure.savefig(path, format="png", metadata={"Software": None})
     plt.close(figure)

@@ -1,4 +1,5 @@
 import os
+import signal
 import subprocess
 import sys
 
@@ -24,3 +25,11 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
     emit.emit(design.load(DESIGN), str(out), list(emit.VIEWS))
     return out
+
+
+@pytest.fixture
+def interruptible():
+    """SIGINT as Python sets it up, also where the caller ignores it (a background job)."""
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    yield
+    signal.signal(signal.SIGINT, previous)

@@ -297,7 +297,8 @@ def test_a_fault_at_any_move_restores_the_previous_build(tmp_path, monkeypatch, 
         assert sorted(os.listdir(out)) == ["gds", "lef", "spice"], f"move {failing} of {moves}"
 
 
-def test_a_signal_during_the_moves_waits_until_they_are_done(tmp_path, monkeypatch):
+def test_a_signal_during_the_moves_waits_until_they_are_done(tmp_path, monkeypatch,
+                                                            interruptible):
     from shale_stack import design, emit
 
     out = tmp_path / "build"
@@ -355,7 +356,8 @@ def test_a_path_that_klayout_cannot_write_is_one_line(tmp_path):
 
 
 # STOP SIGNALS
-def test_a_stop_while_drawing_is_not_raised_inside_the_drawing(tmp_path, monkeypatch, capsys):
+def test_a_stop_while_drawing_is_not_raised_inside_the_drawing(tmp_path, monkeypatch, capsys,
+                                                              interruptible):
     # KLayout swallows an exception raised inside a PCell and writes a broken cell.
     from shale_stack import cli, emit
 

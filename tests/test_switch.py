@@ -238,10 +238,41 @@ def test_a_switch_log_with_a_line_cut_out_fails():
             switch.switch_figures(cut, "typ", 27.0, [1, 10], "case")
 
 
-def test_a_negative_capacitance_fails():
+def case_log(old=None, new=None):
     with open(os.path.join(CASES, "switch_typ_log.txt"), encoding="utf-8") as file:
-        text = file.read().replace("cbc1 = 1.", "cbc1 = -1.")
-    with pytest.raises(spice.SpiceError, match="cbc1 .* is not positive"):
+        text = file.read()
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new)
+    return text
+
+
+@pytest.mark.parametrize("old, new", [
+    ("cbc1 = 1.693868e-15", "cbc1 = -1.693868e-15"),
+    ("coff1 = 2.843310e-15", "coff1 = 2.843310e-01"),
+    ("coff1 = 2.843310e-15", "coff1 = 1.0001e-13"),
+    ("cbe1 = 2.275235e-15", "cbe1 = 4.99e-17"),
+    ("ron1 = 8.745055e+01", "ron1 = 1.0001e+04"),
+    ("ron1 = 8.745055e+01", "ron1 = 0.9999"),
+    ("ron10 = 8.751589e+00", "ron10 = 1e-300"),
+])
+def test_a_figure_past_the_plausible_range_fails(old, new):
+    with pytest.raises(spice.SpiceError, match="per emitter, outside"):
+        switch.switch_figures(case_log(old, new), "typ", 27.0, [1, 10], "case")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("coff1 = 2.843310e-15", "coff1 = 9.999e-14"),
+    ("ron1 = 8.745055e+01", "ron1 = 9.999e+03"),
+    ("ron1 = 8.745055e+01", "ron1 = 1.0001"),
+])
+def test_a_figure_just_inside_the_plausible_range_is_taken(old, new):
+    switch.switch_figures(case_log(old, new), "typ", 27.0, [1, 10], "case")
+
+
+def test_a_coff_not_above_cbc_fails():
+    text = case_log("coff1 = 2.843310e-15", "coff1 = 1.693868e-15")
+    with pytest.raises(spice.SpiceError, match="CCS would not be positive"):
         switch.switch_figures(text, "typ", 27.0, [1, 10], "case")
 
 
@@ -268,6 +299,12 @@ def outputs(tmp_path):
     (["--cell", "npn13g2", "--nx", "1,x"], "from 1 to 10"),
     (["--cell", "npn13g2", "--nx", ""], "from 1 to 10"),
     (["--cell", "npn13g2", "--nx", "4,4"], "twice"),
+    (["--cell", "npn13g2", "--nx", "\u0661"], "from 1 to 10"),
+    (["--cell", "npn13g2", "--nx", "\u00b2"], "from 1 to 10"),
+    (["--cell", "npn13g2", "--nx", "0" * 4300 + "1"], "from 1 to 10"),
+    (["--cell", "npn13g2", "--nx", "1", "--drift", "--plot", "d.pdf"], "must name a .png"),
+    (["--cell", "npn13g2", "--nx", "1", "--drift", "--plot", "plot"], "must name a .png"),
+    (["--cell", "npn13g2", "--nx", "1", "--csv", ""], "needs --drift"),
     (["--cell", "npn13g2", "--nx", "1", "--csv", "d.csv"], "needs --drift"),
     (["--cell", "npn13g2", "--nx", "1", "--plot", "d.png"], "needs --drift"),
 ])
@@ -355,3 +392,87 @@ def test_a_failed_write_keeps_every_old_output(tmp_path):
     assert first.read_text() == "old json\n"
     assert second.read_text() == "old csv\n"
     assert sorted(os.listdir(tmp_path)) == ["d.csv", "s.json"]
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda path: os.mkfifo(path), "is not a regular file"),
+    (lambda path: os.symlink("elsewhere.json", path), "is a link"),
+])
+def test_an_output_that_is_not_a_plain_file_is_refused(tmp_path, make, message):
+    make(tmp_path / "s.json")
+    result = run_cli("switch", "--cell", "npn13g2", "--nx", "1", *outputs(tmp_path))
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert not (tmp_path / "work").exists()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--json", ""], "an output path is empty"),
+    (["--json", "new/"], "names a folder"),
+    (["--json", "work", "--work", "work"], "is the run folder or holds it"),
+    (["--json", "out", "--work", "out/run"], "is the run folder or holds it"),
+])
+def test_an_output_path_that_cannot_be_a_file_is_refused_first(tmp_path, arguments, message):
+    result = run_cli("switch", "--cell", "npn13g2", "--nx", "1", *arguments, cwd=tmp_path)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert os.listdir(tmp_path) == []
+
+
+def test_a_target_that_turns_into_a_folder_restores_the_outputs_placed(tmp_path):
+    from shale_stack.files import OutputError, text_writer, write_all
+
+    first, second = tmp_path / "s.json", tmp_path / "d.csv"
+    first.write_text("old json\n")
+    second.mkdir()
+    with pytest.raises(OutputError, match="d.csv is a folder"):
+        write_all([(str(first), text_writer("new json\n")), (str(second), text_writer("x"))])
+    assert first.read_text() == "old json\n"
+    assert sorted(os.listdir(tmp_path)) == ["d.csv", "s.json"]
+
+
+def test_a_newline_in_a_path_keeps_the_made_by_line_a_comment(tmp_path):
+    from shale_stack import cli
+
+    arguments = cli.parser().parse_args(["switch", "--cell", "npn13g2", "--nx", "1",
+                                         "--drift", "--csv", "a\nb c.csv"])
+    line = cli.command_line(cli.switch_words(arguments))
+    assert "\n" not in line
+    assert line.endswith("--csv 'a\\nb c.csv'")
+
+
+SLOW_NGSPICE = """#!/bin/sh
+echo $$ >> {pids}
+exec sleep 60
+"""
+
+
+def test_a_stop_signal_ends_the_ngspice_runs_and_writes_nothing(tmp_path):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    pids = tmp_path / "pids"
+    (folder / "ngspice").write_text(SLOW_NGSPICE.format(pids=pids))
+    (folder / "ngspice").chmod(0o755)
+    env = dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}", PYTHONPATH=ROOT)
+    (tmp_path / "s.json").write_text("old figures\n")
+
+    import signal
+    import subprocess
+    import sys
+    import time
+
+    command = subprocess.Popen([sys.executable, "-m", "shale_stack", "switch", "--cell",
+                                "npn13g2", "--nx", "1", *outputs(tmp_path)], env=env,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    for attempt in range(200):
+        if pids.exists() and len(pids.read_text().split()) >= 2:
+            break
+        time.sleep(0.05)
+    command.send_signal(signal.SIGTERM)
+    out, err = command.communicate()
+    assert command.returncode == 128 + signal.SIGTERM
+    assert err.strip() == "shale-stack switch: stopped by SIGTERM; no output was written"
+    assert (tmp_path / "s.json").read_text() == "old figures\n"
+    for pid in pids.read_text().split():
+        with pytest.raises(ProcessLookupError):
+            os.kill(int(pid), 0)
