@@ -170,16 +170,18 @@ def second_pair_gain(folder, temp, target):
                          str(folder), f"gain{temp}")
     values = spice.parse_values(log, ["ic", "gain"])
     assert values["ic"] == pytest.approx(target, rel=0.01)
-    return values["gain"]
+    return values["gain"], vb1
 
 
 def test_drift_against_a_second_simulation(fresh, tmp_path):
     (point,) = [p for p in fresh[2] if p.nx == 1 and p.density == 1e-3]
-    cold = second_pair_gain(tmp_path, 25, 1e-3)
-    hot = second_pair_gain(tmp_path, 75, 1e-3)
+    cold, vbe_cold = second_pair_gain(tmp_path, 25, 1e-3)
+    hot, vbe_hot = second_pair_gain(tmp_path, 75, 1e-3)
     assert cold == pytest.approx(point.gain_cold, abs=0.05)
     assert hot == pytest.approx(point.gain_hot, abs=0.05)
     assert cold - hot == pytest.approx(point.drift, abs=0.05)
+    assert vbe_cold == pytest.approx(point.vbe_cold, abs=0.002)
+    assert vbe_hot == pytest.approx(point.vbe_hot, abs=0.002)
 
 
 # DENSITY PICK

@@ -33,7 +33,7 @@ shale-stack switch --cell npn13g2 --nx 1,4,10 --json design/switch_npn13g2.json 
     --drift --csv design/drift_npn13g2.csv --plot doc/drift_npn13g2.png
 ```
 
-`switch` runs ngspice (which must be on `PATH`) on the kit's npn13G2 at cornerHBT typ, bcs and wcs, one deck and one thread per corner in its own folder under `--work` (default `build/switch`), and prints rON, COFF, CBE, CBC and omega_switch per emitter with the run conditions and the Class-E efficiency limits at 45 GHz. `--drift` adds the gain drift of a Q1/Q2 pair at constant collector current from 25 C to 75 C against the quiescent current per emitter. The committed figures and their reading are in `doc/switch.md`. A bad argument, an output that cannot be written, and an ngspice run that fails or prints a missing or garbled figure give one line on stderr and exit status 2, and no output file is written or changed. The `size` and `sweep` commands are not built yet.
+`switch` runs ngspice (which must be on `PATH`) on the kit's npn13G2 at cornerHBT typ, bcs and wcs, one deck and one thread per corner in its own folder under `--work` (default `build/switch`), and prints rON, COFF, CBE, CBC and omega_switch per emitter with the run conditions and the Class-E efficiency limits at 45 GHz. `--drift` adds the gain drift of a Q1/Q2 pair at constant collector current from 25 C to 75 C against the quiescent current per emitter. The committed figures and their reading are in `doc/switch.md`. A bad argument, an output that cannot be written, and an ngspice run that fails or prints a missing, garbled or implausible figure give one line on stderr and exit status 2, and no output file is written or changed. The outputs are written together at the end, all or none. Ctrl-C, SIGTERM or SIGHUP end the ngspice runs and the command (exit status 128 plus the signal number) without writing any output. The `size` and `sweep` commands are not built yet.
 
 ## Sign-off
 
