@@ -478,3 +478,22 @@ def test_a_stop_signal_ends_the_ngspice_runs_and_writes_nothing(tmp_path):
     for pid in pids.read_text().split():
         with pytest.raises(ProcessLookupError):
             os.kill(int(pid), 0)
+
+
+def test_a_relative_pdk_root_still_finds_the_models(tmp_path):
+    # ngspice runs in the run folder, where a relative PDK_ROOT would point nowhere.
+    root = os.environ["PDK_ROOT"]
+    os.symlink(root, tmp_path / "pdk")
+    deck = ("* relative PDK_ROOT\n.lib cornerHBT.lib hbt_typ\nvc c 0 0.75\nvb b 0 -0.4\n"
+            "xq c b 0 0 npn13G2 Nx=1\n.control\nop\nlet vc = v(c)\nprint vc\n.endc\n.end\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    here = os.getcwd()
+    try:
+        os.chdir(tmp_path)
+        os.environ["PDK_ROOT"] = "pdk"
+        log = spice.run_deck(deck, str(run))
+    finally:
+        os.environ["PDK_ROOT"] = root
+        os.chdir(here)
+    assert spice.parse_values(log, ["vc"])["vc"] == pytest.approx(0.75)
