@@ -18,9 +18,10 @@ class SpiceError(RuntimeError):
 VALUE_LINE = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$")
 ERROR_LINE = re.compile(r"^\s*(Error|Fatal)\b|\bnan\b|\binf\b", re.IGNORECASE)
 
-# ngspice-45 prints this once in every deck with the kit's VBIC card, a lone
-# device at rest included, from a trial Newton step. The figures themselves are
-# checked to be finite, and the benches check the bias that they held.
+# ngspice-45 prints this once in decks with the kit's VBIC card, one with a lone
+# device at rest included, at set-up or during gmin stepping. It is passed over,
+# because the figures are checked to be finite and the drift study checks the
+# bias that it held.
 SETUP_NOTICE = "The temperature limiting function received NaN."
 
 
