@@ -12,6 +12,7 @@ from .layout.hbt_stack import FloorplanError
 from .lef import LefError
 from .signals import Stopped, held, ignore_from_now, raise_if_stopped
 from .spice import SpiceError
+from . import switch
 from .switch import SwitchError
 
 FAILURES = (DesignError, EmitError, FloorplanError, KitError, LefError, OutputError,
@@ -34,8 +35,6 @@ def command_emit(arguments):
 
 
 def command_switch(arguments):
-    from . import switch
-
     cell = switch.parse_cell(arguments.cell)
     nx_list = switch.parse_nx(arguments.nx)
     for option in ("csv", "plot"):
@@ -120,8 +119,8 @@ def parser():
 
     switcher = commands.add_parser(
         "switch", help="characterise the kit's npn13G2 as a switch at each cornerHBT corner",
-        description="Run ngspice on the npn13G2 at cornerHBT typ (27 C), bcs (25 C) and wcs "
-                    "(75 C), one deck and one thread per corner, and print per emitter rON, "
+        description=f"Run ngspice on the npn13G2 at cornerHBT {switch.corners_text()}, one "
+                    "deck and one thread per corner, and print per emitter rON, "
                     "COFF, CBE, CBC and omega_switch with the Class-E efficiency limits at "
                     "45 GHz. --drift adds the constant-IC gain drift of a Q1/Q2 pair from "
                     "25 C to 75 C against quiescent current per emitter.",

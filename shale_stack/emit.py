@@ -3,6 +3,7 @@ import shutil
 import tempfile
 
 from . import netlist
+from .files import reason
 from .layout.hbt_stack import draw_hbt_stack
 from .lef import write_lef
 from .signals import held, raise_if_stopped
@@ -42,10 +43,6 @@ def build_views(design, folder, views):
         if "lef" in views:
             os.makedirs(os.path.join(folder, "lef"), exist_ok=True)
             write_lef(canvas, cell, os.path.join(folder, "lef", f"{cell}.lef"))
-
-
-def reason(error):
-    return error.strerror or str(error)
 
 
 # OUTPUT FOLDER

@@ -23,6 +23,7 @@ DRIFT_DENSITIES = (0.1e-3, 0.2e-3, 0.3e-3, 0.5e-3, 0.7e-3, 1.0e-3, 1.5e-3, 2.0e-
 DRIFT_TEMPERATURES = (25.0, 75.0)
 DRIFT_LIMIT = 0.8                 # dB, the density that size may take
 SERVO_STEPS = 40
+SERVO_VBE_START = 0.85            # V, first guess of VBE in both devices
 SERVO_TOLERANCE = 1e-3            # relative, on the held collector current
 
 
@@ -165,11 +166,11 @@ def drift_deck(cell, nx_list, conditions, densities=DRIFT_DENSITIES,
              f"vcc vcc 0 dc {c.vcc:g}"]
     for nx, density, key in pairs:
         lines += [f"vout{key} vcc c2_{key} dc 0",
-                  f"vb2_{key} b2_{key} 0 dc {c.vce_off + 0.85:g}",
+                  f"vb2_{key} b2_{key} 0 dc {c.vce_off + SERVO_VBE_START:g}",
                   f"xq2_{key} c2_{key} b2_{key} mid{key} 0 {cell} Nx={nx}",
                   f"vic{key} mid{key} c1_{key} dc 0",
                   f"xq1_{key} c1_{key} b1_{key} 0 0 {cell} Nx={nx}",
-                  f"vb1_{key} bias{key} 0 dc 0.85",
+                  f"vb1_{key} bias{key} 0 dc {SERVO_VBE_START:g}",
                   f"lfeed{key} bias{key} b1_{key} 1",
                   f"iin{key} 0 b1_{key} dc 0 ac 1"]
     lines += ["", ".control", "set num_threads=1"]
@@ -177,7 +178,8 @@ def drift_deck(cell, nx_list, conditions, densities=DRIFT_DENSITIES,
         label = f"{temp:g}".replace(".", "p")
         lines += [f"option temp={temp:g}"]
         for nx, density, key in pairs:
-            lines += [f"let vb1_{key} = 0.85", f"let vb2_{key} = {c.vce_off + 0.85:g}",
+            lines += [f"let vb1_{key} = {SERVO_VBE_START:g}",
+                      f"let vb2_{key} = {c.vce_off + SERVO_VBE_START:g}",
                       f"alter vb1_{key} dc = vb1_{key}", f"alter vb2_{key} dc = vb2_{key}"]
         vt = 8.617e-5 * (temp + 273.15)
         lines += ["let step = 0", f"while step < {SERVO_STEPS}", "op"]
@@ -288,10 +290,14 @@ def characterise(cell, nx_list, work, conditions=Conditions(), drift=False,
 
 
 # REPORTS
+def corners_text():
+    return ", ".join(f"{corner} {temp:g} C" for corner, temp in CORNERS)
+
+
 def conditions_text(cell, conditions):
     c = conditions
     return "\n".join([
-        f"{cell} switch figures per emitter ({KIT}, cornerHBT typ 27 C, bcs 25 C, wcs 75 C)",
+        f"{cell} switch figures per emitter ({KIT}, cornerHBT {corners_text()})",
         f"  off state: VBE = {c.vbe_off:g} V, VCE = {c.vce_off:g} V; COFF, CBC and CBE from "
         f"the admittances at {format_value(c.f0, 'Hz')}",
         f"  on state: IB = {format_value(c.ib_on, 'A')} per emitter; rON = dVCE/dIC between "

@@ -2,6 +2,10 @@ import json
 import math
 import os
 import re
+import signal
+import subprocess
+import sys
+import time
 
 import pytest
 
@@ -457,11 +461,6 @@ def test_a_stop_signal_ends_the_ngspice_runs_and_writes_nothing(tmp_path):
     (folder / "ngspice").chmod(0o755)
     env = dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}", PYTHONPATH=ROOT)
     (tmp_path / "s.json").write_text("old figures\n")
-
-    import signal
-    import subprocess
-    import sys
-    import time
 
     command = subprocess.Popen([sys.executable, "-m", "shale_stack", "switch", "--cell",
                                 "npn13g2", "--nx", "1", *outputs(tmp_path)], env=env,
