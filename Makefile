@@ -3,7 +3,7 @@ PYTHON ?= $(VENV)/bin/python
 DESIGN ?= design/stack_pa.toml
 VIEWS ?= spice,gds,lef
 
-.PHONY: block install emit lef switch test pytest signoff pending clean
+.PHONY: block install emit lef switch size sweep test pytest signoff pending clean
 
 block: install emit
 
@@ -29,6 +29,16 @@ switch:
 	$(PYTHON) -m shale_stack switch --cell npn13g2 --nx 1,4,10 \
 		--json design/switch_npn13g2.json --drift --csv design/drift_npn13g2.csv \
 		--plot doc/drift_npn13g2.png
+
+# The solver's proposal, for comparison with the committed design file; size never
+# writes into design/.
+size:
+	$(PYTHON) -m shale_stack size --f0 45e9 --vcc 1.5 --stack 2 --rload auto \
+		--out build/size/stack_pa.toml
+
+# Renew the committed sweep plot and its data.
+sweep:
+	$(PYTHON) -m shale_stack sweep --rload 5:40:0.5 --out doc
 
 # signoff's verdict is the last line.
 test: pending pytest signoff

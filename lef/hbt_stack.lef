@@ -6,16 +6,16 @@ MACRO hbt_stack
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN hbt_stack 0 0 ;
-  SIZE 125.82 BY 33.2 ;
+  SIZE 124.48 BY 33.2 ;
   SYMMETRY X Y ;
   PIN OUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER TopMetal1 ;
-      RECT 75.78 17.58 98.565 24.34 ;
-      RECT 65.7 17.58 75.78 27.66 ;
-      RECT 80.065 7.46 98.565 17.58 ;
+      RECT 75.1 16.42 97.255 24.34 ;
+      RECT 63.76 16.42 75.1 27.76 ;
+      RECT 78.755 7.46 97.255 16.42 ;
     END
   END OUT
   PIN MID
@@ -23,13 +23,13 @@ MACRO hbt_stack
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 77.64 12.25 98.565 13.805 ;
-      RECT 42.715 19.88 63.64 24.34 ;
-      RECT 77.64 24.67 98.565 26.225 ;
-      RECT 77.64 5.575 98.565 7.13 ;
-      RECT 63.64 3.03 77.64 28.77 ;
-      RECT 42.715 7.46 63.64 11.92 ;
-      RECT 77.64 17.995 98.565 19.55 ;
+      RECT 76.33 12.25 97.255 13.805 ;
+      RECT 41.405 19.88 62.33 24.34 ;
+      RECT 76.33 24.67 97.255 26.225 ;
+      RECT 76.33 5.575 97.255 7.13 ;
+      RECT 62.33 3.03 76.33 28.77 ;
+      RECT 41.405 7.46 62.33 11.92 ;
+      RECT 76.33 17.995 97.255 19.55 ;
     END
   END MID
   PIN IN
@@ -37,15 +37,15 @@ MACRO hbt_stack
     USE SIGNAL ;
     PORT
       LAYER TopMetal1 ;
-      RECT 4.14 4.47 17.63 8.25 ;
-      RECT 4.14 23.55 17.63 27.33 ;
-      RECT 17.63 20.895 19.63 28.17 ;
-      RECT 19.63 23.55 33.12 27.33 ;
-      RECT 4.14 17.115 33.12 20.895 ;
-      RECT 17.63 14.685 19.63 17.115 ;
-      RECT 4.14 10.905 33.12 14.685 ;
-      RECT 19.63 4.47 33.12 8.25 ;
-      RECT 17.63 3.63 19.63 10.905 ;
+      RECT 4.115 4.47 16.975 8.25 ;
+      RECT 4.115 23.55 16.975 27.33 ;
+      RECT 16.975 20.895 18.975 28.17 ;
+      RECT 18.975 23.55 31.835 27.33 ;
+      RECT 4.115 17.115 31.835 20.895 ;
+      RECT 16.975 14.685 18.975 17.115 ;
+      RECT 4.115 10.905 31.835 14.685 ;
+      RECT 18.975 4.47 31.835 8.25 ;
+      RECT 16.975 3.63 18.975 10.905 ;
     END
   END IN
   PIN B1
@@ -53,7 +53,7 @@ MACRO hbt_stack
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 38.29 3.03 39.29 28.77 ;
+      RECT 36.98 3.03 37.98 28.77 ;
     END
   END B1
   PIN B2
@@ -61,8 +61,8 @@ MACRO hbt_stack
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-      RECT 101.99 3.03 102.99 29.77 ;
-      RECT 101.99 29.77 120.71 30.17 ;
+      RECT 100.68 3.03 101.68 29.77 ;
+      RECT 100.68 29.77 119.37 30.17 ;
     END
   END B2
   PIN VCC
@@ -70,7 +70,7 @@ MACRO hbt_stack
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 122.11 24.36 122.57 25.26 ;
+      RECT 120.77 25.96 121.23 26.86 ;
     END
   END VCC
   PIN GND
@@ -78,222 +78,222 @@ MACRO hbt_stack
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 120.25 1.03 120.71 8.16 ;
+      RECT 118.91 1.03 119.37 18.82 ;
       RECT 0.03 1.03 1.03 32.17 ;
-      RECT 112.05 30.97 114.05 32.17 ;
-      RECT 0.03 32.17 124.79 33.17 ;
-      RECT 124.79 1.03 125.79 33.17 ;
-      RECT 0.03 0.03 125.79 1.03 ;
+      RECT 110.725 30.97 112.725 32.17 ;
+      RECT 0.03 32.17 123.45 33.17 ;
+      RECT 123.45 1.03 124.45 33.17 ;
+      RECT 0.03 0.03 124.45 1.03 ;
       LAYER TopMetal1 ;
-      RECT 68.22 4.06 73.26 9.1 ;
-      RECT 40.49 3.03 62.64 4.06 ;
-      RECT 40.49 4.06 68.22 6.58 ;
-      RECT 40.49 6.58 62.64 28.77 ;
+      RECT 66.28 4.3 72.58 10.6 ;
+      RECT 39.18 3.03 61.33 4.3 ;
+      RECT 39.18 4.3 66.28 7.45 ;
+      RECT 39.18 7.45 61.33 28.77 ;
     END
   END GND
   OBS
       LAYER Metal1 ;
-      RECT 40.29 17.52 61.265 17.76 ;
-      RECT 35.43 17.44 40.29 17.84 ;
-      RECT 34.23 17.04 35.43 18.24 ;
-      RECT 80.015 17.52 100.99 17.76 ;
-      RECT 100.99 17.44 105.85 17.84 ;
-      RECT 105.85 17.04 107.05 18.24 ;
-      RECT 101.99 19 104.65 19.4 ;
-      RECT 80.64 17.995 81.34 19.55 ;
-      RECT 82.49 17.995 83.19 19.55 ;
-      RECT 84.34 17.995 85.04 19.55 ;
-      RECT 86.19 17.995 86.89 19.55 ;
-      RECT 88.04 17.995 88.74 19.55 ;
-      RECT 89.89 17.995 90.59 19.55 ;
-      RECT 91.74 17.995 92.44 19.55 ;
-      RECT 93.59 17.995 94.29 19.55 ;
-      RECT 95.44 17.995 96.14 19.55 ;
-      RECT 97.29 17.995 97.99 19.55 ;
-      RECT 80.065 19.8 98.565 24.42 ;
-      RECT 101.99 24.82 104.65 25.22 ;
-      RECT 80.64 24.67 81.34 26.225 ;
-      RECT 82.49 24.67 83.19 26.225 ;
-      RECT 84.34 24.67 85.04 26.225 ;
-      RECT 86.19 24.67 86.89 26.225 ;
-      RECT 88.04 24.67 88.74 26.225 ;
-      RECT 89.89 24.67 90.59 26.225 ;
-      RECT 91.74 24.67 92.44 26.225 ;
-      RECT 93.59 24.67 94.29 26.225 ;
-      RECT 95.44 24.67 96.14 26.225 ;
-      RECT 97.29 24.67 97.99 26.225 ;
-      RECT 80.015 26.46 100.99 26.7 ;
-      RECT 100.99 26.38 105.85 26.78 ;
-      RECT 105.85 25.98 107.05 27.18 ;
-      RECT 120.25 27.62 122.57 27.92 ;
-      RECT 120.25 27.92 120.71 30.17 ;
-      RECT 36.63 19 39.29 19.4 ;
-      RECT 43.29 24.67 43.99 26.225 ;
-      RECT 45.14 24.67 45.84 26.225 ;
-      RECT 46.99 24.67 47.69 26.225 ;
-      RECT 48.84 24.67 49.54 26.225 ;
-      RECT 50.69 24.67 51.39 26.225 ;
-      RECT 52.54 24.67 53.24 26.225 ;
-      RECT 54.39 24.67 55.09 26.225 ;
-      RECT 56.24 24.67 56.94 26.225 ;
-      RECT 58.09 24.67 58.79 26.225 ;
-      RECT 59.94 24.67 60.64 26.225 ;
-      RECT 43.29 17.995 43.99 19.55 ;
-      RECT 45.14 17.995 45.84 19.55 ;
-      RECT 46.99 17.995 47.69 19.55 ;
-      RECT 48.84 17.995 49.54 19.55 ;
-      RECT 50.69 17.995 51.39 19.55 ;
-      RECT 52.54 17.995 53.24 19.55 ;
-      RECT 54.39 17.995 55.09 19.55 ;
-      RECT 56.24 17.995 56.94 19.55 ;
-      RECT 58.09 17.995 58.79 19.55 ;
-      RECT 42.715 19.8 64.64 24.42 ;
-      RECT 40.29 26.46 61.265 26.7 ;
-      RECT 35.43 26.38 40.29 26.78 ;
-      RECT 34.23 25.98 35.43 27.18 ;
-      RECT 59.94 17.995 60.64 19.55 ;
-      RECT 36.63 24.82 39.29 25.22 ;
-      RECT 36.63 6.58 39.29 6.98 ;
-      RECT 43.29 5.575 43.99 7.13 ;
-      RECT 45.14 5.575 45.84 7.13 ;
-      RECT 46.99 5.575 47.69 7.13 ;
-      RECT 48.84 5.575 49.54 7.13 ;
-      RECT 50.69 5.575 51.39 7.13 ;
-      RECT 52.54 5.575 53.24 7.13 ;
-      RECT 54.39 5.575 55.09 7.13 ;
-      RECT 56.24 5.575 56.94 7.13 ;
-      RECT 58.09 5.575 58.79 7.13 ;
-      RECT 59.94 5.575 60.64 7.13 ;
-      RECT 42.715 7.38 64.64 12 ;
-      RECT 36.63 12.4 39.29 12.8 ;
-      RECT 43.29 12.25 43.99 13.805 ;
-      RECT 45.14 12.25 45.84 13.805 ;
-      RECT 46.99 12.25 47.69 13.805 ;
-      RECT 48.84 12.25 49.54 13.805 ;
-      RECT 50.69 12.25 51.39 13.805 ;
-      RECT 52.54 12.25 53.24 13.805 ;
-      RECT 54.39 12.25 55.09 13.805 ;
-      RECT 56.24 12.25 56.94 13.805 ;
-      RECT 58.09 12.25 58.79 13.805 ;
-      RECT 59.94 12.25 60.64 13.805 ;
-      RECT 40.29 14.04 61.265 14.28 ;
-      RECT 35.43 13.96 40.29 14.36 ;
-      RECT 34.23 13.56 35.43 14.76 ;
-      RECT 40.29 5.1 61.265 5.34 ;
-      RECT 35.43 5.02 40.29 5.42 ;
-      RECT 34.23 4.62 35.43 5.82 ;
-      RECT 101.99 6.58 104.65 6.98 ;
-      RECT 101.99 12.4 104.65 12.8 ;
-      RECT 80.64 5.575 81.34 7.13 ;
-      RECT 82.49 5.575 83.19 7.13 ;
-      RECT 84.34 5.575 85.04 7.13 ;
-      RECT 86.19 5.575 86.89 7.13 ;
-      RECT 88.04 5.575 88.74 7.13 ;
-      RECT 89.89 5.575 90.59 7.13 ;
-      RECT 91.74 5.575 92.44 7.13 ;
-      RECT 93.59 5.575 94.29 7.13 ;
-      RECT 95.44 5.575 96.14 7.13 ;
-      RECT 97.29 5.575 97.99 7.13 ;
-      RECT 80.64 12.25 81.34 13.805 ;
-      RECT 82.49 12.25 83.19 13.805 ;
-      RECT 84.34 12.25 85.04 13.805 ;
-      RECT 86.19 12.25 86.89 13.805 ;
-      RECT 88.04 12.25 88.74 13.805 ;
-      RECT 89.89 12.25 90.59 13.805 ;
-      RECT 91.74 12.25 92.44 13.805 ;
-      RECT 93.59 12.25 94.29 13.805 ;
-      RECT 95.44 12.25 96.14 13.805 ;
-      RECT 97.29 12.25 97.99 13.805 ;
-      RECT 80.015 5.1 100.99 5.34 ;
-      RECT 100.99 5.02 105.85 5.42 ;
-      RECT 105.85 4.62 107.05 5.82 ;
-      RECT 80.015 14.04 100.99 14.28 ;
-      RECT 100.99 13.96 105.85 14.36 ;
-      RECT 105.85 13.56 107.05 14.76 ;
-      RECT 80.065 7.38 98.565 12 ;
+      RECT 38.98 17.52 59.955 17.76 ;
+      RECT 34.12 17.44 38.98 17.84 ;
+      RECT 32.92 17.04 34.12 18.24 ;
+      RECT 78.705 17.52 99.68 17.76 ;
+      RECT 99.68 17.44 104.54 17.84 ;
+      RECT 104.54 17.04 105.74 18.24 ;
+      RECT 79.33 17.995 80.03 19.55 ;
+      RECT 81.18 17.995 81.88 19.55 ;
+      RECT 83.03 17.995 83.73 19.55 ;
+      RECT 84.88 17.995 85.58 19.55 ;
+      RECT 86.73 17.995 87.43 19.55 ;
+      RECT 88.58 17.995 89.28 19.55 ;
+      RECT 90.43 17.995 91.13 19.55 ;
+      RECT 92.28 17.995 92.98 19.55 ;
+      RECT 94.13 17.995 94.83 19.55 ;
+      RECT 95.98 17.995 96.68 19.55 ;
+      RECT 100.68 21 103.34 21.4 ;
+      RECT 100.68 22.82 103.34 23.22 ;
+      RECT 78.755 19.8 97.255 24.42 ;
+      RECT 79.33 24.67 80.03 26.225 ;
+      RECT 81.18 24.67 81.88 26.225 ;
+      RECT 83.03 24.67 83.73 26.225 ;
+      RECT 84.88 24.67 85.58 26.225 ;
+      RECT 86.73 24.67 87.43 26.225 ;
+      RECT 88.58 24.67 89.28 26.225 ;
+      RECT 90.43 24.67 91.13 26.225 ;
+      RECT 92.28 24.67 92.98 26.225 ;
+      RECT 94.13 24.67 94.83 26.225 ;
+      RECT 95.98 24.67 96.68 26.225 ;
+      RECT 78.705 26.46 99.68 26.7 ;
+      RECT 99.68 26.38 104.54 26.78 ;
+      RECT 104.54 25.98 105.74 27.18 ;
+      RECT 118.91 27.62 121.23 27.92 ;
+      RECT 118.91 27.92 119.37 30.17 ;
+      RECT 45.68 17.995 46.38 19.55 ;
+      RECT 41.98 24.67 42.68 26.225 ;
+      RECT 43.83 24.67 44.53 26.225 ;
+      RECT 45.68 24.67 46.38 26.225 ;
+      RECT 47.53 24.67 48.23 26.225 ;
+      RECT 49.38 24.67 50.08 26.225 ;
+      RECT 51.23 24.67 51.93 26.225 ;
+      RECT 53.08 24.67 53.78 26.225 ;
+      RECT 54.93 24.67 55.63 26.225 ;
+      RECT 56.78 24.67 57.48 26.225 ;
+      RECT 58.63 24.67 59.33 26.225 ;
+      RECT 47.53 17.995 48.23 19.55 ;
+      RECT 49.38 17.995 50.08 19.55 ;
+      RECT 51.23 17.995 51.93 19.55 ;
+      RECT 53.08 17.995 53.78 19.55 ;
+      RECT 54.93 17.995 55.63 19.55 ;
+      RECT 56.78 17.995 57.48 19.55 ;
+      RECT 58.63 17.995 59.33 19.55 ;
+      RECT 35.32 21 37.98 21.4 ;
+      RECT 41.98 17.995 42.68 19.55 ;
+      RECT 35.32 22.82 37.98 23.22 ;
+      RECT 38.98 26.46 59.955 26.7 ;
+      RECT 34.12 26.38 38.98 26.78 ;
+      RECT 32.92 25.98 34.12 27.18 ;
+      RECT 43.83 17.995 44.53 19.55 ;
+      RECT 41.405 19.8 63.33 24.42 ;
+      RECT 41.98 5.575 42.68 7.13 ;
+      RECT 43.83 5.575 44.53 7.13 ;
+      RECT 45.68 5.575 46.38 7.13 ;
+      RECT 47.53 5.575 48.23 7.13 ;
+      RECT 49.38 5.575 50.08 7.13 ;
+      RECT 51.23 5.575 51.93 7.13 ;
+      RECT 53.08 5.575 53.78 7.13 ;
+      RECT 54.93 5.575 55.63 7.13 ;
+      RECT 56.78 5.575 57.48 7.13 ;
+      RECT 58.63 5.575 59.33 7.13 ;
+      RECT 35.32 8.58 37.98 8.98 ;
+      RECT 35.32 10.4 37.98 10.8 ;
+      RECT 41.405 7.38 63.33 12 ;
+      RECT 41.98 12.25 42.68 13.805 ;
+      RECT 43.83 12.25 44.53 13.805 ;
+      RECT 45.68 12.25 46.38 13.805 ;
+      RECT 47.53 12.25 48.23 13.805 ;
+      RECT 49.38 12.25 50.08 13.805 ;
+      RECT 51.23 12.25 51.93 13.805 ;
+      RECT 53.08 12.25 53.78 13.805 ;
+      RECT 54.93 12.25 55.63 13.805 ;
+      RECT 56.78 12.25 57.48 13.805 ;
+      RECT 58.63 12.25 59.33 13.805 ;
+      RECT 38.98 14.04 59.955 14.28 ;
+      RECT 34.12 13.96 38.98 14.36 ;
+      RECT 32.92 13.56 34.12 14.76 ;
+      RECT 38.98 5.1 59.955 5.34 ;
+      RECT 34.12 5.02 38.98 5.42 ;
+      RECT 32.92 4.62 34.12 5.82 ;
+      RECT 81.18 5.575 81.88 7.13 ;
+      RECT 78.755 7.38 97.255 12 ;
+      RECT 83.03 5.575 83.73 7.13 ;
+      RECT 84.88 5.575 85.58 7.13 ;
+      RECT 86.73 5.575 87.43 7.13 ;
+      RECT 88.58 5.575 89.28 7.13 ;
+      RECT 90.43 5.575 91.13 7.13 ;
+      RECT 92.28 5.575 92.98 7.13 ;
+      RECT 94.13 5.575 94.83 7.13 ;
+      RECT 95.98 5.575 96.68 7.13 ;
+      RECT 78.705 5.1 99.68 5.34 ;
+      RECT 99.68 5.02 104.54 5.42 ;
+      RECT 104.54 4.62 105.74 5.82 ;
+      RECT 100.68 8.58 103.34 8.98 ;
+      RECT 79.33 12.25 80.03 13.805 ;
+      RECT 81.18 12.25 81.88 13.805 ;
+      RECT 83.03 12.25 83.73 13.805 ;
+      RECT 84.88 12.25 85.58 13.805 ;
+      RECT 86.73 12.25 87.43 13.805 ;
+      RECT 88.58 12.25 89.28 13.805 ;
+      RECT 90.43 12.25 91.13 13.805 ;
+      RECT 92.28 12.25 92.98 13.805 ;
+      RECT 94.13 12.25 94.83 13.805 ;
+      RECT 95.98 12.25 96.68 13.805 ;
+      RECT 79.33 5.575 80.03 7.13 ;
+      RECT 78.705 14.04 99.68 14.28 ;
+      RECT 99.68 13.96 104.54 14.36 ;
+      RECT 104.54 13.56 105.74 14.76 ;
+      RECT 100.68 10.4 103.34 10.8 ;
       LAYER Metal2 ;
-      RECT 40.49 0.03 62.64 1.03 ;
-      RECT 34.23 4.62 35.43 5.82 ;
-      RECT 105.85 4.62 107.05 5.82 ;
-      RECT 42.715 5.575 61.215 7.13 ;
-      RECT 80.065 7.46 98.565 11.92 ;
-      RECT 42.715 12.25 61.215 13.805 ;
-      RECT 34.23 13.56 35.43 14.76 ;
-      RECT 105.85 13.56 107.05 14.76 ;
-      RECT 34.23 17.04 35.43 18.24 ;
-      RECT 105.85 17.04 107.05 18.24 ;
-      RECT 42.715 17.995 61.215 19.55 ;
-      RECT 80.065 19.88 98.565 24.34 ;
-      RECT 42.715 24.67 61.215 26.225 ;
-      RECT 34.23 25.98 35.43 27.18 ;
-      RECT 105.85 25.98 107.05 27.18 ;
-      RECT 40.49 32.17 62.64 33.17 ;
-      RECT 112.05 30.97 114.05 33.17 ;
+      RECT 39.18 0.03 61.33 1.03 ;
+      RECT 32.92 4.62 34.12 5.82 ;
+      RECT 104.54 4.62 105.74 5.82 ;
+      RECT 41.405 5.575 59.905 7.13 ;
+      RECT 78.755 7.46 97.255 11.92 ;
+      RECT 41.405 12.25 59.905 13.805 ;
+      RECT 32.92 13.56 34.12 14.76 ;
+      RECT 104.54 13.56 105.74 14.76 ;
+      RECT 32.92 17.04 34.12 18.24 ;
+      RECT 104.54 17.04 105.74 18.24 ;
+      RECT 41.405 17.995 59.905 19.55 ;
+      RECT 78.755 19.88 97.255 24.34 ;
+      RECT 41.405 24.67 59.905 26.225 ;
+      RECT 32.92 25.98 34.12 27.18 ;
+      RECT 104.54 25.98 105.74 27.18 ;
+      RECT 39.18 32.17 61.33 33.17 ;
+      RECT 110.725 30.97 112.725 33.17 ;
       LAYER Metal3 ;
-      RECT 34.23 4.62 35.43 5.82 ;
-      RECT 105.85 4.62 107.05 5.82 ;
-      RECT 80.065 7.46 98.565 11.92 ;
-      RECT 34.23 13.56 35.43 14.76 ;
-      RECT 105.85 13.56 107.05 14.76 ;
-      RECT 34.23 17.04 35.43 18.24 ;
-      RECT 105.85 17.04 107.05 18.24 ;
-      RECT 80.065 19.88 98.565 24.34 ;
-      RECT 34.23 25.98 35.43 27.18 ;
-      RECT 105.85 25.98 107.05 27.18 ;
-      RECT 77.64 12.25 98.565 13.805 ;
-      RECT 77.64 24.67 98.565 26.225 ;
-      RECT 77.64 5.575 98.565 7.13 ;
-      RECT 63.84 3.03 77.64 28.77 ;
-      RECT 77.64 17.995 98.565 19.55 ;
-      RECT 40.49 0.03 62.64 33.17 ;
-      RECT 112.05 30.97 114.05 33.17 ;
+      RECT 32.92 4.62 34.12 5.82 ;
+      RECT 104.54 4.62 105.74 5.82 ;
+      RECT 78.755 7.46 97.255 11.92 ;
+      RECT 32.92 13.56 34.12 14.76 ;
+      RECT 104.54 13.56 105.74 14.76 ;
+      RECT 32.92 17.04 34.12 18.24 ;
+      RECT 104.54 17.04 105.74 18.24 ;
+      RECT 78.755 19.88 97.255 24.34 ;
+      RECT 32.92 25.98 34.12 27.18 ;
+      RECT 104.54 25.98 105.74 27.18 ;
+      RECT 76.33 12.25 97.255 13.805 ;
+      RECT 76.33 24.67 97.255 26.225 ;
+      RECT 76.33 5.575 97.255 7.13 ;
+      RECT 62.53 3.03 76.33 28.77 ;
+      RECT 76.33 17.995 97.255 19.55 ;
+      RECT 39.18 0.03 61.33 33.17 ;
+      RECT 110.725 30.97 112.725 33.17 ;
       LAYER Metal4 ;
-      RECT 34.23 4.62 35.43 5.82 ;
-      RECT 105.85 4.62 107.05 5.82 ;
-      RECT 80.065 7.46 98.565 11.92 ;
-      RECT 34.23 13.56 35.43 14.76 ;
-      RECT 105.85 13.56 107.05 14.76 ;
-      RECT 34.23 17.04 35.43 18.24 ;
-      RECT 105.85 17.04 107.05 18.24 ;
-      RECT 80.065 19.88 98.565 24.34 ;
-      RECT 34.23 25.98 35.43 27.18 ;
-      RECT 105.85 25.98 107.05 27.18 ;
-      RECT 63.84 3.03 77.64 28.77 ;
-      RECT 40.49 0.03 62.64 33.17 ;
-      RECT 112.05 30.97 114.05 33.17 ;
+      RECT 32.92 4.62 34.12 5.82 ;
+      RECT 104.54 4.62 105.74 5.82 ;
+      RECT 78.755 7.46 97.255 11.92 ;
+      RECT 32.92 13.56 34.12 14.76 ;
+      RECT 104.54 13.56 105.74 14.76 ;
+      RECT 32.92 17.04 34.12 18.24 ;
+      RECT 104.54 17.04 105.74 18.24 ;
+      RECT 78.755 19.88 97.255 24.34 ;
+      RECT 32.92 25.98 34.12 27.18 ;
+      RECT 104.54 25.98 105.74 27.18 ;
+      RECT 62.53 3.03 76.33 28.77 ;
+      RECT 39.18 0.03 61.33 33.17 ;
+      RECT 110.725 30.97 112.725 33.17 ;
       LAYER Metal5 ;
-      RECT 34.23 4.62 35.43 6.96 ;
-      RECT 3.03 3.56 34.23 9.16 ;
-      RECT 107.05 3.56 119.05 9.16 ;
-      RECT 105.85 4.62 107.05 6.96 ;
-      RECT 67.49 3.33 73.99 9.83 ;
-      RECT 80.065 7.46 98.565 11.92 ;
-      RECT 3.03 9.995 34.23 15.595 ;
-      RECT 34.23 12.195 35.43 14.76 ;
-      RECT 105.85 12.195 107.05 14.76 ;
-      RECT 107.05 9.995 119.05 15.595 ;
-      RECT 34.23 17.04 35.43 19.605 ;
-      RECT 3.03 16.205 34.23 21.805 ;
-      RECT 107.05 16.205 119.05 21.805 ;
-      RECT 105.85 17.04 107.05 19.605 ;
-      RECT 80.065 19.88 98.565 24.34 ;
-      RECT 3.03 22.64 34.23 28.24 ;
-      RECT 34.23 24.84 35.43 27.18 ;
-      RECT 105.85 24.84 107.05 27.18 ;
-      RECT 107.05 22.64 119.05 28.24 ;
-      RECT 64.89 16.77 76.59 28.47 ;
-      RECT 40.49 3.03 62.64 28.77 ;
-      RECT 112.05 30.97 114.05 33.17 ;
+      RECT 32.92 4.62 34.12 6.96 ;
+      RECT 3.03 3.56 32.92 9.16 ;
+      RECT 105.74 3.56 117.71 9.16 ;
+      RECT 104.54 4.62 105.74 6.96 ;
+      RECT 65.31 3.33 73.55 11.57 ;
+      RECT 78.755 7.46 97.255 11.92 ;
+      RECT 3.03 9.995 32.92 15.595 ;
+      RECT 32.92 12.195 34.12 14.76 ;
+      RECT 104.54 12.195 105.74 14.76 ;
+      RECT 105.74 9.995 117.71 15.595 ;
+      RECT 32.92 17.04 34.12 19.605 ;
+      RECT 3.03 16.205 32.92 21.805 ;
+      RECT 105.74 16.205 117.71 21.805 ;
+      RECT 104.54 17.04 105.74 19.605 ;
+      RECT 78.755 19.88 97.255 24.34 ;
+      RECT 3.03 22.64 32.92 28.24 ;
+      RECT 32.92 24.84 34.12 27.18 ;
+      RECT 104.54 24.84 105.74 27.18 ;
+      RECT 105.74 22.64 117.71 28.24 ;
+      RECT 63.05 15.71 75.81 28.47 ;
+      RECT 39.18 3.03 61.33 28.77 ;
+      RECT 110.725 30.97 112.725 33.17 ;
       LAYER TopMetal1 ;
-      RECT 108.01 4.47 112.05 8.25 ;
-      RECT 112.05 27.33 114.05 33.17 ;
-      RECT 108.01 23.55 118.09 27.33 ;
-      RECT 108.01 17.115 112.05 20.895 ;
-      RECT 114.05 17.115 118.09 20.895 ;
-      RECT 112.05 14.685 114.05 23.55 ;
-      RECT 108.01 10.905 118.09 14.685 ;
-      RECT 114.05 4.47 118.09 8.25 ;
-      RECT 112.05 3.63 114.05 10.905 ;
+      RECT 106.685 4.47 110.725 8.25 ;
+      RECT 110.725 27.33 112.725 33.17 ;
+      RECT 106.685 23.55 116.765 27.33 ;
+      RECT 106.685 17.115 110.725 20.895 ;
+      RECT 112.725 17.115 116.765 20.895 ;
+      RECT 110.725 14.685 112.725 23.55 ;
+      RECT 106.685 10.905 116.765 14.685 ;
+      RECT 112.725 4.47 116.765 8.25 ;
+      RECT 110.725 3.63 112.725 10.905 ;
   END
 END hbt_stack
 

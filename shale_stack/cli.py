@@ -1,5 +1,7 @@
 import argparse
+import math
 import os
+import re
 import shlex
 import sys
 
@@ -10,16 +12,21 @@ from .files import OutputError, check_outputs, text_writer, write_all
 from .kit import KitError
 from .layout.hbt_stack import FloorplanError
 from .lef import LefError
+from .quantities import LoadResistance, ParameterError, SizeTarget
 from .signals import Stopped, held, ignore_from_now, raise_if_stopped
 from .spice import SpiceError
-from . import switch
+from . import sizing, sweep, switch
+from .sizing import SizeError
 from .switch import SwitchError
 
 FAILURES = (DesignError, EmitError, FloorplanError, KitError, LefError, OutputError,
-            SpiceError, SwitchError)
+            SizeError, SpiceError, SwitchError)
 
 
-STOP_NOTES = {"emit": "nothing was moved into place", "switch": "no output was written"}
+STOP_NOTES = {"emit": "nothing was moved into place", "switch": "no output was written",
+              "size": "no output was written", "sweep": "no output was written"}
+DESIGN_FOLDER = "design"
+GAIN_RANGE = (0.1, 40.0)          # dB
 
 
 class Parser(argparse.ArgumentParser):
@@ -76,6 +83,123 @@ def command_switch(arguments):
         print(f"wrote {path}")
 
 
+def number_option(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SizeError(f"--{name} {sweep.shorten(text)} is not a number") from None
+    if not math.isfinite(value):
+        raise SizeError(f"--{name} {sweep.shorten(text)} is not a finite number")
+    return value
+
+
+def size_target(arguments):
+    if not re.fullmatch(r"[0-9]+", arguments.stack.strip()):
+        raise SizeError(f"--stack {sweep.shorten(arguments.stack)} is not a whole number")
+    try:
+        return SizeTarget(f0=number_option("f0", arguments.f0),
+                          vcc=number_option("vcc", arguments.vcc),
+                          stack=int(arguments.stack))
+    except ParameterError as error:
+        raise SizeError(f"--{error}") from None
+
+
+def gain_option(text):
+    gain = number_option("gain", text)
+    if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
+        raise SizeError(f"--gain {gain:g} dB is outside {GAIN_RANGE[0]:g} to {GAIN_RANGE[1]:g} dB")
+    return gain
+
+
+def solver_inputs(arguments):
+    data = sizing.load_switch(arguments.switch)
+    drift_rows = sizing.load_drift(arguments.drift)
+    limits = sizing.load_limits(arguments.limits)
+    sources = {"switch": arguments.switch, "drift": arguments.drift, "limits": arguments.limits}
+    return data, drift_rows, limits, sources
+
+
+def refuse_design_folder(path):
+    """size proposes; the committed design file is the designer's."""
+    folder = os.path.realpath(DESIGN_FOLDER) + os.sep
+    package = os.path.join(os.path.dirname(os.path.dirname(os.path.realpath(__file__))),
+                           DESIGN_FOLDER) + os.sep
+    full = os.path.realpath(path)
+    if any(full.startswith(place) for place in (folder, package)):
+        raise OutputError(f"{path} lies in the design folder; size writes its proposal into "
+                          "build/, and the committed design file is changed by hand")
+
+
+def command_size(arguments):
+    target = size_target(arguments)
+    gain = gain_option(arguments.gain)
+    load = arguments.rload.strip().lower()
+    r = None
+    if load != "auto":
+        try:
+            r = LoadResistance(r=number_option("rload", arguments.rload)).r
+        except ParameterError as error:
+            raise SizeError(f"--rload {error.message.removeprefix('= ')}") from None
+    if arguments.out is not None:
+        check_outputs([arguments.out])
+        refuse_design_folder(arguments.out)
+    data, drift_rows, limits, sources = solver_inputs(arguments)
+    if r is None:
+        sized = sizing.auto(target, data, drift_rows, limits, gain)
+    else:
+        sized = sizing.at_load(target, r, data, drift_rows, limits, gain)
+    text = None
+    if arguments.out is not None:
+        text = sizing.proposal(sized, command_line(size_words(arguments)))
+    print(sizing.report(sized, limits, sources))
+    if text is not None:
+        with held() as stops:
+            raise_if_stopped(stops)
+            write_all([(arguments.out, text_writer(text))])
+        print(f"wrote {arguments.out}")
+
+
+def command_sweep(arguments):
+    target = size_target(arguments)
+    gain = gain_option(arguments.gain)
+    loads = sweep.parse_range(arguments.rload)
+    if os.path.lexists(arguments.out) and not os.path.isdir(arguments.out):
+        raise OutputError(f"--out {arguments.out} is not a folder")
+    outputs = [os.path.join(arguments.out, name) for name in ("sweep.csv", "sweep.png")]
+    check_outputs(outputs)
+    data, drift_rows, limits, sources = solver_inputs(arguments)
+    points = sweep.run(target, loads, data, drift_rows, limits, gain)
+    generator = command_line(sweep_words(arguments))
+    print(sweep.summary(points, limits))
+    with held() as stops:
+        raise_if_stopped(stops)
+        write_all([(outputs[0], text_writer(sweep.table_csv(points, generator))),
+                   (outputs[1], lambda path: sweep.plot(points, limits, path, generator))])
+    for path in outputs:
+        print(f"wrote {path}")
+
+
+def solver_words(arguments):
+    words = ["--f0", arguments.f0, "--vcc", arguments.vcc, "--stack", arguments.stack,
+             "--rload", arguments.rload]
+    for option, default in (("gain", str(sizing.GAIN_DB)), ("switch", SWITCH_FILE),
+                            ("drift", DRIFT_FILE), ("limits", LIMITS_FILE)):
+        if getattr(arguments, option) != default:
+            words += [f"--{option}", getattr(arguments, option)]
+    return words
+
+
+def size_words(arguments):
+    words = ["shale-stack", "size"] + solver_words(arguments)
+    if arguments.out is not None:
+        words += ["--out", arguments.out]
+    return words
+
+
+def sweep_words(arguments):
+    return ["shale-stack", "sweep"] + solver_words(arguments) + ["--out", arguments.out]
+
+
 def switch_words(arguments):
     words = ["shale-stack", "switch", "--cell", arguments.cell, "--nx", arguments.nx]
     for option in ("json", "drift", "csv", "plot"):
@@ -98,7 +222,8 @@ def parser():
     top = Parser(prog="shale-stack",
                  description="shale-stack sizes and draws a double-stacked Class-E driver "
                              "(stack_pa, IHP SG13G2, 45 GHz into 50 ohm from 1.5 V).",
-                 epilog="size and sweep are not built yet.")
+                 epilog="Data flows one way: switch writes the device figures, size and sweep "
+                        "read them, and emit draws the committed design file.")
     top.add_argument("--version", action="version", version=f"shale-stack {__version__}")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser,
                                   title="commands", metavar="COMMAND")
@@ -136,7 +261,58 @@ def parser():
     switcher.add_argument("--work", default="build/switch", metavar="FOLDER",
                           help="each run makes a folder here with one run folder per deck")
     switcher.set_defaults(run=command_switch)
+
+    sizer = commands.add_parser(
+        "size", help="size the stack from the switch figures and predict Pout and PAE",
+        description="Solve the parasitic-aware stacked Class-E sizing at one load R at the "
+                    "stack, or at the R of highest predicted PAE among those with "
+                    f"{sizing.POUT_MARGIN_DB:g} dB of Pout over the pout_sat limit (--rload "
+                    "auto). Prints the Class-E frequency limit, the current per emitter "
+                    "against ICMAX, the excess shunt capacitance and its DC-feed inductor, "
+                    "the off-state divider, the chain from Pdc to the 50 ohm load, and the "
+                    "margin against every limit that it predicts.",
+        formatter_class=argparse.ArgumentDefaultsHelpFormatter)
+    solver_options(sizer)
+    sizer.add_argument("--rload", default="auto", metavar="auto|OHMS",
+                       help="R at the stack, 0.5 to 50 ohm, or auto")
+    sizer.add_argument("--out", metavar="FILE",
+                       help="write the proposal as a design file (into build/, never design/)")
+    sizer.set_defaults(run=command_size)
+
+    sweeper = commands.add_parser(
+        "sweep", help="efficiency, PAE, Pout and the Q1 emitter count against R",
+        description="Run the size solver over a range of R at the stack and draw "
+                    "efficiency against R with the Q1 emitter count on a second axis and "
+                    "the single and stacked limits, as the stacked Class-E paper's Fig. 2, "
+                    "with Pout at 50 ohm below. Writes sweep.png and sweep.csv into --out.",
+        formatter_class=argparse.ArgumentDefaultsHelpFormatter)
+    solver_options(sweeper)
+    sweeper.add_argument("--rload", required=True, metavar="START:STOP:STEP",
+                         help="loads at the stack in ohm, STOP included, such as 5:40:1")
+    sweeper.add_argument("--out", default="build/sweep", metavar="FOLDER",
+                         help="folder for sweep.png and sweep.csv")
+    sweeper.set_defaults(run=command_sweep)
     return top
+
+
+SWITCH_FILE = "design/switch_npn13g2.json"
+DRIFT_FILE = "design/drift_npn13g2.csv"
+LIMITS_FILE = "signoff/stack_pa.limits.toml"
+
+
+def solver_options(command):
+    command.add_argument("--f0", default="45e9", metavar="HZ", help="operating frequency")
+    command.add_argument("--vcc", default="1.5", metavar="V", help="supply of the stack")
+    command.add_argument("--stack", default="2", metavar="N",
+                         help="switches in series: 2, or 1 for a plain Class-E to compare")
+    command.add_argument("--gain", default=str(sizing.GAIN_DB), metavar="DB",
+                         help="power gain assumed for the drive, with the input network")
+    command.add_argument("--switch", default=SWITCH_FILE, metavar="FILE",
+                         help="switch figures made by shale-stack switch --json")
+    command.add_argument("--drift", default=DRIFT_FILE, metavar="FILE",
+                         help="drift study made by shale-stack switch --csv")
+    command.add_argument("--limits", default=LIMITS_FILE, metavar="FILE",
+                         help="the specification, for the limits and margins")
 
 
 def main(argv=None):

@@ -13,6 +13,7 @@ CLASS_E_SHUNT = 0.1836            # C1 = 0.1836 / (omega R)
 CLASS_E_PEAK_VOLTAGE = 3.562      # of VCC
 CLASS_E_PEAK_CURRENT = 2.862      # of Idc
 
+CLASS_E_RON_LOSS = 1.365         # power lost in rON over Pout, of rON/R (ideal Class-E)
 STACK_SCALING_FACTOR = 0.87       # non-ZVS loss from CCB2, stacked Class-E paper, eq. (2)
 
 
@@ -33,6 +34,13 @@ def eta_stacked(omega, omega_switch, chi=CHI):
     """Collector efficiency limit of the double stack, stacked Class-E paper eq. (3)."""
     ratio = positive("omega", omega) / positive("omega_switch", omega_switch)
     return 1 - 2 * ratio * positive("chi", chi)
+
+
+def eta_ron(r_on, r):
+    """Collector efficiency of an ideal Class-E stage whose only loss is its switch
+    resistance r_on (the sum over a stack), the textbook 1.365 rON/R of Pout
+    (N. O. Sokal, "Class-E RF Power Amplifiers", QEX, January/February 2001)."""
+    return 1 - CLASS_E_RON_LOSS * positive("r_on", r_on) / positive("r", r)
 
 
 def omega_switch(r_on, c_off):

@@ -138,3 +138,29 @@ class StackGeometry:
 
     def __post_init__(self):
         check_ranges(self)
+
+
+@dataclass(frozen=True)
+class SizeTarget:
+    """What size solves for. The switch figures hold only for frequencies well
+    under the npn13G2's fT (300 GHz, SG13G2 Process Specification, section 3.1)."""
+    f0: float = quantity("Hz", 1e9, 150e9)
+    vcc: float = quantity("V", 0.5, 5.0)
+    stack: int = quantity("", 1, 2, integer=True)
+
+    def __post_init__(self):
+        check_ranges(self)
+
+    @property
+    def omega(self):
+        return 2 * math.pi * self.f0
+
+
+@dataclass(frozen=True)
+class LoadResistance:
+    """The resistance that the output network presents to the stack at f0. The
+    network is a low-pass L section down from the 50 ohm load."""
+    r: float = quantity("ohm", 0.5, 50.0)
+
+    def __post_init__(self):
+        check_ranges(self)

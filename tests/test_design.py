@@ -39,8 +39,12 @@ def test_bad_design_names_the_fault(name, message):
     assert str(caught.value).startswith(case(name))
 
 
-def test_override_replaces_one_value():
-    base = load(DESIGN)
+def test_override_replaces_one_value(tmp_path):
+    # the same case without its override table is the base
+    text = open(case("design_override.toml"), encoding="utf-8").read()
+    plain = tmp_path / "plain.toml"
+    plain.write_text(text.split("[override]")[0], encoding="utf-8")
+    base = load(str(plain))
     tuned = load(case("design_override.toml"))
     assert tuned.cb.w == 5.4e-6
     assert tuned.cb.l == base.cb.l
