@@ -27,8 +27,11 @@ First review
        capacitance with a finite DC-feed inductor, counting its Q = 15 loss.
      - ``equations.class_e_frequency_limit`` gives 29.5 GHz and 39.3 GHz for the stack at
        2.8 fF and 2.1 fF per emitter (``tests/test_equations.py``). With the committed switch
-       figures at Nx = 10 it is 39.4 GHz at typ, 42.8 GHz at bcs and 36.4 GHz at wcs. ``size``
-       does not exist yet (pending ``shale-stack:command:size``).
+       figures at Nx = 10 it is 39.4 GHz at typ, 42.8 GHz at bcs and 36.4 GHz at wcs.
+       ``tests/test_sizing.py::test_size_returns_a_design_at_45_ghz_with_pout_margin`` runs
+       ``size --rload auto`` on the committed figures and checks that the excess branch is
+       taken, and ``size`` prints the average and peak current per emitter against ICMAX (1.21 mA
+       and 3.47 mA for the committed design, see ``doc/size.md``).
    * - DR2
      - ``make block`` ran ``size``, which rewrote the design file, so planted faults and tuned
        values were lost.
@@ -45,23 +48,33 @@ First review
      - CB = CBE2 + 3 CBC2 from off-state values. The first cut uses 72.5 fF per Nx = 10 device
        from one typ run at VBE = -0.4 V.
      - ``tests/test_equations.py::test_cb_for_half_swing_against_charge_balance`` at
-       CBC/CBE of 0.25 and 1.5. ``balance.b2_swing_ratio`` is not written yet. The second review
-       study (case 2) measured V(B2)/V(MID) = 0.502 at typ with this CB.
+       CBC/CBE of 0.25 and 1.5. ``size`` takes CB from the off-state switch figures and prints
+       the B2 swing over MID (0.500 for the committed design) and the peak VCB of each device
+       (0.81 of BVCBO). An ac run of the committed hbt_stack in the off state gives V(B2)/V(OUT)
+       = 0.251 and V(MID)/V(OUT) = 0.506 at typ
+       (``tests/test_sizing.py::test_off_state_split_against_a_second_simulation``).
+       ``balance.b2_swing_ratio`` is not written yet.
    * - DR4
      - Constant-IC gain drift from 25 C to 75 C exceeds 1.0 dB at the usual quiescent
        densities.
      - high
-     - A unit-cell drift study comes before the bias, and ``size`` takes the lowest density
-       with at most 0.8 dB.
+     - A unit-cell drift study comes before the bias. No density reaches 0.8 dB, so ``size``
+       takes the lowest density within 0.1 dB under the 1.0 dB limit, counts its DC power and
+       fails with one line where no density fits.
      - ``shale-stack switch --drift``, committed as ``design/drift_npn13g2.csv`` (see
        ``doc/switch.md``): at typ the pair drifts 1.39 dB at 0.1 mA per emitter and at least
-       0.85 dB at 1.5 mA, and no density up to 3 mA reaches 0.8 dB. The block's row is open
-       (pending ``stack_pa:spec:gain_drift``).
+       0.85 dB at 1.5 mA, and no density up to 3 mA reaches 0.8 dB. ``size`` takes 1 mA per
+       emitter (0.886 dB), 40 mA and 60 mW at rest for the committed design
+       (``tests/test_sizing.py::test_no_density_that_fits_is_one_clear_line`` covers the
+       failure). The block's row is open (pending ``stack_pa:spec:gain_drift``).
    * - DR5
      - Pout at 50 ohm has no margin, 13.0 dBm needs R = 12.9 ohm at the stack.
      - high
      - ``size`` prints the chain from Pdc to the load and picks R for 1 dB of margin.
-     - Not written yet (pending ``shale-stack:command:size``, ``stack_pa:spec:pout_sat``).
+     - ``size`` prints the chain and picks R = 13.4 ohm for 14.51 dBm predicted (see
+       ``doc/size.md``). ``tests/test_sizing.py::test_pout_chain_at_15_ohm_against_a_hand_calculation``
+       redoes the chain by hand, and the chain reduces to the ideal Class-E formula without
+       losses. The block's row is open (pending ``stack_pa:spec:pout_sat``).
    * - DR6
      - Cap and HBT corners crossed (cap wcs with hbt bcs, and the reverse) move the VCE ratio
        to 0.82 to 0.85 or 1.17 to 1.21, and no locked corner runs that case.
@@ -74,7 +87,8 @@ First review
      - A series-R inductor model at Q = 15 drops 19 % of VCC across a choke of 5 R.
      - medium
      - Inductance with a parallel Q w0 L and a stated series DC resistance.
-     - Not written yet (pending ``shale-stack:model:inductor_q15``).
+     - ``size`` counts every inductor with a parallel Q w0 L. The bench model is not written
+       yet (pending ``shale-stack:model:inductor_q15``).
    * - DR8
      - Fault builds re-ran characterisation and sizing, and the thermal time constant eats the
        transient budget.

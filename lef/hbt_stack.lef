@@ -6,7 +6,7 @@ MACRO hbt_stack
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN hbt_stack 0 0 ;
-  SIZE 124.48 BY 33.2 ;
+  SIZE 124.98 BY 33.2 ;
   SYMMETRY X Y ;
   PIN OUT
     DIRECTION OUTPUT ;
@@ -70,7 +70,7 @@ MACRO hbt_stack
     USE POWER ;
     PORT
       LAYER Metal1 ;
-      RECT 120.77 25.96 121.23 26.86 ;
+      RECT 120.77 25.42 121.73 26.32 ;
     END
   END VCC
   PIN GND
@@ -78,12 +78,12 @@ MACRO hbt_stack
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-      RECT 118.91 1.03 119.37 18.82 ;
+      RECT 118.91 1.03 119.37 20.66 ;
       RECT 0.03 1.03 1.03 32.17 ;
       RECT 110.725 30.97 112.725 32.17 ;
-      RECT 0.03 32.17 123.45 33.17 ;
-      RECT 123.45 1.03 124.45 33.17 ;
-      RECT 0.03 0.03 124.45 1.03 ;
+      RECT 0.03 32.17 123.95 33.17 ;
+      RECT 123.95 1.03 124.95 33.17 ;
+      RECT 0.03 0.03 124.95 1.03 ;
       LAYER TopMetal1 ;
       RECT 66.28 4.3 72.58 10.6 ;
       RECT 39.18 3.03 61.33 4.3 ;
@@ -125,7 +125,7 @@ MACRO hbt_stack
       RECT 78.705 26.46 99.68 26.7 ;
       RECT 99.68 26.38 104.54 26.78 ;
       RECT 104.54 25.98 105.74 27.18 ;
-      RECT 118.91 27.62 121.23 27.92 ;
+      RECT 118.91 27.62 121.73 27.92 ;
       RECT 118.91 27.92 119.37 30.17 ;
       RECT 45.68 17.995 46.38 19.55 ;
       RECT 41.98 24.67 42.68 26.225 ;

@@ -413,14 +413,23 @@ def cap(w, l):
         raise SizeError(f"no cap_cmim for the value asked ({error})") from None
 
 
-def resistor(resistance, width=0.5e-6):
-    """rppd of a resistance at a width, by the kit model's sheet and head figures."""
-    w_eff = width + RPPD_WIDTH_GROWTH
-    length = (resistance - 2 * RPPD_HEAD / width) * w_eff / RPPD_SHEET
-    try:
-        return Rppd(w=width, l=grid(max(length, RPPD_MIN_LENGTH)))
-    except ParameterError as error:
-        raise SizeError(f"no rppd for {format_value(resistance, 'ohm')} ({error})") from None
+RPPD_WIDTHS = (0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6, 16e-6)
+
+
+def resistor(resistance):
+    """rppd of a resistance by the kit model's sheet and head figures, at the narrowest
+    width of RPPD_WIDTHS whose length is not under the kit's least."""
+    for width in RPPD_WIDTHS:
+        w_eff = width + RPPD_WIDTH_GROWTH
+        length = (resistance - 2 * RPPD_HEAD / width) * w_eff / RPPD_SHEET
+        if length >= RPPD_MIN_LENGTH:
+            try:
+                return Rppd(w=width, l=grid(length))
+            except ParameterError as error:
+                raise SizeError(f"no rppd for {format_value(resistance, 'ohm')} "
+                                f"({error})") from None
+    raise SizeError(f"no rppd up to {RPPD_WIDTHS[-1] * 1e6:g} um wide is as low as "
+                    f"{format_value(resistance, 'ohm')}")
 
 
 def grid(value):
@@ -525,9 +534,10 @@ def solve(target, r, data, drift_rows, limits, nx, gain_db=GAIN_DB):
         vbe_on = vbe_at(drift_rows, nx, 2 * idc / count)
         ib2 = idc / n2 / BETA_TYP                               # per instance, under drive
         ballast2 = resistor(VT / ib_rest)
-        vb2 = vbe_on + b * target.vcc + ib2 * ballast2.resistance
-        top, bottom, i_divider = divider(target.vcc, vb2, idc / BETA_MIN)
-        p_divider = target.vcc * i_divider
+        top, bottom, i_divider, vb2 = divider(
+            target.vcc, vbe_on + b * target.vcc + ib2 * ballast2.resistance,
+            idc / stacks / BETA_TYP, idc / stacks / BETA_MIN)
+        p_divider = stacks * target.vcc * i_divider
         v_peak = equations.CLASS_E_PEAK_VOLTAGE * target.vcc
         swing = v_peak - target.vcc
         vce1 = m * target.vcc + m * swing
@@ -579,20 +589,23 @@ def series(a, b):
     return a * b / (a + b)
 
 
-def divider(vcc, v_node, i_base):
-    """rppd pair from VCC to the node and the node to ground.
+def divider(vcc, v_node, i_typical, i_most):
+    """rppd pair from VCC to the node and the node to ground, and the node voltage
+    as drawn at the typical base current.
 
-    Its Thevenin resistance drops DIVIDER_DROOP at the base current, and the
-    open-circuit voltage sits that much above the node.
+    Its source resistance drops DIVIDER_DROOP at the largest base current (least
+    beta), and its open-circuit voltage sits above the node by the typical drop.
     """
-    if not 0 < v_node + DIVIDER_DROOP < vcc:
+    r_th = DIVIDER_DROOP / i_most
+    ratio = (v_node + i_typical * r_th) / vcc
+    if not 0 < ratio < 1:
         raise SizeError(f"the Q2 base needs {v_node:.3f} V, which a divider from "
                         f"VCC = {vcc:g} V cannot give with {DIVIDER_DROOP * 1e3:g} mV of droop")
-    r_th = DIVIDER_DROOP / i_base
-    ratio = (v_node + DIVIDER_DROOP) / vcc
     top = resistor(r_th / ratio)
     bottom = resistor(r_th / (1 - ratio))
-    return top, bottom, vcc / (top.resistance + bottom.resistance)
+    total = top.resistance + bottom.resistance
+    drawn = (vcc * bottom.resistance - i_typical * top.resistance * bottom.resistance) / total
+    return top, bottom, vcc / total, drawn
 
 
 # PICKS

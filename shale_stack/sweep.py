@@ -25,7 +25,8 @@ def parse_range(text):
         try:
             LoadResistance(r=value)
         except ParameterError as error:
-            raise SizeError(f"--rload {shorten(text)}: {error}") from None
+            raise SizeError(f"--rload {shorten(text)}: {error.message.removeprefix('= ')}") \
+                from None
     count = int(math.floor((stop - start) / step + 1e-9)) + 1
     if count > MAX_POINTS:
         raise SizeError(f"--rload {shorten(text)} gives {count} loads, more than {MAX_POINTS}")

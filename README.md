@@ -16,6 +16,8 @@ The machine needs:
 make block      # install the package into .venv and emit every view into build/
 make test       # print the open items, run pytest, then signoff run signoff/stack_pa.toml
 make switch     # renew the committed switch figures and drift study
+make size       # the solver's proposal, into build/size/stack_pa.toml
+make sweep      # renew the committed sweep plot doc/sweep.png and its data doc/sweep.csv
 ```
 
 `make block` only emits. It never re-sizes, so it leaves `design/stack_pa.toml` as committed. pip is given a copy of the sources to build from, so it leaves no setuptools output (`build/lib`, `build/bdist.*`) beside the views and no `*.egg-info` folder in the tree. `make lef` copies a fresh abstract over the committed `lef/hbt_stack.lef`, which signoff compares with the built one. The last line that `make test` prints is signoff's verdict.
@@ -33,7 +35,14 @@ shale-stack switch --cell npn13g2 --nx 1,4,10 --json design/switch_npn13g2.json 
     --drift --csv design/drift_npn13g2.csv --plot doc/drift_npn13g2.png
 ```
 
-`switch` runs ngspice (which must be on `PATH`) on the kit's npn13G2 at cornerHBT typ, bcs and wcs, one deck and one thread per corner in its own folder under `--work` (default `build/switch`), and prints rON, COFF, CBE, CBC and omega_switch per emitter with the run conditions and the Class-E efficiency limits at 45 GHz. `--drift` adds the gain drift of a Q1/Q2 pair at constant collector current from 25 C to 75 C against the quiescent current per emitter. The committed figures and their reading are in `doc/switch.md`. A bad argument, an output that cannot be written, and an ngspice run that fails or prints a missing, garbled or implausible figure give one line on stderr and exit status 2, and no output file is written or changed. The outputs are written together at the end, all or none. Ctrl-C, SIGTERM or SIGHUP end the ngspice runs and the command (exit status 128 plus the signal number) without writing any output. The `size` and `sweep` commands are not built yet.
+`switch` runs ngspice (which must be on `PATH`) on the kit's npn13G2 at cornerHBT typ, bcs and wcs, one deck and one thread per corner in its own folder under `--work` (default `build/switch`), and prints rON, COFF, CBE, CBC and omega_switch per emitter with the run conditions and the Class-E efficiency limits at 45 GHz. `--drift` adds the gain drift of a Q1/Q2 pair at constant collector current from 25 C to 75 C against the quiescent current per emitter. The committed figures and their reading are in `doc/switch.md`. A bad argument, an output that cannot be written, and an ngspice run that fails or prints a missing, garbled or implausible figure give one line on stderr and exit status 2, and no output file is written or changed. The outputs are written together at the end, all or none. Ctrl-C, SIGTERM or SIGHUP end the ngspice runs and the command (exit status 128 plus the signal number) without writing any output.
+
+```
+shale-stack size --f0 45e9 --vcc 1.5 --stack 2 --rload auto --out build/size/stack_pa.toml
+shale-stack sweep --rload 5:40:0.5 --out doc
+```
+
+`size` reads the committed switch figures, the drift study and the limits of the specification, and solves the stack at one load R at the stack (`--rload OHMS`, 0.5 to 50 ohm) or at the R of highest predicted PAE among those that give 1 dB of Pout over the pout_sat limit (`--rload auto`). It prints the Class-E frequency limit, the current per emitter against ICMAX, the excess shunt capacitance and the DC-feed inductor that tunes it out, the off-state divider, the design as drawn (counts, cap_cmim and rppd sizes, bias voltages), the lumped networks, the chain from the supply to the 50 ohm load with chi and with the textbook rON loss side by side, and the margin against every limit that it predicts. `--out` writes the proposal as a design file, and never into `design/`. `--stack 1` solves a plain Class-E stage for comparison. `sweep` runs the same solver over a range of R and writes `sweep.png` (efficiency and PAE against R with the Q1 emitter count on a second axis and both limits drawn, and Pout below) and `sweep.csv` into `--out`. A bad argument, a range that is not START:STOP:STEP with STOP not under START and a positive step, a missing or garbled input file, and a target that nothing meets give one line on stderr and exit status 2, and nothing is written. The method, its assumptions and the committed results are in `doc/size.md`.
 
 ## Sign-off
 
