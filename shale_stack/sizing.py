@@ -1,10 +1,3 @@
-"""The parasitic-aware stacked Class-E solver behind `shale-stack size` and `sweep`.
-
-For one load resistance R at the stack output it follows the five steps of the
-plan: the Class-E frequency limit, Q1 from the peak current, the excess shunt
-capacitance at RFOUT and the DC-feed inductance that resonates it, the off-state
-divider (C12, CMID, CB), and the chain from Pdc to the 50 ohm load.
-"""
 from dataclasses import dataclass, field
 import csv
 import json
@@ -13,7 +6,7 @@ import tomllib
 
 from . import equations
 from .quantities import (CMIM_AREA_CAPACITANCE, CMIM_EDGE_CAPACITANCE, CMIM_MIN_SIDE, CapCmim,
-                         LoadResistance, NpnArray, ParameterError, Rppd, RPPD_HEAD,
+                         LoadResistance, ParameterError, Rppd, RPPD_HEAD,
                          RPPD_MIN_LENGTH, RPPD_SHEET, RPPD_WIDTH_GROWTH, SizeTarget,
                          format_value)
 from .switch import CORNERS, PLAUSIBLE, SwitchFigures
@@ -77,7 +70,8 @@ class Limits:
 def load_limits(path):
     data = read_toml(path)
     rows = {}
-    for row in data.get("spec", []) if isinstance(data.get("spec", []), list) else []:
+    spec = data.get("spec", [])
+    for row in spec if isinstance(spec, list) else []:
         if isinstance(row, dict) and row.get("name") in ROWS:
             bounds = (row.get("min"), row.get("max"))
             for bound in bounds:
@@ -572,8 +566,8 @@ def solve(target, r, data, drift_rows, limits, nx, gain_db=GAIN_DB):
     r_on = typ.ron / count * (2 if stacked else 1)
     textbook = chain(target, r, scaling_drawn, equations.eta_ron(r_on, r), c_excess, i_rest,
                      p_divider, gain_db)
-    return Sized(target=target, r=r, nx=nx, omega_switch=typ.omega_switch, n1=n1, n2=n2, stacks=stacks, x=x,
-                 cmid_ratio=cmid_ratio, c11=c11, c12=c12, cmid=cmid, cb=cb,
+    return Sized(target=target, r=r, nx=nx, omega_switch=typ.omega_switch, n1=n1, n2=n2,
+                 stacks=stacks, x=x, cmid_ratio=cmid_ratio, c11=c11, c12=c12, cmid=cmid, cb=cb,
                  coupling=coupling, ballast1=ballast1, ballast2=ballast2,
                  divider_top=top, divider_bottom=bottom, density=row.density,
                  drift=row.drift, vb1=vb1, vb2=vb2, vbe_on=vbe_on, b2_swing=b2_swing,

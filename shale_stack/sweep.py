@@ -1,5 +1,3 @@
-"""`shale-stack sweep`: the solver over a range of loads, as the stacked Class-E
-paper's Fig. 2 (efficiency against R with the device size on a second axis)."""
 import math
 import re
 
