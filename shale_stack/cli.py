@@ -87,15 +87,15 @@ def number_option(name, text):
     try:
         value = float(text)
     except ValueError:
-        raise SizeError(f"--{name} {sweep.shorten(text)} is not a number") from None
+        raise SizeError(f"--{name} {switch.shorten(text)} is not a number") from None
     if not math.isfinite(value):
-        raise SizeError(f"--{name} {sweep.shorten(text)} is not a finite number")
+        raise SizeError(f"--{name} {switch.shorten(text)} is not a finite number")
     return value
 
 
 def size_target(arguments):
     if not re.fullmatch(r"[0-9]+", arguments.stack.strip()):
-        raise SizeError(f"--stack {sweep.shorten(arguments.stack)} is not a whole number")
+        raise SizeError(f"--stack {switch.shorten(arguments.stack)} is not a whole number")
     try:
         return SizeTarget(f0=number_option("f0", arguments.f0),
                           vcc=number_option("vcc", arguments.vcc),

@@ -9,7 +9,7 @@ from .quantities import (CMIM_AREA_CAPACITANCE, CMIM_EDGE_CAPACITANCE, CMIM_MIN_
                          LoadResistance, ParameterError, Rppd, RPPD_HEAD,
                          RPPD_MIN_LENGTH, RPPD_SHEET, RPPD_WIDTH_GROWTH, SizeTarget,
                          format_value)
-from .switch import CORNERS, PLAUSIBLE, SwitchFigures
+from .switch import CORNERS, PLAUSIBLE, SwitchFigures, layout as table
 
 # NPN13G2 FIGURES OF THE SG13G2 PROCESS SPECIFICATION, SECTION 3.1 (per emitter,
 # AE = 0.07 x 0.9 um2)
@@ -88,16 +88,29 @@ def load_limits(path):
     return Limits(rows=rows, path=path)
 
 
-def read_toml(path):
+def read_input(path, hint=""):
+    """The text of an input file; a missing or unreadable one is one line."""
     try:
         with open(path, "rb") as handle:
-            return tomllib.load(handle)
+            raw = handle.read()
     except FileNotFoundError:
-        raise SizeError(f"{path}: no such file") from None
+        raise SizeError(f"{path}: no such file{hint}") from None
     except OSError as error:
         raise SizeError(f"{path}: cannot be read ({error.strerror or error})") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+    try:
+        return raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise SizeError(f"{path}: not UTF-8 text (byte {error.start})") from None
+
+
+def read_toml(path):
+    try:
+        return tomllib.loads(read_input(path))
+    except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path}: not valid TOML ({error})") from None
+
+
+MADE_BY_SWITCH = "; make it with `make switch`"
 
 
 @dataclass(frozen=True)
@@ -116,13 +129,8 @@ class SwitchData:
 
 def load_switch(path):
     try:
-        with open(path, encoding="utf-8") as handle:
-            data = json.load(handle)
-    except FileNotFoundError:
-        raise SizeError(f"{path}: no such file; make it with `make switch`") from None
-    except OSError as error:
-        raise SizeError(f"{path}: cannot be read ({error.strerror or error})") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        data = json.loads(read_input(path, MADE_BY_SWITCH))
+    except json.JSONDecodeError as error:
         raise SizeError(f"{path}: not valid JSON ({error})") from None
     try:
         f0 = number(data["conditions"]["f0"])
@@ -173,15 +181,8 @@ DRIFT_COLUMNS = ["nx", "ic_per_emitter_ma", "vbe1_25c_v", "vbe1_75c_v", "gain_25
 
 
 def load_drift(path):
-    try:
-        with open(path, encoding="utf-8", newline="") as handle:
-            lines = [line for line in handle if not line.startswith("#")]
-    except FileNotFoundError:
-        raise SizeError(f"{path}: no such file; make it with `make switch`") from None
-    except OSError as error:
-        raise SizeError(f"{path}: cannot be read ({error.strerror or error})") from None
-    except UnicodeDecodeError as error:
-        raise SizeError(f"{path}: not UTF-8 text (byte {error.start})") from None
+    lines = [line for line in read_input(path, MADE_BY_SWITCH).splitlines()
+             if not line.startswith("#")]
     table = list(csv.reader(lines))
     if not table or table[0] != DRIFT_COLUMNS:
         raise SizeError(f"{path}: the header is not {','.join(DRIFT_COLUMNS)}")
@@ -829,12 +830,6 @@ def margins(sized, limits):
         rows.append(("b2_swing_ratio", f"{sized.b2_swing:.3f}", "0.5 +/- 0.1 (project goal)",
                      f"{0.1 - abs(sized.b2_swing - 0.5):+.3f}"))
     return rows
-
-
-def table(rows):
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-                     for row in rows)
 
 
 # PROPOSAL

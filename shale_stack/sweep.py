@@ -4,6 +4,7 @@ import re
 from . import equations
 from .quantities import LoadResistance, ParameterError
 from .sizing import GAIN_DB, LOAD, POUT_MARGIN_DB, SizeError, at_load, dbm
+from .switch import layout, shorten
 
 MAX_POINTS = 2000
 NUMBER = r"[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?"
@@ -29,11 +30,6 @@ def parse_range(text):
     if count > MAX_POINTS:
         raise SizeError(f"--rload {shorten(text)} gives {count} loads, more than {MAX_POINTS}")
     return [round(start + index * step, 9) for index in range(count)]
-
-
-def shorten(text, size=40):
-    text = repr(text)
-    return text if len(text) <= size else text[:size - 4] + "...'"
 
 
 def run(target, loads, data, drift_rows, limits, gain_db=GAIN_DB):
@@ -120,7 +116,6 @@ def plot(points, limits, path, generator):
 
 
 def summary(points, limits):
-    from .sizing import table
     wanted = limits.low("pout_sat") + POUT_MARGIN_DB
     rows = [("R", "Q1", "Pout", "PAE", "Pout/Pdc", "peak IC per emitter", "")]
     for p in points:
@@ -128,5 +123,5 @@ def summary(points, limits):
                      f"{p.chain.pae * 100:.1f} %", f"{p.chain.efficiency * 100:.1f} %",
                      f"{p.ic_peak * 1e3:.2f} mA",
                      "margin" if dbm(p.chain.pout) >= wanted - 1e-9 else ""))
-    return table(rows) + (f"\nmargin: Pout at least {wanted:g} dBm, {POUT_MARGIN_DB:g} dB over "
+    return layout(rows) + (f"\nmargin: Pout at least {wanted:g} dBm, {POUT_MARGIN_DB:g} dB over "
                           "the pout_sat limit")
