@@ -266,6 +266,8 @@ class Sized:
     b2_swing: float               # Q2 base swing over MID swing, off state
     mid_share: float              # MID swing over OUT swing, off state, typ
     b2_share: float               # Q2 base swing over OUT swing
+    mid_rest: float               # V, MID with no drive
+    vbe_rest: float               # V, Q1 and Q2 VBE at the quiescent IC, 25 C
     vce_ratios: dict              # corner: off-state VCE2/VCE1
     vcb: dict                     # device: peak VCB over BVCBO
     idc: float                    # A, average stack current under drive
@@ -533,9 +535,15 @@ def solve(target, r, data, drift_rows, limits, nx, gain_db=GAIN_DB):
             target.vcc, vbe_on + b * target.vcc + ib2 * ballast2.resistance,
             idc / stacks / BETA_TYP, idc / stacks / BETA_MIN)
         p_divider = stacks * target.vcc * i_divider
+        # at rest Q2 is a cascode, so MID sits a quiescent VBE under its base
+        ib2_rest = row.density * count / stacks / BETA_TYP
+        b2_rest = (target.vcc * bottom.resistance - ib2_rest * top.resistance
+                   * bottom.resistance) / (top.resistance + bottom.resistance)
+        mid_rest = b2_rest - ib_rest * ballast2.resistance - row.vbe_cold
         v_peak = equations.CLASS_E_PEAK_VOLTAGE * target.vcc
         swing = v_peak - target.vcc
         vce1 = m * target.vcc + m * swing
+        ratios["tt, MID at its rest level"] = vce_ratio((mid_rest + m * swing) / v_peak)
         vcb = {"Q1": (vce1 - VBE_OFF) / BVCBO,
                "Q2": (v_peak - (vb2 - ib2 * ballast2.resistance + b * swing)) / BVCBO}
         c_rfout = (count * (typ.ccs + (1 - b) * typ.cbc)
@@ -543,6 +551,7 @@ def solve(target, r, data, drift_rows, limits, nx, gain_db=GAIN_DB):
     else:
         cmid = c12 = cb = ballast2 = top = bottom = None
         x, scaling_drawn, b2_swing, vb2, vbe_on, p_divider = 0.0, 1.0, 0.0, 0.0, 0.0, 0.0
+        mid_rest = 0.0
         m, b = 1.0, 0.0
         ratios = {}
         v_peak = equations.CLASS_E_PEAK_VOLTAGE * target.vcc
@@ -572,7 +581,8 @@ def solve(target, r, data, drift_rows, limits, nx, gain_db=GAIN_DB):
                  coupling=coupling, ballast1=ballast1, ballast2=ballast2,
                  divider_top=top, divider_bottom=bottom, density=row.density,
                  drift=row.drift, vb1=vb1, vb2=vb2, vbe_on=vbe_on, b2_swing=b2_swing,
-                 mid_share=m, b2_share=b,
+                 mid_share=m, b2_share=b, mid_rest=mid_rest,
+                 vbe_rest=row.vbe_cold,
                  vce_ratios=ratios, vcb=vcb, idc=idc,
                  i_peak=equations.CLASS_E_PEAK_CURRENT * idc, chain=power,
                  chain_textbook=textbook,
@@ -744,6 +754,10 @@ def report(sized, limits, sources, gain_source=GAIN_SOURCE):
     if stacked:
         rows.append(("VB2 at B2", f"{sized.vb2:.3f} V", f"VBE on ({sized.vbe_on:.3f} V) "
                      f"+ {sized.b2_share:.3f} VCC + ballast drop"))
+    if stacked:
+        rows.append(("MID at rest", f"{sized.mid_rest:.3f} V", "B2 less the ballast drop and "
+                     f"VBE2 at the quiescent IC; Q1's VCB at rest "
+                     f"{sized.mid_rest - sized.vbe_rest:+.3f} V"))
     rows.append(("quiescent IC", f"{sized.density * 1e3:g} mA per emitter",
                  f"{sized.density * sized.emitters1 * 1e3:.1f} mA, {mw(c.p_rest)} at rest; "
                  f"unit-cell drift {sized.drift:.3f} dB"))
@@ -817,7 +831,8 @@ def margins(sized, limits):
     if sized.vce_ratios:
         low, high = limits.low("vce_ratio"), limits.high("vce_ratio")
         for corner, ratio in sized.vce_ratios.items():
-            rows.append((f"vce_ratio {corner}", f"{ratio:.3f} (off-state split)",
+            how = "(MID dc at rest)" if "rest" in corner else "(off-state split)"
+            rows.append((f"vce_ratio {corner}", f"{ratio:.3f} {how}",
                          f"{low:g} to {high:g}", f"{min(ratio - low, high - ratio):+.3f}"))
     bound = limits.high("gain_drift")
     rows.append(("gain_drift", f"{sized.drift:.3f} dB (unit cell)", f"<= {bound:g} dB",

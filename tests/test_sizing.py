@@ -128,6 +128,9 @@ def test_peak_vcb_and_q2_bias_against_a_hand_calculation(sized):
     assert sized.vcb["Q2"] * sizing.BVCBO == pytest.approx(3.562 * 1.5 - b2_peak, abs=0.02)
     # the divider's open-circuit voltage and source resistance
     top, bottom = sized.divider_top.resistance, sized.divider_bottom.resistance
+    # at rest the Q2 base current is 40 mA / 650, and MID sits VBE2 (0.87858 V) under the base
+    rest = (1.5 * bottom - 0.040 / 650 * top * bottom) / (top + bottom) - 0.0259 - 0.87858
+    assert sized.mid_rest == pytest.approx(rest, abs=0.002)
     loaded = (1.5 * bottom - sized.idc / 650 * top * bottom) / (top + bottom)
     assert loaded == pytest.approx(sized.vb2, abs=1e-6)
     assert top * bottom / (top + bottom) == pytest.approx(0.05 / (sized.idc / 300), rel=0.02)
