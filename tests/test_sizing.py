@@ -462,3 +462,37 @@ def test_solver_help_gives_each_option_its_default(command):
                             ("--switch", "design/switch_npn13g2.json"),
                             ("--limits", "signoff/stack_pa.limits.toml")]:
         assert option in text and f"(default: {default})" in text
+
+
+# SECOND SIMULATION OF THE REST POINT
+REST = """* rest point of the committed hbt_stack
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.temp 25
+.include {netlist}
+vout out 0 dc 1.5
+vcc vcc 0 dc 1.5
+vb1 b1 0 dc {vb1}
+vin in 0 dc 0
+x1 out mid in b1 b2 vcc 0 hbt_stack
+.control
+set num_threads=1
+op
+let mid = v(mid)
+let quiescent = -i(vout)
+print mid quiescent
+.endc
+.end
+"""
+
+
+def test_rest_point_against_a_second_simulation(built, sized, tmp_path):
+    from shale_stack import spice
+    deck = REST.format(vb1=f"{sized.vb1:.4f}",
+                       netlist=os.path.join(built, "spice", "hbt_stack.spice"))
+    values = spice.parse_values(spice.run_deck(deck, str(tmp_path), "rest"),
+                                ["mid", "quiescent"])
+    assert values["mid"] == pytest.approx(sized.mid_rest, abs=0.015)
+    # VB1 holds 1 mA per emitter within the beta spread of the ballast drop
+    assert values["quiescent"] == pytest.approx(sized.density * sized.emitters1, rel=0.1)
