@@ -1,6 +1,6 @@
 # Sizing the stack
 
-`shale-stack size` turns the committed switch figures (`design/switch_npn13g2.json`) and the drift study (`design/drift_npn13g2.csv`) into a stack design at one load resistance R at the stack, and predicts its Pout and PAE at the 50 ohm load. `design/stack_pa.toml` is its proposal for `--rload auto`, so `hbt_stack` is drawn from it. The figures below come from `make size` and `make sweep` at commit 8453f74.
+`shale-stack size` turns the committed switch figures (`design/switch_npn13g2.json`) and the drift study (`design/drift_npn13g2.csv`) into a stack design at one load resistance R at the stack, and predicts its Pout and PAE at the 50 ohm load. `design/stack_pa.toml` is its proposal for `--rload auto`, so `hbt_stack` is drawn from it. The figures below come from `make size` and `make sweep` at commit 8453f74, and the rest point of MID from `make size` at commit b219f00, which left the design file as it was.
 
 ## The committed design
 
@@ -27,6 +27,7 @@
 | PAE | 34.6 % (32.6 %) | 20 % | +14.6 points |
 | peak VCB, Q1 and Q2 | 0.808 and 0.807 of BVCBO | 0.9 | +0.09 |
 | off-state VCE ratio | 0.998 to 1.002 at the locked corners, 0.909 and 1.097 crossed | 0.8 to 1.25 | +0.11 |
+| VCE ratio with MID at its rest level (0.447 V) | 1.256 | 0.8 to 1.25 | -0.006 |
 | unit-cell gain drift | 0.886 dB at 1 mA per emitter | 1.0 dB | +0.11 dB |
 | current per emitter | 1.21 mA average, 3.47 mA peak | ICMAX 3.5 mA | |
 
@@ -62,9 +63,18 @@ The bias follows from the drift study. The quiescent density is the lowest whose
 | bcs, wcs | 0.892 | 0.909 | 0.420 | 0.423 |
 | wcs, bcs | 1.066 | 1.097 | 0.579 | 0.585 |
 
+- A DC operating point of the emitted core with B1 at 0.904 V and 25 C (the deck of `test_rest_point_against_a_second_simulation`) gives MID = 0.451 V and 38.6 mA, against 0.447 V and 40 mA from `size`.
+
+## Large-signal probe
+
+`studies/size_probe` runs the emitted core in the proposed networks (ideal capacitors, a 15 pH series input match, B1 forced) over the drive at typ. At the T/200 step that the benches are planned with, it peaks at 26.9 % PAE and 12.14 dBm with 8.7 dB of gain, and reaches 12.84 dBm at the top of the sweep. The output network passes 83.7 %, as predicted, but the core reaches only 32 % collector efficiency against 58 %, draws 34.5 mA against 48.6 mA, and splits its voltage 1.56 to 1 against Q1. The core does not switch. MID rests at 0.451 V, a quiescent VBE under the Q2 base, and stays near 0.55 V under drive, so the rest current of 1 mA per emitter and the Q2 base bias hold Q1 near saturation and Q2 takes most of the swing.
+
+The same probe found that ngspice 45 with the kit's npn13G2 gives step-dependent results with the collector-base junction forward biased. At +7 dBm Pout falls from 12.14 dBm at T/200 to 8.91 dBm at T/6400 without settling, and one device alone in hard saturation shows the same drift. The study's README gives the tables.
+
 ## Weaknesses
 
-- The prediction is optimistic against the plan's first-cut probe. That probe (not a run of this project) measured 12.80 dBm and 37.3 % PAE with the same 4 x Nx = 10 per switch and other networks, and only 41 % to 45 % of the DC power reached RFOUT, against 58 % here. The 1.5 dB of predicted Pout margin is therefore not yet shown, and the large-signal bench has to settle it.
+- The prediction misses the probe at T/200 by 2.4 dB of Pout at peak PAE and 1.7 dB at the top of the sweep, and by 7.7 points of PAE, so the 1.5 dB of predicted Pout margin does not hold on the core as sized. The largest errors are the collector efficiency, which assumes a switching stage, and the rest point, which `size` now prints but does not yet size against.
+- The transient results of this core depend on the time step (see above), so no bench figure of it can be trusted until that is resolved.
 - The gain is assumed, not predicted, and so is the input match from 50 ohm.
 - Every prediction is at typ. The frequency limit and the split are given at every corner, but the chain is not.
 - The extracted wiring capacitance at MID and OUT is not counted yet.
