@@ -74,7 +74,9 @@ First review
      - ``size`` prints the chain and picks R = 13.4 ohm for 14.51 dBm predicted (see
        ``doc/size.md``). ``tests/test_sizing.py::test_pout_chain_at_15_ohm_against_a_hand_calculation``
        redoes the chain by hand, and the chain reduces to the ideal Class-E formula without
-       losses. The block's row is open (pending ``stack_pa:spec:pout_sat``).
+       losses. The large-signal probe of the sized core (``studies/size_probe``, T/200) gives
+       12.14 dBm at peak PAE and 12.84 dBm at the top of its sweep, so the margin is not shown
+       yet. The block's row is open (pending ``stack_pa:spec:pout_sat``).
    * - DR6
      - Cap and HBT corners crossed (cap wcs with hbt bcs, and the reverse) move the VCE ratio
        to 0.82 to 0.85 or 1.17 to 1.21, and no locked corner runs that case.
