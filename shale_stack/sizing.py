@@ -181,13 +181,14 @@ DRIFT_COLUMNS = ["nx", "ic_per_emitter_ma", "vbe1_25c_v", "vbe1_75c_v", "gain_25
 
 
 def load_drift(path):
-    lines = [line for line in read_input(path, MADE_BY_SWITCH).splitlines()
-             if not line.startswith("#")]
-    table = list(csv.reader(lines))
-    if not table or table[0] != DRIFT_COLUMNS:
+    numbered = [(number, line) for number, line
+                in enumerate(read_input(path, MADE_BY_SWITCH).splitlines(), start=1)
+                if line.strip() and not line.startswith("#")]
+    table = [(number, next(csv.reader([line]), [])) for number, line in numbered]
+    if not table or table[0][1] != DRIFT_COLUMNS:
         raise SizeError(f"{path}: the header is not {','.join(DRIFT_COLUMNS)}")
     rows = []
-    for index, row in enumerate(table[1:], start=2):
+    for index, row in table[1:]:
         try:
             if len(row) != len(DRIFT_COLUMNS):
                 raise ValueError
@@ -195,7 +196,7 @@ def load_drift(path):
             if not (all(math.isfinite(v) for v in (density, vbe, drift)) and density > 0):
                 raise ValueError
         except ValueError:
-            raise SizeError(f"{path}: data row {index} is garbled ({','.join(row)})") from None
+            raise SizeError(f"{path}: line {index} is garbled ({','.join(row)})") from None
         rows.append(DriftRow(nx=nx, density=density * 1e-3, vbe_cold=vbe, drift=drift))
     if not rows:
         raise SizeError(f"{path}: no data rows")
@@ -327,7 +328,8 @@ SPLIT_CORNERS = (("tt", "typ", "typ"), ("slow_hot", "wcs", "wcs"), ("fast_cold",
 
 
 def cmid_for_skew(data, nx):
-    """Smallest CMID, as a fraction of C11, whose crossed-corner VCE ratios stay in SKEW_WINDOW.
+    """Smallest CMID, as a fraction of C11, whose VCE ratios at every corner of
+    SPLIT_CORNERS, the crossed ones included, stay in SKEW_WINDOW.
 
     Per emitter, so the count drops out. C12 follows from charge balance at MID.
     """

@@ -315,7 +315,7 @@ SIZE_CASES = [
     (["--switch", os.path.join(CASES, "switch_no_wcs_nx10.json")],
      "figures missing for wcs Nx = 10"),
     (["--drift", "no_such.csv"], "no_such.csv: no such file"),
-    (["--drift", os.path.join(CASES, "drift_garbled.csv")], "data row 27 is garbled"),
+    (["--drift", os.path.join(CASES, "drift_garbled.csv")], "drift_garbled.csv: line 29 is garbled (10,1,0.87858x"),
     (["--limits", "no_such.toml"], "no_such.toml: no such file"),
     (["--limits", os.path.join(CASES, "design_override.toml")], "the specification lacks"),
     (["--stack", "1"], "--out needs --stack 2"),

@@ -79,5 +79,6 @@ The same probe found that ngspice 45 with the kit's npn13G2 gives step-dependent
 - Every prediction is at typ. The frequency limit and the split are given at every corner, but the chain is not.
 - The extracted wiring capacitance at MID and OUT is not counted yet.
 - The switch file gives COFF less CBC as substrate capacitance, while part of it may sit between the collector and emitter of Q2, which would explain the high VCE ratio above.
+- The cap corners scale the whole cap_cmim value by 0.9 or 1.1, while the kit scales only its area term, so the crossed ratios are a little wide.
 - The peak VCB uses the ideal Class-E peak of 3.562 VCC and an off-state VBE1 of -0.4 V.
 - The quiescent current adds nothing to Pdc under drive while the Class-E current is larger, which holds only if the stage self-biases under drive.
