@@ -13,7 +13,7 @@ CLASS_E_SHUNT = 0.1836            # C1 = 0.1836 / (omega R)
 CLASS_E_PEAK_VOLTAGE = 3.562      # of VCC
 CLASS_E_PEAK_CURRENT = 2.862      # of Idc
 
-CLASS_E_RON_LOSS = 1.365         # power lost in rON over Pout, of rON/R (ideal Class-E)
+CLASS_E_RON_LOSS = 1.365          # power lost in rON over Pout, of rON/R (ideal Class-E)
 STACK_SCALING_FACTOR = 0.87       # non-ZVS loss from CCB2, stacked Class-E paper, eq. (2)
 
 
