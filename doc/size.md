@@ -53,7 +53,7 @@ The bias follows from the drift study. The quiescent density is the lowest whose
 
 - The chain at 15 ohm is redone by hand from the switch file, with the ideal split m = 1/2 and b = 1/4, and agrees within 2 %. Without losses it gives 8/(pi^2 + 4) VCC^2/R. The mean square of the ideal switch voltage is recomputed from the waveform.
 - `sweep` at 15 ohm gives the Pout that `size --rload 15` prints.
-- An ac run of the emitted `hbt_stack` in the off state (VBE = -0.4 V, MID held at 0.75 V) checks the split. The solver reads the VCE ratio 0.02 to 0.03 high.
+- An ac run of the emitted `hbt_stack` in the off state (VBE = -0.4 V, MID held at 0.75 V) checks the split. The table comes from the deck of `test_off_state_split_against_a_second_simulation` run at five cap/hbt pairs, of which the test runs three. The solver reads the VCE ratio 0.02 to 0.03 high.
 
 | corner (hbt, cap) | VCE ratio, ac run | VCE ratio, solver | B2 swing over MID, ac run | solver |
 | --- | --- | --- | --- | --- |
