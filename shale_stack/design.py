@@ -1,6 +1,7 @@
 from dataclasses import dataclass, fields
 import tomllib
 
+from .files import read_text
 from .quantities import CapCmim, NpnArray, ParameterError, Rppd, StackGeometry
 
 KIT = "ihp-sg13g2"
@@ -115,16 +116,9 @@ def parse(data):
 
 def load(path):
     try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such file") from None
-    except OSError as error:
-        raise DesignError(f"{path}: cannot be read ({error.strerror or error})") from None
+        data = tomllib.loads(read_text(path, DesignError))
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
-    except UnicodeDecodeError as error:
-        raise DesignError(f"{path}: not UTF-8 text (byte {error.start})") from None
     try:
         return parse(data)
     except DesignError as error:

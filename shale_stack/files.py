@@ -7,6 +7,22 @@ class OutputError(ValueError):
     pass
 
 
+def read_text(path, failure, hint=""):
+    """The UTF-8 text of an input file; a missing or unreadable one raises failure
+    with one line."""
+    try:
+        with open(path, "rb") as handle:
+            raw = handle.read()
+    except FileNotFoundError:
+        raise failure(f"{path}: no such file{hint}") from None
+    except OSError as error:
+        raise failure(f"{path}: cannot be read ({error.strerror or error})") from None
+    try:
+        return raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise failure(f"{path}: not UTF-8 text (byte {error.start})") from None
+
+
 def check_outputs(paths, work=None):
     """Refuse outputs that cannot be written, before any simulation runs."""
     full = [os.path.abspath(path) for path in paths if path]

@@ -5,6 +5,7 @@ import math
 import tomllib
 
 from . import equations
+from .files import read_text
 from .quantities import (CMIM_AREA_CAPACITANCE, CMIM_EDGE_CAPACITANCE, CMIM_MIN_SIDE, CapCmim,
                          LoadResistance, ParameterError, Rppd, RPPD_HEAD,
                          RPPD_MIN_LENGTH, RPPD_SHEET, RPPD_WIDTH_GROWTH, SizeTarget,
@@ -88,24 +89,9 @@ def load_limits(path):
     return Limits(rows=rows, path=path)
 
 
-def read_input(path, hint=""):
-    """The text of an input file; a missing or unreadable one is one line."""
-    try:
-        with open(path, "rb") as handle:
-            raw = handle.read()
-    except FileNotFoundError:
-        raise SizeError(f"{path}: no such file{hint}") from None
-    except OSError as error:
-        raise SizeError(f"{path}: cannot be read ({error.strerror or error})") from None
-    try:
-        return raw.decode("utf-8")
-    except UnicodeDecodeError as error:
-        raise SizeError(f"{path}: not UTF-8 text (byte {error.start})") from None
-
-
 def read_toml(path):
     try:
-        return tomllib.loads(read_input(path))
+        return tomllib.loads(read_text(path, SizeError))
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path}: not valid TOML ({error})") from None
 
@@ -129,7 +115,7 @@ class SwitchData:
 
 def load_switch(path):
     try:
-        data = json.loads(read_input(path, MADE_BY_SWITCH))
+        data = json.loads(read_text(path, SizeError, MADE_BY_SWITCH))
     except json.JSONDecodeError as error:
         raise SizeError(f"{path}: not valid JSON ({error})") from None
     try:
@@ -182,7 +168,7 @@ DRIFT_COLUMNS = ["nx", "ic_per_emitter_ma", "vbe1_25c_v", "vbe1_75c_v", "gain_25
 
 def load_drift(path):
     numbered = [(number, line) for number, line
-                in enumerate(read_input(path, MADE_BY_SWITCH).splitlines(), start=1)
+                in enumerate(read_text(path, SizeError, MADE_BY_SWITCH).splitlines(), start=1)
                 if line.strip() and not line.startswith("#")]
     table = [(number, next(csv.reader([line]), [])) for number, line in numbered]
     if not table or table[0][1] != DRIFT_COLUMNS:
@@ -646,16 +632,20 @@ def at_load(target, r, data, drift_rows, limits, gain_db=GAIN_DB):
     return best(designs, key=lambda sized: sized.chain.pae)
 
 
-def auto_range():
-    low, high, step = AUTO_RANGE
-    return [round(low + index * step, 6) for index in range(int(round((high - low) / step)) + 1)]
+def load_count(start, stop, step):
+    return int(math.floor((stop - start) / step + 1e-9)) + 1
+
+
+def load_range(start, stop, step):
+    """Loads from start to stop in steps, stop included."""
+    return [round(start + index * step, 9) for index in range(load_count(start, stop, step))]
 
 
 def auto(target, data, drift_rows, limits, gain_db=GAIN_DB, loads=None):
     """Highest predicted PAE among the loads with POUT_MARGIN_DB over the pout_sat limit."""
     wanted = limits.low("pout_sat") + POUT_MARGIN_DB
     designs = [at_load(target, r, data, drift_rows, limits, gain_db)
-               for r in (loads or auto_range())]
+               for r in (loads or load_range(*AUTO_RANGE))]
     fit = [sized for sized in designs if pout_dbm(sized) >= wanted - 1e-9]
     if not fit:
         top = best(designs, key=pout_dbm)
@@ -765,9 +755,11 @@ def report(sized, limits, sources, gain_source=GAIN_SOURCE):
                  f"unit-cell drift {sized.drift:.3f} dB"))
     if stacked:
         rows.append(("B2 swing over MID", f"{sized.b2_swing:.3f}", "off state, typ"))
+    worst, _ = worst_device(sized.vcb)
     for device, fraction in sized.vcb.items():
         rows.append((f"peak VCB {device}", f"{fraction * BVCBO:.2f} V",
-                     f"{fraction:.3f} of BVCBO"))
+                     f"{fraction:.3f} of BVCBO" + (", nearest breakdown" if device == worst
+                                                    else "")))
     rows.append(("R at the stack", f"{sized.r:g} ohm", f"L section from {LOAD:g} ohm, "
                  f"Q = {n.q_match:.2f}"))
     lines += [table(rows), ""]

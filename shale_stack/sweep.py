@@ -1,9 +1,9 @@
-import math
 import re
 
 from . import equations
 from .quantities import LoadResistance, ParameterError
-from .sizing import GAIN_DB, LOAD, POUT_MARGIN_DB, SizeError, at_load, dbm
+from .sizing import (GAIN_DB, LOAD, POUT_MARGIN_DB, SizeError, at_load, dbm, load_count,
+                     load_range)
 from .switch import layout, shorten
 
 MAX_POINTS = 2000
@@ -26,10 +26,10 @@ def parse_range(text):
         except ParameterError as error:
             raise SizeError(f"--rload {shorten(text)}: {error.message.removeprefix('= ')}") \
                 from None
-    count = int(math.floor((stop - start) / step + 1e-9)) + 1
+    count = load_count(start, stop, step)
     if count > MAX_POINTS:
         raise SizeError(f"--rload {shorten(text)} gives {count} loads, more than {MAX_POINTS}")
-    return [round(start + index * step, 9) for index in range(count)]
+    return load_range(start, stop, step)
 
 
 def run(target, loads, data, drift_rows, limits, gain_db=GAIN_DB):

@@ -496,3 +496,18 @@ def test_rest_point_against_a_second_simulation(built, sized, tmp_path):
     assert values["mid"] == pytest.approx(sized.mid_rest, abs=0.015)
     # VB1 holds 1 mA per emitter within the beta spread of the ballast drop
     assert values["quiescent"] == pytest.approx(sized.density * sized.emitters1, rel=0.1)
+
+
+def test_a_range_of_a_billion_loads_is_refused_before_it_is_built(tmp_path):
+    result = run_cli("sweep", "--rload", "0.5:50:1e-9", "--out", str(tmp_path))
+    assert result.returncode == 2 and "more than 2000" in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_the_report_names_the_device_nearest_breakdown(sized):
+    text = sizing.report(sized, sizing.load_limits(LIMITS), {"switch": "s", "drift": "d",
+                                                             "limits": "l"})
+    worst, _ = sizing.worst_device(sized.vcb)
+    line = next(line for line in text.splitlines() if line.startswith(f"peak VCB {worst}"))
+    assert line.endswith("nearest breakdown")
+    assert sum("nearest breakdown" in line for line in text.splitlines()) == 1
