@@ -4,6 +4,7 @@ import os
 import re
 import shlex
 import sys
+import tomllib
 
 from . import __version__
 from .design import DesignError, load
@@ -26,6 +27,7 @@ FAILURES = (DesignError, EmitError, FloorplanError, KitError, LefError, OutputEr
 STOP_NOTES = {"emit": "nothing was moved into place", "switch": "no output was written",
               "size": "no output was written", "sweep": "no output was written"}
 DESIGN_FOLDER = "design"
+PROJECT = "shale-stack"
 GAIN_RANGE = (0.1, 40.0)          # dB
 
 
@@ -111,8 +113,9 @@ def gain_option(text):
     return gain
 
 
-def solver_inputs(arguments):
+def solver_inputs(arguments, target):
     data = sizing.load_switch(arguments.switch)
+    sizing.check_frequency(data, target.f0)
     drift_rows = sizing.load_drift(arguments.drift)
     limits = sizing.load_limits(arguments.limits)
     sources = {"switch": arguments.switch, "drift": arguments.drift, "limits": arguments.limits}
@@ -120,14 +123,40 @@ def solver_inputs(arguments):
 
 
 def refuse_design_folder(path):
-    """size proposes; the committed design file is the designer's."""
-    folder = os.path.realpath(DESIGN_FOLDER) + os.sep
-    package = os.path.join(os.path.dirname(os.path.dirname(os.path.realpath(__file__))),
-                           DESIGN_FOLDER) + os.sep
+    """size proposes; the committed design file is the designer's.
+
+    The path is resolved with its links and held against the design folder of every
+    project above it, above the working folder and above this package.
+    """
     full = os.path.realpath(path)
-    if any(full.startswith(place) for place in (folder, package)):
-        raise OutputError(f"{path} lies in the design folder; size writes its proposal into "
-                          "build/, and the committed design file is changed by hand")
+    starts = (os.path.dirname(full), os.getcwd(), os.path.dirname(os.path.realpath(__file__)))
+    for folder in design_folders(starts):
+        if full.startswith(folder + os.sep):
+            raise OutputError(f"{path} lies in the design folder {folder}; size writes its "
+                              "proposal into build/, and the committed design file is "
+                              "changed by hand")
+
+
+def design_folders(starts):
+    found = set()
+    for start in starts:
+        folder = start
+        while True:
+            if is_project(folder):
+                found.add(os.path.realpath(os.path.join(folder, DESIGN_FOLDER)))
+            parent = os.path.dirname(folder)
+            if parent == folder:
+                break
+            folder = parent
+    return found
+
+
+def is_project(folder):
+    try:
+        with open(os.path.join(folder, "pyproject.toml"), "rb") as handle:
+            return tomllib.load(handle).get("project", {}).get("name") == PROJECT
+    except (OSError, ValueError, AttributeError):
+        return False
 
 
 def command_size(arguments):
@@ -143,20 +172,25 @@ def command_size(arguments):
     if arguments.out is not None:
         check_outputs([arguments.out])
         refuse_design_folder(arguments.out)
-    data, drift_rows, limits, sources = solver_inputs(arguments)
+    data, drift_rows, limits, sources = solver_inputs(arguments, target)
     if r is None:
         sized = sizing.auto(target, data, drift_rows, limits, gain)
     else:
         sized = sizing.at_load(target, r, data, drift_rows, limits, gain)
+    rows = sizing.margins(sized, limits)
+    missing = sizing.missed(rows)
     text = None
     if arguments.out is not None:
-        text = sizing.proposal(sized, command_line(size_words(arguments)))
+        text = sizing.proposal(sized, command_line(size_words(arguments)), missing)
     print(sizing.report(sized, limits, sources))
     if text is not None:
         with held() as stops:
             raise_if_stopped(stops)
             write_all([(arguments.out, text_writer(text))])
-        print(f"wrote {arguments.out}")
+        print(f"wrote {arguments.out}" + (f", a proposal that misses {len(missing)} predicted "
+                                          "rows" if missing else ""))
+    print(sizing.verdict(rows))
+    return 1 if missing else 0
 
 
 def command_sweep(arguments):
@@ -167,7 +201,7 @@ def command_sweep(arguments):
         raise OutputError(f"--out {arguments.out} is not a folder")
     outputs = [os.path.join(arguments.out, name) for name in ("sweep.csv", "sweep.png")]
     check_outputs(outputs)
-    data, drift_rows, limits, sources = solver_inputs(arguments)
+    data, drift_rows, limits, sources = solver_inputs(arguments, target)
     points = sweep.run(target, loads, data, drift_rows, limits, gain)
     generator = command_line(sweep_words(arguments))
     print(sweep.summary(points, limits))
@@ -270,11 +304,14 @@ def parser():
                     "auto). Prints the Class-E frequency limit, the current per emitter "
                     "against ICMAX, the excess shunt capacitance and its DC-feed inductor, "
                     "the off-state divider, the chain from Pdc to the 50 ohm load, and the "
-                    "margin against every limit that it predicts.",
+                    "margin against every limit that it predicts. Exits 1 where a predicted "
+                    "row misses, after printing and writing as usual, and 2 on bad input.",
         formatter_class=argparse.ArgumentDefaultsHelpFormatter)
     solver_options(sizer)
     sizer.add_argument("--rload", default="auto", metavar="auto|OHMS",
-                       help="R at the stack, 0.5 to 50 ohm, or auto")
+                       help="R at the stack, 0.5 to 50 ohm, or auto, which weighs "
+                            f"{sizing.AUTO_RANGE[0]:g} to {sizing.AUTO_RANGE[1]:g} ohm in "
+                            f"steps of {sizing.AUTO_RANGE[2]:g} ohm")
     sizer.add_argument("--out", metavar="FILE",
                        help="write the proposal as a design file (into build/, never design/)")
     sizer.set_defaults(run=command_size)
@@ -288,7 +325,9 @@ def parser():
         formatter_class=argparse.ArgumentDefaultsHelpFormatter)
     solver_options(sweeper)
     sweeper.add_argument("--rload", required=True, metavar="START:STOP:STEP",
-                         help="loads at the stack in ohm, STOP included, such as 5:40:1")
+                         help="loads at the stack in ohm, from START in steps of STEP up to "
+                              "STOP, which is included only where a step lands on it (5:40:3 "
+                              "ends at 38); two loads at least, such as 5:40:1")
     sweeper.add_argument("--out", default="build/sweep", metavar="FOLDER",
                          help="folder for sweep.png and sweep.csv")
     sweeper.set_defaults(run=command_sweep)
@@ -306,7 +345,8 @@ def solver_options(command):
     command.add_argument("--stack", default="2", metavar="N",
                          help="switches in series: 2, or 1 for a plain Class-E to compare")
     command.add_argument("--gain", default=str(sizing.GAIN_DB), metavar="DB",
-                         help="power gain assumed for the drive, with the input network")
+                         help="power gain that sets the drive, with the input network; the "
+                              "default was measured on the landed core, not predicted")
     command.add_argument("--switch", default=SWITCH_FILE, metavar="FILE",
                          help="switch figures made by shale-stack switch --json")
     command.add_argument("--drift", default=DRIFT_FILE, metavar="FILE",
@@ -318,7 +358,7 @@ def solver_options(command):
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
-        arguments.run(arguments)
+        code = arguments.run(arguments)
     except FAILURES as error:
         say(arguments.command, error)
         return 2
@@ -328,7 +368,7 @@ def main(argv=None):
     except KeyboardInterrupt:
         say(arguments.command, "interrupted")
         return 130
-    return 0
+    return code or 0
 
 
 def run():

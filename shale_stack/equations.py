@@ -38,8 +38,13 @@ def eta_stacked(omega, omega_switch, chi=CHI):
 
 def eta_ron(r_on, r):
     """Collector efficiency of an ideal Class-E stage whose only loss is its switch
-    resistance r_on (the sum over a stack), the textbook 1.365 rON/R of Pout
-    (N. O. Sokal, "Class-E RF Power Amplifiers", QEX, January/February 2001)."""
+    resistance r_on (the sum over a stack), taken as 1 - 1.365 rON/R.
+
+    The textbook loss is 1.365 rON/R of Pout (N. O. Sokal, "Class-E RF Power
+    Amplifiers", QEX, January/February 2001), which gives 1/(1 + 1.365 rON/R). The
+    first-order form is kept because it is linear in the loss, as eq. (1) of the
+    stacked Class-E paper is, and it reads lower where rON/R is not small.
+    """
     return 1 - CLASS_E_RON_LOSS * positive("r_on", r_on) / positive("r", r)
 
 
@@ -92,16 +97,17 @@ def class_e_load(vcc, pout, omega):
                   v_peak=CLASS_E_PEAK_VOLTAGE * vcc, i_peak=CLASS_E_PEAK_CURRENT * idc)
 
 
-def class_e_frequency_limit(vcc, icmax, c_off_per_emitter, stack=1):
-    """Angular frequency above which the emitters needed for the peak current bring
-    more COFF than C1 allows, at any load.
+def class_e_frequency_limit(vcc, icmax, c_rfout_per_emitter, current_scaling=1.0):
+    """Angular frequency at which the Q1 emitters that carry the peak current at ICMAX
+    present exactly the ideal C1 at the output, at any load.
 
-    Both the emitter count at ICMAX and C1 scale as 1/R, so R drops out. In a stack
-    of n devices in series each switch may carry n C1.
+    Both the emitter count at ICMAX and C1 scale as 1/R, so R drops out.
+    c_rfout_per_emitter is what the output sees in the off state per Q1 emitter (COFF
+    for one switch), and current_scaling is the supply current over that of one ideal
+    Class-E stage at VCC and R (1 for one switch).
     """
     vcc, icmax = positive("vcc", vcc), positive("icmax", icmax)
-    c_off = positive("c_off_per_emitter", c_off_per_emitter)
-    if isinstance(stack, bool) or not isinstance(stack, int) or stack < 1:
-        raise ValueError(f"stack = {stack!r} must be a whole number of 1 or more")
+    c_rfout = positive("c_rfout_per_emitter", c_rfout_per_emitter)
+    scaling = positive("current_scaling", current_scaling)
     peak_per_volt = CLASS_E_PEAK_CURRENT * CLASS_E_LOAD      # i_peak R / VCC
-    return stack * CLASS_E_SHUNT * icmax / (peak_per_volt * vcc * c_off)
+    return CLASS_E_SHUNT * icmax / (peak_per_volt * scaling * vcc * c_rfout)

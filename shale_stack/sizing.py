@@ -27,13 +27,15 @@ CLASS_E_AC_SQUARE = 1.7446        # mean square of the switch voltage less VCC^2
 Q_INDUCTOR = 15.0                 # every lumped inductor, at f0
 LOAD = 50.0                       # ohm
 CHOKE_REACTANCE = 5.0             # of R, the feed inductor where no excess is left to tune
-GAIN_DB = 10.0                    # assumed power gain with the input network, see GAIN_SOURCE
-GAIN_SOURCE = ("assumed, the first-cut large-signal probe in the shale-stack architecture, "
-               "section Risks (10.0 dB at peak PAE with Q = 15 networks)")
+# Nothing in the switch figures predicts a large-signal gain, so the drive is set by a
+# gain measured on the landed core. The figure carries the card's step dependence.
+GAIN_DB = 8.7                     # dB, power gain with the input network, see GAIN_SOURCE
+GAIN_SOURCE = ("measured, not predicted: the size study's probe of the landed core "
+               "(studies/size_probe, ./run.sh sweep at T/200, typ) gave 8.7 dB at peak PAE")
 POUT_MARGIN_DB = 1.0              # of Pout over the pout_sat limit, for --rload auto
 DRIFT_MARGIN_DB = 0.1             # under the gain_drift limit, on the unit-cell study
 VBE_OFF = -0.4                    # V, Q1 base-emitter voltage at the peak of MID
-SKEW_WINDOW = (1 / 1.1, 1.1)      # off-state VCE ratio at the crossed corners, for CMID
+SKEW_WINDOW = (1 / 1.1, 1.1)      # off-state VCE ratio at every corner, for CMID
 CMID_STEP = 0.05                  # CMID is searched in steps of this fraction of C11
 CMID_MAX = 3.0
 CAP_CORNER = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}   # cornerCAP.lib, cap_carea
@@ -45,6 +47,8 @@ GRID = 0.01e-6                    # m, geometry rounding
 VT = 8.617e-5 * 300.15            # V at 27 C
 MAX_INSTANCES = 64                # per array, as the design file allows
 AUTO_RANGE = (1.0, 50.0, 0.1)     # ohm, the loads that --rload auto weighs
+DRIFT_TOLERANCE = 1e-3            # dB, drift column against its gain columns
+F0_TOLERANCE = 1e-6               # relative, --f0 against the switch figures
 
 # SPECIFICATION ROWS THAT SIZE PREDICTS, with the bound that it reads from the lock
 ROWS = ("pout_sat", "pae_peak", "gain_at_peak_pae", "vcb_q1", "vcb_q2", "vce_ratio",
@@ -178,15 +182,27 @@ def load_drift(path):
         try:
             if len(row) != len(DRIFT_COLUMNS):
                 raise ValueError
-            nx, density, vbe, drift = int(row[0]), float(row[1]), float(row[2]), float(row[6])
-            if not (all(math.isfinite(v) for v in (density, vbe, drift)) and density > 0):
+            nx = int(row[0])
+            density, vbe, vbe_hot, cold, hot, drift = (float(value) for value in row[1:])
+            if not (all(math.isfinite(v) for v in (density, vbe, vbe_hot, cold, hot, drift))
+                    and density > 0):
                 raise ValueError
         except ValueError:
             raise SizeError(f"{path}: line {index} is garbled ({','.join(row)})") from None
+        if abs(drift - (cold - hot)) > DRIFT_TOLERANCE:
+            raise SizeError(f"{path}: line {index} gives a drift of {drift:g} dB, while its "
+                            f"gain columns differ by {cold - hot:.4f} dB")
         rows.append(DriftRow(nx=nx, density=density * 1e-3, vbe_cold=vbe, drift=drift))
     if not rows:
         raise SizeError(f"{path}: no data rows")
     return rows
+
+
+def check_frequency(data, f0):
+    """COFF and omega_switch hold at the frequency that switch took them at."""
+    if abs(data.f0 - f0) > F0_TOLERANCE * f0:
+        raise SizeError(f"{data.path}: the switch figures were taken at "
+                        f"{format_value(data.f0, 'Hz')}, and --f0 is {format_value(f0, 'Hz')}")
 
 
 # ONE DESIGN AT ONE LOAD
@@ -262,7 +278,7 @@ class Sized:
     chain: Chain
     chain_textbook: Chain         # the same with the textbook rON loss in place of chi
     networks: Networks
-    limits_nx: dict               # corner: Class-E frequency limit in Hz
+    limits: dict                  # corner: FrequencyLimit
     notes: tuple = field(default=())
 
     @property
@@ -278,10 +294,53 @@ class Sized:
         return self.i_peak / self.emitters1
 
 
-def frequency_limits(target, data, nx):
-    return {corner: equations.class_e_frequency_limit(
-        target.vcc, ICMAX, data.at(corner, nx).coff, target.stack) / (2 * math.pi)
-        for corner, temp in CORNERS}
+@dataclass(frozen=True)
+class FrequencyLimit:
+    stage: float                  # Hz, from what RFOUT sees per Q1 emitter
+    single: float                 # Hz, one switch whose COFF alone meets C1
+    c_rfout: float                # F per Q1 emitter at RFOUT, off state
+    coff: float                   # F per emitter
+
+
+def frequency_limits(target, data, nx, cmid_ratio):
+    """Class-E frequency limit per corner, where the Q1 emitters for the peak current at
+    ICMAX bring exactly C1 at RFOUT.
+
+    For the stack, RFOUT sees CCS2, part of CBC2 and part of C12 per Q1 emitter, with the
+    divider drawn per emitter as the solver draws it, and the stack's own supply current.
+    """
+    stacked = target.stack == 2
+    limits = {}
+    for name, hbt, cap in SPLIT_CORNERS:
+        if not stacked and hbt != cap:
+            continue
+        f = data.at(hbt, nx)
+        if stacked:
+            k = CAP_CORNER[cap]
+            cmid, c12, cb = divider_per_emitter(data.at("typ", nx), cmid_ratio)
+            m, b = split_at(data, nx, 1, c12, cmid, cb, hbt, cap)
+            c_rfout = rfout_capacitance(1, f, k * c12, m, b)
+            scaling = equations.stack_pout_scaling(k * cb, f.cbe, k * c12) / 4
+        else:
+            c_rfout, scaling = f.coff, 1.0
+        stage = equations.class_e_frequency_limit(target.vcc, ICMAX, c_rfout, scaling)
+        single = equations.class_e_frequency_limit(target.vcc, ICMAX, f.coff)
+        limits[name] = FrequencyLimit(stage=stage / (2 * math.pi), single=single / (2 * math.pi),
+                                      c_rfout=c_rfout, coff=f.coff)
+    return limits
+
+
+def divider_per_emitter(typ, cmid_ratio):
+    """CMID, C12 and CB per emitter from the typ figures: C12 = CMID + C11 + CBE2/2 and
+    CB = CBE2 + 3 CBC2."""
+    cmid = cmid_ratio * typ.coff
+    return cmid, cmid + typ.coff + typ.cbe / 2, equations.cb_for_half_swing(typ.cbe, typ.cbc)
+
+
+def rfout_capacitance(emitters, figures, c12, m, b):
+    """Off-state charge at RFOUT per volt: CCS2, CBC2 against the Q2 base and C12
+    against MID."""
+    return emitters * (figures.ccs + (1 - b) * figures.cbc) + (1 - m) * c12
 
 
 def off_state_split(c12, cmid, c11, cbe2, cbc2, cb):
@@ -323,15 +382,14 @@ def cmid_for_skew(data, nx):
     steps = int(round(CMID_MAX / CMID_STEP))
     for step in range(steps + 1):
         ratio = step * CMID_STEP
-        cmid = ratio * typ.coff
-        c12 = cmid + typ.coff + typ.cbe / 2
-        cb = equations.cb_for_half_swing(typ.cbe, typ.cbc)
+        cmid, c12, cb = divider_per_emitter(typ, ratio)
         ratios = [vce_ratio(split_at(data, nx, 1, c12, cmid, cb, hbt, cap)[0])
                   for name, hbt, cap in SPLIT_CORNERS]
         if all(SKEW_WINDOW[0] <= value <= SKEW_WINDOW[1] for value in ratios):
             return ratio
     raise SizeError(f"no CMID up to {CMID_MAX:g} C11 keeps the off-state VCE ratio within "
-                    f"{SKEW_WINDOW[0]:.3f} to {SKEW_WINDOW[1]:.3f} at the crossed corners")
+                    f"{SKEW_WINDOW[0]:.3f} to {SKEW_WINDOW[1]:.3f} at all "
+                    f"{len(SPLIT_CORNERS)} corners, the crossed ones included")
 
 
 def quiescent(drift_rows, nx, limits):
@@ -466,8 +524,7 @@ def solve(target, r, data, drift_rows, limits, nx, gain_db=GAIN_DB):
     # 4. OFF-STATE DIVIDER PER EMITTER, so that the stack scaling is known first
     if stacked:
         cmid_ratio = cmid_for_skew(data, nx)
-        cb_e = equations.cb_for_half_swing(typ.cbe, typ.cbc)
-        c12_e = (1 + cmid_ratio) * typ.coff + typ.cbe / 2
+        cmid_e, c12_e, cb_e = divider_per_emitter(typ, cmid_ratio)
         scaling = equations.stack_pout_scaling(cb_e, typ.cbe, c12_e) / 4
         eta = equations.eta_stacked(omega, typ.omega_switch)
     else:
@@ -534,8 +591,7 @@ def solve(target, r, data, drift_rows, limits, nx, gain_db=GAIN_DB):
         ratios["tt, MID at its rest level"] = vce_ratio((mid_rest + m * swing) / v_peak)
         vcb = {"Q1": (vce1 - VBE_OFF) / BVCBO,
                "Q2": (v_peak - (vb2 - ib2 * ballast2.resistance + b * swing)) / BVCBO}
-        c_rfout = (count * (typ.ccs + (1 - b) * typ.cbc)
-                   + (1 - m) * c12.capacitance)
+        c_rfout = rfout_capacitance(count, typ, c12.capacitance, m, b)
     else:
         cmid = c12 = cb = ballast2 = top = bottom = None
         x, scaling_drawn, b2_swing, vb2, vbe_on, p_divider = 0.0, 1.0, 0.0, 0.0, 0.0, 0.0
@@ -574,7 +630,7 @@ def solve(target, r, data, drift_rows, limits, nx, gain_db=GAIN_DB):
                  vce_ratios=ratios, vcb=vcb, idc=idc,
                  i_peak=equations.CLASS_E_PEAK_CURRENT * idc, chain=power,
                  chain_textbook=textbook,
-                 networks=networks, limits_nx=frequency_limits(target, data, nx),
+                 networks=networks, limits=frequency_limits(target, data, nx, cmid_ratio),
                  notes=tuple(notes))
 
 
@@ -637,7 +693,7 @@ def load_count(start, stop, step):
 
 
 def load_range(start, stop, step):
-    """Loads from start to stop in steps, stop included."""
+    """Loads from start in steps up to stop, which is included where a step lands on it."""
     return [round(start + index * step, 9) for index in range(load_count(start, stop, step))]
 
 
@@ -687,17 +743,23 @@ def report(sized, limits, sources, gain_source=GAIN_SOURCE):
              f"typical and {BETA_MIN} least (SG13G2 Process Specification, section 3.1)",
              ""]
 
-    limit_text = ", ".join(f"{format_value(value, 'Hz')} {corner}"
-                           for corner, value in sized.limits_nx.items())
-    under = all(value < t.f0 for value in sized.limits_nx.values())
-    lines += [f"1. Class-E frequency limit at Nx = {sized.nx} (R drops out): {limit_text}; "
-              + (f"under {f0} at every corner, so the {'stack' if stacked else 'switch'} runs "
-                 "with excess shunt capacitance"
-                 if under else f"not under {f0} at every corner")]
+    under = all(limit.stage < t.f0 for limit in sized.limits.values())
+    what = "stack" if stacked else "switch"
+    lines += [f"1. Class-E frequency limit at Nx = {sized.nx} (R drops out), where the Q1 "
+              f"emitters for the peak current at ICMAX bring exactly C1 at RFOUT; "
+              + (f"under {f0} at every corner, so the {what} runs with excess shunt "
+                 "capacitance" if under else f"not under {f0} at every corner")]
+    rows = [("corner", "RFOUT per Q1 emitter", "limit of the stack", "COFF per emitter",
+             "limit of one switch")] if stacked else [("corner", "COFF per emitter", "limit")]
+    for corner, limit in sized.limits.items():
+        one = (f"{limit.coff * 1e15:.3f} fF", f"{limit.single / 1e9:.2f} GHz")
+        rows.append((corner, f"{limit.c_rfout * 1e15:.3f} fF", f"{limit.stage / 1e9:.2f} GHz")
+                    + one if stacked else (corner,) + one)
+    lines += [indent(table(rows))]
     lines += [f"2. Q1 from the peak current: Idc {sized.idc * 1e3:.1f} mA and peak "
               f"{sized.i_peak * 1e3:.1f} mA need {sized.emitters1} emitters "
-              f"({sized.n1} x Nx = {sized.nx}); per emitter {sized.ic_avg * 1e3:.2f} mA average "
-              f"and {sized.ic_peak * 1e3:.2f} mA peak against ICMAX {ICMAX * 1e3:g} mA"]
+              f"({sized.n1} x Nx = {sized.nx}); per emitter {sized.ic_avg * 1e3:.3f} mA average "
+              f"and {sized.ic_peak * 1e3:.3f} mA peak against ICMAX {ICMAX * 1e3:g} mA"]
     if n.c_excess > 0:
         lines += [f"3. RFOUT: the stack presents {format_value(n.c_rfout, 'F')} in the off state "
                   f"against C1 = {format_value(n.c1, 'F')}; the DC-feed inductor "
@@ -710,11 +772,12 @@ def report(sized, limits, sources, gain_source=GAIN_SOURCE):
                   f"({format_value(n.l_feed, 'H')}), losing {mw(c.p_feed)} at Q = {Q_INDUCTOR:g}"]
     if stacked:
         ratios = sized.vce_ratios
-        crossed = [ratios[name] for name, hbt, cap_corner in SPLIT_CORNERS if hbt != cap_corner]
+        split = [ratios[name] for name, hbt, cap_corner in SPLIT_CORNERS]
         lines += [f"4. off-state divider: CMID = {sized.cmid_ratio:.2f} C11 (C11 = "
-                  f"{format_value(sized.c11, 'F')}) keeps the VCE ratio at the crossed corners "
-                  f"within {SKEW_WINDOW[0]:.3f} to {SKEW_WINDOW[1]:.3f} ({min(crossed):.3f} to "
-                  f"{max(crossed):.3f}); C12 = CMID + C11 + CBE2/2, CB = CBE2 + 3 CBC2 per "
+                  f"{format_value(sized.c11, 'F')}) keeps the VCE ratio at all "
+                  f"{len(SPLIT_CORNERS)} corners within {SKEW_WINDOW[0]:.3f} to "
+                  f"{SKEW_WINDOW[1]:.3f} ({min(split):.3f} to {max(split):.3f}, the crossed "
+                  f"corners at the ends); C12 = CMID + C11 + CBE2/2, CB = CBE2 + 3 CBC2 per "
                   f"instance; x = {sized.x:.3f}, so the stack gives {c.scaling:.3f} of the ideal "
                   f"Class-E power at VCC (stacked Class-E paper, eq. (2))"]
     else:
@@ -779,7 +842,7 @@ def report(sized, limits, sources, gain_source=GAIN_SOURCE):
               "with the off-state Q1 inputs), and its match to 50 ohm is left to the bench", ""]
 
     tb = sized.chain_textbook
-    rows = [("chain", "chi (paper, eq. (3))", "textbook rON loss")]
+    rows = [("chain", "chi (paper, eq. (3))", "1 - 1.365 rON/R")]
     rows.append(("collector efficiency", pct(c.eta_collector), pct(tb.eta_collector)))
     rows.append(("supply, Class-E waveform", mw(c.p_switch_dc), mw(tb.p_switch_dc)))
     rows.append(("supply, quiescent at rest", mw(c.p_rest), mw(tb.p_rest)))
@@ -790,55 +853,96 @@ def report(sized, limits, sources, gain_source=GAIN_SOURCE):
     rows.append(("output network efficiency", pct(c.eta_output), pct(tb.eta_output)))
     rows.append(("Pout at 50 ohm", f"{mw(c.pout)} = {dbm(c.pout):.2f} dBm",
                  f"{mw(tb.pout)} = {dbm(tb.pout):.2f} dBm"))
-    rows.append(("drive at the assumed gain", mw(c.pin), mw(tb.pin)))
+    rows.append((f"drive at {c.gain_db:g} dB of gain", mw(c.pin), mw(tb.pin)))
+    rows.append(("Pout over the Class-E supply", pct(c.pout / c.p_switch_dc),
+                 pct(tb.pout / tb.p_switch_dc)))
     rows.append(("efficiency Pout/Pdc", pct(c.efficiency), pct(tb.efficiency)))
     rows.append(("PAE", pct(c.pae), pct(tb.pae)))
+    source = gain_source if c.gain_db == GAIN_DB else "given with --gain, not predicted"
     lines += [table(rows),
-              f"  the gain is {c.gain_db:g} dB, {gain_source}; the quiescent current counts "
-              "where it exceeds the Class-E current", ""]
+              f"  the gain is {c.gain_db:g} dB, {source}; the quiescent current counts "
+              "where it exceeds the Class-E current; the second column takes the collector "
+              "efficiency as 1 - 1.365 rON/R with rON of the sized switches", ""]
 
-    lines += [table(margins(sized, limits))]
+    rows = margins(sized, limits)
+    lines += [margin_table(rows)]
     lines += [f"note: {note}" for note in sized.notes]
     return "\n".join(lines)
+
+
+def indent(text, by="   "):
+    return "\n".join(by + line for line in text.splitlines())
 
 
 def pct(value):
     return f"{value * 100:.1f} %"
 
 
+@dataclass(frozen=True)
+class Margin:
+    row: str
+    predicted: str
+    limit: str
+    margin: str
+    met: bool | None              # None where size does not predict the row
+
+
 def margins(sized, limits):
     """One row per limit that size predicts, with its margin; a negative margin misses."""
     c = sized.chain
-    rows = [("row", "predicted", "limit", "margin")]
-    pout = dbm(c.pout)
-    rows.append(("pout_sat", f"{pout:.2f} dBm", f">= {limits.low('pout_sat'):g} dBm",
-                 f"{pout - limits.low('pout_sat'):+.2f} dB"))
-    pae = c.pae * 100
-    rows.append(("pae_peak", f"{pae:.1f} %", f">= {limits.low('pae_peak'):g} %",
-                 f"{pae - limits.low('pae_peak'):+.1f} points"))
-    rows.append(("gain_at_peak_pae", f"{c.gain_db:g} dB (assumed)",
-                 f">= {limits.low('gain_at_peak_pae'):g} dB", "not predicted"))
+    rows = []
+
+    def add(row, predicted, limit, margin, text):
+        rows.append(Margin(row, predicted, limit, text.format(margin), margin >= 0))
+
+    pout, low = dbm(c.pout), limits.low("pout_sat")
+    add("pout_sat", f"{pout:.2f} dBm", f">= {low:g} dBm", pout - low, "{:+.2f} dB")
+    pae, low = c.pae * 100, limits.low("pae_peak")
+    add("pae_peak", f"{pae:.1f} %", f">= {low:g} %", pae - low, "{:+.1f} points")
+    rows.append(Margin("gain_at_peak_pae", f"{c.gain_db:g} dB (not predicted)",
+                       f">= {limits.low('gain_at_peak_pae'):g} dB", "not predicted", None))
     for device, fraction in sized.vcb.items():
         name = f"vcb_{device.lower()}"
-        rows.append((name, f"{fraction:.3f}", f"<= {limits.high(name):g} of BVCBO",
-                     f"{limits.high(name) - fraction:+.3f}"))
+        high = limits.high(name)
+        add(name, f"{fraction:.3f}", f"<= {high:g} of BVCBO", high - fraction, "{:+.3f}")
     if sized.vce_ratios:
         low, high = limits.low("vce_ratio"), limits.high("vce_ratio")
         for corner, ratio in sized.vce_ratios.items():
             how = "(MID dc at rest)" if "rest" in corner else "(off-state split)"
-            rows.append((f"vce_ratio {corner}", f"{ratio:.3f} {how}",
-                         f"{low:g} to {high:g}", f"{min(ratio - low, high - ratio):+.3f}"))
+            add(f"vce_ratio {corner}", f"{ratio:.3f} {how}", f"{low:g} to {high:g}",
+                min(ratio - low, high - ratio), "{:+.3f}")
     bound = limits.high("gain_drift")
-    rows.append(("gain_drift", f"{sized.drift:.3f} dB (unit cell)", f"<= {bound:g} dB",
-                 f"{bound - sized.drift:+.3f} dB"))
-    rows.append(("ic_avg_per_emitter", f"{sized.ic_avg * 1e3:.2f} mA", f"<= ICMAX "
-                 f"{ICMAX * 1e3:g} mA", f"{(ICMAX - sized.ic_avg) * 1e3:+.2f} mA"))
-    rows.append(("ic_peak_per_emitter", f"{sized.ic_peak * 1e3:.2f} mA", f"<= ICMAX "
-                 f"{ICMAX * 1e3:g} mA (sizing rule)", f"{(ICMAX - sized.ic_peak) * 1e3:+.2f} mA"))
+    add("gain_drift", f"{sized.drift:.3f} dB (unit cell)", f"<= {bound:g} dB",
+        bound - sized.drift, "{:+.3f} dB")
+    add("ic_avg_per_emitter", f"{sized.ic_avg * 1e3:.3f} mA", f"<= ICMAX {ICMAX * 1e3:g} mA",
+        (ICMAX - sized.ic_avg) * 1e3, "{:+.3f} mA")
+    add("ic_peak_per_emitter", f"{sized.ic_peak * 1e3:.3f} mA",
+        f"<= ICMAX {ICMAX * 1e3:g} mA (sizing rule)", (ICMAX - sized.ic_peak) * 1e3,
+        "{:+.3f} mA")
     if sized.target.stack == 2:
-        rows.append(("b2_swing_ratio", f"{sized.b2_swing:.3f}", "0.5 +/- 0.1 (project goal)",
-                     f"{0.1 - abs(sized.b2_swing - 0.5):+.3f}"))
+        add("b2_swing_ratio", f"{sized.b2_swing:.3f}", "0.5 +/- 0.1 (project goal)",
+            0.1 - abs(sized.b2_swing - 0.5), "{:+.3f}")
     return rows
+
+
+def missed(rows):
+    return [row.row for row in rows if row.met is False]
+
+
+def margin_table(rows):
+    lines = [("row", "predicted", "limit", "margin", "")]
+    lines += [(row.row, row.predicted, row.limit, row.margin, "FAIL" if row.met is False else "")
+              for row in rows]
+    return table(lines)
+
+
+def verdict(rows):
+    """The last line of the report."""
+    names = missed(rows)
+    judged = sum(row.met is not None for row in rows)
+    if not names:
+        return f"size: all {judged} predicted rows are met"
+    return (f"size: {len(names)} of {judged} predicted rows missed: " + "; ".join(names))
 
 
 # PROPOSAL
@@ -850,7 +954,7 @@ def toml_pair(part):
     return f"{{w = {toml_number(part.w)}, l = {toml_number(part.l)}}}"
 
 
-def proposal(sized, generator):
+def proposal(sized, generator, missing=()):
     """The design file that the solver proposes, in the form of design/stack_pa.toml."""
     if sized.target.stack != 2:
         raise SizeError("the design file draws a double stack, so --out needs --stack 2")
@@ -867,6 +971,7 @@ def proposal(sized, generator):
         f"# {c.pae * 100:.1f} % predicted. Values are in SI base units. Hand changes go into "
         "[override], one line each",
         "# with its reason.",
+    ] + ([f"# The prediction misses: {'; '.join(missing)}."] if missing else []) + [
         "",
         'kit = "ihp-sg13g2"',
         "",

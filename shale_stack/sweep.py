@@ -11,7 +11,8 @@ NUMBER = r"[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?"
 
 
 def parse_range(text):
-    """START:STOP:STEP in ohm, STOP included; every value a plain positive number."""
+    """START:STOP:STEP in ohm, every value a plain positive number; the loads run from
+    START in steps up to STOP, which is included where a step lands on it."""
     parts = text.split(":")
     if len(parts) != 3 or not all(re.fullmatch(NUMBER, part.strip()) for part in parts):
         raise SizeError(f"--rload {shorten(text)} must be START:STOP:STEP in ohm, such as 5:40:1")
@@ -29,7 +30,14 @@ def parse_range(text):
     count = load_count(start, stop, step)
     if count > MAX_POINTS:
         raise SizeError(f"--rload {shorten(text)} gives {count} loads, more than {MAX_POINTS}")
+    if count < 2:
+        raise SizeError(f"--rload {shorten(text)} gives one load, and a sweep needs two or more")
     return load_range(start, stop, step)
+
+
+def range_text(loads):
+    step = loads[1] - loads[0]
+    return f"{len(loads)} loads from {loads[0]:g} to {loads[-1]:g} ohm in steps of {step:.6g} ohm"
 
 
 def run(target, loads, data, drift_rows, limits, gain_db=GAIN_DB):
@@ -45,8 +53,8 @@ def table_csv(points, generator):
     first = points[0].target
     lines = [f"# made by {generator}",
              f"# stack of {first.stack} at {first.f0:g} Hz from {first.vcc:g} V; R at the stack, "
-             f"Pout at {LOAD:g} ohm; efficiency = Pout/Pdc; the textbook columns take the rON "
-             "loss of the sized switches in place of chi",
+             f"Pout at {LOAD:g} ohm; efficiency = Pout/Pdc; the textbook columns take the collector "
+             "efficiency as 1 - 1.365 rON/R of the sized switches in place of chi",
              ",".join(COLUMNS)]
     for p in points:
         c, tb = p.chain, p.chain_textbook
@@ -60,13 +68,22 @@ def table_csv(points, generator):
 
 
 def plot(points, limits, path, generator):
+    import matplotlib.pyplot as plt
+
+    figure = draw(points, limits, generator)
+    figure.savefig(path, format="png", metadata={"Software": None})
+    plt.close(figure)
+
+
+def draw(points, limits, generator):
+    """The figure of efficiency, PAE and the Q1 emitter count against R, Pout below."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     target = points[0].target
     rs = [p.r for p in points]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 6.4), dpi=100, sharex=True,
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8.8, 6.4), dpi=100, sharex=True,
                                          gridspec_kw={"height_ratios": [3, 2]})
     omega = target.omega
     single = [100 * equations.eta_single(omega, p.omega_switch) for p in points]
@@ -79,7 +96,7 @@ def plot(points, limits, path, generator):
              label="Pout/Pdc predicted")
     top.plot(rs, [100 * p.chain.pae for p in points], color="tab:green", label="PAE predicted")
     top.plot(rs, [100 * p.chain_textbook.pae for p in points], color="tab:green",
-             linestyle=":", label="PAE, textbook rON loss")
+             linestyle=":", label="PAE, 1 - 1.365 rON/R")
     top.axhline(limits.low("pae_peak"), color="red", linewidth=1,
                 label=f"pae_peak limit, {limits.low('pae_peak'):g} %")
     top.set_ylabel("efficiency (%)")
@@ -90,17 +107,19 @@ def plot(points, limits, path, generator):
                label="Q1 emitters")
     right.set_ylabel("Q1 emitters", color="tab:orange")
     right.set_ylim(0, max(p.emitters1 for p in points) * 1.1)
+    # Legends sit beside the axes, because every part of the plot area holds a curve
+    # somewhere in a wide sweep.
     handles = top.get_legend_handles_labels()
     extra = right.get_legend_handles_labels()
-    top.legend(handles[0] + extra[0], handles[1] + extra[1], fontsize=7, loc="lower center",
-               ncol=2)
+    top.legend(handles[0] + extra[0], handles[1] + extra[1], fontsize=7, loc="upper left",
+               bbox_to_anchor=(1.12, 1.0))
     kind = "double-stacked" if target.stack == 2 else "single"
     top.set_title(f"{kind} Class-E at {target.f0 / 1e9:g} GHz from {target.vcc:g} V, "
                   "npn13G2 typ", fontsize=10)
 
     bottom.plot(rs, [dbm(p.chain.pout) for p in points], color="tab:blue", label="Pout predicted")
     bottom.plot(rs, [dbm(p.chain_textbook.pout) for p in points], color="tab:blue",
-                linestyle=":", label="Pout, textbook rON loss")
+                linestyle=":", label="Pout, 1 - 1.365 rON/R")
     low = limits.low("pout_sat")
     bottom.axhline(low, color="red", linewidth=1, label=f"pout_sat limit, {low:g} dBm")
     bottom.axhline(low + POUT_MARGIN_DB, color="red", linestyle=":", linewidth=1,
@@ -108,11 +127,10 @@ def plot(points, limits, path, generator):
     bottom.set_xlabel("R at the stack (ohm)")
     bottom.set_ylabel(f"Pout at {LOAD:g} ohm (dBm)")
     bottom.grid(True, linewidth=0.3)
-    bottom.legend(fontsize=7)
+    bottom.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.12, 1.0))
     figure.text(0.01, 0.005, f"made by {generator}", fontsize=6, color="gray")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
-    figure.savefig(path, format="png", metadata={"Software": None})
-    plt.close(figure)
+    return figure
 
 
 def summary(points, limits):
@@ -123,5 +141,6 @@ def summary(points, limits):
                      f"{p.chain.pae * 100:.1f} %", f"{p.chain.efficiency * 100:.1f} %",
                      f"{p.ic_peak * 1e3:.2f} mA",
                      "margin" if dbm(p.chain.pout) >= wanted - 1e-9 else ""))
-    return layout(rows) + (f"\nmargin: Pout at least {wanted:g} dBm, {POUT_MARGIN_DB:g} dB over "
-                          "the pout_sat limit")
+    return (f"sweep: {range_text([p.r for p in points])}\n" + layout(rows)
+            + f"\nmargin: Pout at least {wanted:g} dBm, {POUT_MARGIN_DB:g} dB over the pout_sat "
+            "limit")

@@ -308,26 +308,24 @@ def conditions_text(cell, conditions):
 
 
 def figures_table(figures, conditions):
-    header = ("corner", "temp", "Nx", "rON", "COFF", "CBE", "CBC", "CCS",
-              "omega_switch", "single", "stacked")
-    rows = [header]
+    rows = [("corner", "temp (C)", "Nx", "rON (ohm)", "COFF (fF)", "CBE (fF)", "CBC (fF)",
+             "CCS (fF)", "omega_switch (rad/s)", "single (%)", "stacked (%)")]
     for f in figures:
-        rows.append((f.corner, f"{f.temp:g} C", str(f.nx), format_value(f.ron, "ohm"),
-                     format_value(f.coff, "F"), format_value(f.cbe, "F"),
-                     format_value(f.cbc, "F"), format_value(f.ccs, "F"),
-                     f"{f.omega_switch:.3e} rad/s",
-                     f"{100 * equations.eta_single(conditions.omega, f.omega_switch):.1f} %",
-                     f"{100 * equations.eta_stacked(conditions.omega, f.omega_switch):.1f} %"))
+        rows.append((f.corner, f"{f.temp:.0f}", str(f.nx), f"{f.ron:.1f}",
+                     *(f"{value * 1e15:.3f}" for value in (f.coff, f.cbe, f.cbc, f.ccs)),
+                     f"{f.omega_switch:.3e}",
+                     f"{100 * equations.eta_single(conditions.omega, f.omega_switch):.1f}",
+                     f"{100 * equations.eta_stacked(conditions.omega, f.omega_switch):.1f}"))
     return layout(rows)
 
 
 def drift_table(points):
-    rows = [("Nx", "IC per emitter", "VBE1 25 C", "VBE1 75 C", "gain 25 C", "gain 75 C",
-             "drift")]
+    rows = [("Nx", "IC per emitter (mA)", "VBE1 25 C (V)", "VBE1 75 C (V)", "|h21| 25 C (dB)",
+             "|h21| 75 C (dB)", "drift (dB)")]
     for p in points:
-        rows.append((str(p.nx), format_value(p.density, "A"), f"{p.vbe_cold:.4f} V",
-                     f"{p.vbe_hot:.4f} V", f"{p.gain_cold:.2f} dB", f"{p.gain_hot:.2f} dB",
-                     f"{p.drift:.2f} dB"))
+        rows.append((str(p.nx), f"{p.density * 1e3:.1f}", f"{p.vbe_cold:.4f}",
+                     f"{p.vbe_hot:.4f}", f"{p.gain_cold:.2f}", f"{p.gain_hot:.2f}",
+                     f"{p.drift:.3f}"))
     lines = [layout(rows)]
     for nx in sorted({p.nx for p in points}):
         point = lowest_density(points, nx)
@@ -338,7 +336,7 @@ def drift_table(points):
         else:
             lines.append(f"Nx = {nx}: the drift first falls to {DRIFT_LIMIT} dB or less at "
                          f"{format_value(point.density, 'A')} per emitter "
-                         f"({point.drift:.2f} dB)")
+                         f"({point.drift:.3f} dB)")
     return "\n".join(lines)
 
 

@@ -88,13 +88,19 @@ def test_class_e_load_by_hand():
     assert stage.i_peak == pytest.approx(2.862 * 0.02 / 1.5)
 
 
-def test_class_e_frequency_limit_matches_dr1():
-    # DR1: 707/R emitters needed and 464/R allowed within 2 C1 at 45 GHz with
-    # 2.8 fF per emitter, which puts the limit of the stack near 30 GHz.
-    limit = equations.class_e_frequency_limit(1.5, 3.5e-3, 2.8e-15, stack=2)
-    assert limit / (2 * math.pi) == pytest.approx(45e9 * 464 / 707, rel=0.01)
-    assert equations.class_e_frequency_limit(1.5, 3.5e-3, 2.1e-15, stack=2) / (2 * math.pi) \
-        == pytest.approx(39.3e9, rel=0.01)
+def test_class_e_frequency_limit_by_hand():
+    # One switch at 2.8 fF per emitter (DR1): 707/R emitters carry the peak current at
+    # ICMAX, and 232/R of them make C1 at 45 GHz, so the limit is 45 GHz x 232/707.
+    needed = 2.862 * 0.5768 * 1.5 / 3.5e-3
+    allowed = 0.1836 / (OMEGA_45G * 2.8e-15)
+    limit = equations.class_e_frequency_limit(1.5, 3.5e-3, 2.8e-15) / (2 * math.pi)
+    assert limit == pytest.approx(45e9 * allowed / needed, rel=1e-6)
+    assert limit == pytest.approx(14.75e9, rel=0.002)
+
+    # The stack: 4.2 fF per Q1 emitter at RFOUT and 0.752 of the supply current.
+    stack = equations.class_e_frequency_limit(1.5, 3.5e-3, 4.2e-15, 0.752) / (2 * math.pi)
+    assert stack == pytest.approx(45e9 * allowed * (2.8 / 4.2) / (needed * 0.752), rel=1e-6)
+    assert stack == pytest.approx(13.08e9, rel=0.002)
 
 
 # BAD INPUT
@@ -104,7 +110,13 @@ def test_a_bad_frequency_is_refused(value):
         equations.eta_single(value, 5e12)
 
 
-@pytest.mark.parametrize("stack", [0, 1.5, True])
-def test_a_bad_stack_count_is_refused(stack):
-    with pytest.raises(ValueError, match="stack"):
-        equations.class_e_frequency_limit(1.5, 3.5e-3, 2e-15, stack=stack)
+@pytest.mark.parametrize("scaling", [0, -0.75, float("nan"), True, "0.75"])
+def test_a_bad_current_scaling_is_refused(scaling):
+    with pytest.raises(ValueError, match="current_scaling"):
+        equations.class_e_frequency_limit(1.5, 3.5e-3, 2e-15, scaling)
+
+
+def test_textbook_efficiency_is_the_first_order_form():
+    # rON/R = 0.3265 as in the committed design: 55.4 %, where 1/(1 + 1.365 rON/R)
+    # would give 69.2 %
+    assert equations.eta_ron(4.375, 13.4) == pytest.approx(0.554, abs=0.0005)

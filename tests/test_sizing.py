@@ -2,6 +2,8 @@ import csv
 import json
 import math
 import os
+import re
+import shutil
 import tomllib
 
 import pytest
@@ -15,6 +17,8 @@ DRIFT = os.path.join(ROOT, "design", "drift_npn13g2.csv")
 LIMITS = os.path.join(ROOT, "signoff", "stack_pa.limits.toml")
 SWEEP_CSV = os.path.join(ROOT, "doc", "sweep.csv")
 TARGET = SizeTarget(f0=45e9, vcc=1.5, stack=2)
+INPUTS = ["--switch", SWITCH, "--drift", DRIFT, "--limits", LIMITS]
+REST_ROW = "vce_ratio tt, MID at its rest level"
 
 
 @pytest.fixture(scope="module")
@@ -40,8 +44,8 @@ def test_size_returns_a_design_at_45_ghz_with_pout_margin(sized, inputs):
     assert sized.target.f0 == 45e9 and sized.target.vcc == 1.5
     assert sizing.dbm(sized.chain.pout) >= limits.low("pout_sat") + sizing.POUT_MARGIN_DB
     assert sized.ic_peak <= sizing.ICMAX
-    # the device limit lies under 45 GHz at every corner, so the excess branch runs
-    assert all(value < 45e9 for value in sized.limits_nx.values())
+    # the stack's limit lies under 45 GHz at every corner, so the excess branch runs
+    assert all(limit.stage < 45e9 for limit in sized.limits.values())
     assert sized.networks.c_excess > 0
     assert sized.networks.c_rfout > sized.networks.c1
 
@@ -79,7 +83,7 @@ def test_pout_chain_at_15_ohm_against_a_hand_calculation(inputs):
     pout = (p_rfout - p_feed) / (1 + (q_match + 1.1525) / 15)
     assert got.chain.pout == pytest.approx(pout, rel=0.02, abs=0)
     pdc = max(scaling * p_class_e, 1.5 * 1e-3 * emitters) + got.chain.p_divider
-    assert got.chain.pae == pytest.approx(pout * 0.9 / pdc, rel=0.02, abs=0)
+    assert got.chain.pae == pytest.approx(pout * (1 - 10 ** -0.87) / pdc, rel=0.02, abs=0)
     assert got.networks.l_feed == pytest.approx(1 / (omega ** 2 * (c_rfout - c1)), rel=0.02)
     # the L section and the Class-E reactance, the input resonance, the current
     assert got.networks.l_series == pytest.approx((q_match + 1.1525) * 15 / omega, rel=1e-3)
@@ -87,7 +91,8 @@ def test_pout_chain_at_15_ohm_against_a_hand_calculation(inputs):
     c_rfin = 1 / (1 / (4 * got.coupling.capacitance) + 1 / (emitters * (f["cbe"] + f["cbc"])))
     assert got.networks.l_input == pytest.approx(1 / (omega ** 2 * c_rfin), rel=1e-3)
     assert got.idc == pytest.approx(scaling * p_class_e / 1.5, rel=1e-3)
-    assert got.ic_avg * 2.862 == pytest.approx(got.ic_peak, rel=1e-3)
+    assert got.ic_avg == pytest.approx(got.idc / emitters, rel=1e-9)
+    assert got.ic_peak == pytest.approx(2.862 * got.idc / emitters, rel=1e-9)
 
 
 def test_chain_reduces_to_the_ideal_class_e_formula():
@@ -158,7 +163,7 @@ def report_pout(text):
 
 def test_sweep_at_one_load_equals_size_at_that_load(tmp_path):
     by_size = run_cli("size", "--rload", "15")
-    assert by_size.returncode == 0, by_size.stderr
+    assert by_size.returncode in (0, 1) and by_size.stderr == "", by_size.stderr
     by_sweep = run_cli("sweep", "--rload", "10:20:5", "--out", str(tmp_path))
     assert by_sweep.returncode == 0, by_sweep.stderr
     with open(tmp_path / "sweep.csv", encoding="utf-8") as handle:
@@ -350,6 +355,10 @@ def test_size_never_writes_into_the_design_folder(tmp_path):
     ("5:50.5:1", "'5:50.5:1': 50.5 ohm is outside"),
     ("5:40:0.001", "more than 2000"),
     ("", "must be START:STOP:STEP"),
+    ("5:5:1", "gives one load, and a sweep needs two or more"),
+    ("5:40:100", "gives one load"),
+    ("5:5.999:1", "gives one load"),
+    ("13.4:13.4:1", "gives one load"),
 ])
 def test_a_malformed_sweep_range_is_one_line_and_writes_nothing(tmp_path, text, message):
     result = run_cli("sweep", "--rload", text, "--out", str(tmp_path))
@@ -360,17 +369,20 @@ def test_a_malformed_sweep_range_is_one_line_and_writes_nothing(tmp_path, text, 
     assert list(tmp_path.iterdir()) == []
 
 
-def test_sweep_range_includes_its_stop():
+def test_sweep_range_ends_at_the_last_step_under_its_stop():
     assert sweep.parse_range("5:6:0.5") == [5.0, 5.5, 6.0]
-    assert sweep.parse_range("13.4:13.4:1") == [13.4]
+    assert sweep.parse_range("5:6:1") == [5.0, 6.0]
+    assert sweep.parse_range("5:40:3")[-1] == 38.0
+    assert sweep.range_text(sweep.parse_range("5:40:3")) == \
+        "12 loads from 5 to 38 ohm in steps of 3 ohm"
 
 
 def test_size_report_names_both_predictions_and_every_margin():
     result = run_cli("size")
-    assert result.returncode == 0, result.stderr
+    assert result.returncode == 1, result.stderr
     text = result.stdout
     assert text.index("1. Class-E frequency limit") < text.index("2. Q1 from the peak current")
-    assert "chi (paper, eq. (3))" in text and "textbook rON loss" in text
+    assert "chi (paper, eq. (3))" in text and "1 - 1.365 rON/R" in text
     for row in ("pout_sat", "pae_peak", "gain_at_peak_pae", "vcb_q1", "vcb_q2", "vce_ratio tt",
                 "vce_ratio cap_wcs_hbt_bcs", "gain_drift", "ic_avg_per_emitter"):
         assert f"\n{row} " in text
@@ -425,7 +437,7 @@ def test_off_state_split_against_a_second_simulation(built, inputs, tmp_path, hb
 
 def test_a_load_past_one_array_names_the_parallel_stacks(tmp_path):
     result = run_cli("size", "--rload", "0.8")
-    assert result.returncode == 0, result.stderr
+    assert result.returncode in (0, 1) and result.stderr == "", result.stderr
     assert "exceed the 64 of one array: 2 stacks in parallel, each at 1.6 ohm" in result.stdout
     refused = run_cli("size", "--rload", "0.8", "--out", str(tmp_path / "p.toml"))
     assert refused.returncode == 2
@@ -435,11 +447,12 @@ def test_a_load_past_one_array_names_the_parallel_stacks(tmp_path):
 
 def test_a_plain_class_e_stage_shows_its_breakdown_miss():
     result = run_cli("size", "--stack", "1", "--rload", "20")
-    assert result.returncode == 0, result.stderr
+    assert result.returncode == 1, result.stderr
     assert "single switch (plain Class-E, for comparison)" in result.stdout
     row = next(line for line in result.stdout.splitlines() if line.startswith("vcb_q1 "))
-    assert row.split()[-1].startswith("-")
+    assert row.split()[-2].startswith("-") and row.split()[-1] == "FAIL"
     assert "vce_ratio" not in result.stdout
+    assert result.stdout.splitlines()[-1] == "size: 1 of 6 predicted rows missed: vcb_q1"
 
 
 def test_sweep_writes_a_png_and_refuses_a_file_as_its_folder(tmp_path):
@@ -511,3 +524,296 @@ def test_the_report_names_the_device_nearest_breakdown(sized):
     line = next(line for line in text.splitlines() if line.startswith(f"peak VCB {worst}"))
     assert line.endswith("nearest breakdown")
     assert sum("nearest breakdown" in line for line in text.splitlines()) == 1
+
+
+# CLASS-E FREQUENCY LIMIT FROM WHAT RFOUT SEES
+def test_stack_frequency_limit_is_where_rfout_reaches_c1(sized):
+    # C1 grows as 1/f, so the Q1 emitters at exactly ICMAX present C1 at
+    # f0 C1 / C_RFOUT, with C_RFOUT counted for that many emitters.
+    n = sized.networks
+    emitters = sized.i_peak / sizing.ICMAX
+    hand = 45e9 * n.c1 / (n.c_rfout * emitters / sized.emitters1)
+    assert sized.limits["tt"].stage == pytest.approx(hand, rel=0.02)
+    assert 12.5e9 < hand < 13.5e9
+
+
+def test_frequency_limit_per_emitter_by_hand(sized):
+    f = typ10()
+    cmid = sized.cmid_ratio * f["coff"]
+    c12 = cmid + f["coff"] + f["cbe"] / 2
+    cb = f["cbe"] + 3 * f["cbc"]
+    # at typ the split is the design point: MID at half of OUT, the Q2 base at a quarter
+    c_rfout = f["ccs"] + 0.75 * f["cbc"] + 0.5 * c12
+    x = cb * f["cbe"] / (2 * c12 * (cb + f["cbe"]))
+    scaling = 0.87 * ((2 + x) / (1 + x)) ** 2 / 4
+    peak = 2.862 * 0.5768 * 1.5
+    limit = sized.limits["tt"]
+    assert limit.c_rfout == pytest.approx(c_rfout, rel=1e-4)
+    assert limit.stage == pytest.approx(0.1836 * 3.5e-3 / (peak * scaling * c_rfout)
+                                        / (2 * math.pi), rel=1e-4)
+    assert limit.single == pytest.approx(0.1836 * 3.5e-3 / (peak * f["coff"]) / (2 * math.pi),
+                                         rel=1e-4)
+    assert list(sized.limits) == [name for name, hbt, cap in sizing.SPLIT_CORNERS]
+
+
+def test_printed_frequency_limits_are_the_returned_ones(sized):
+    text = run_cli("size").stdout
+    for corner, limit in sized.limits.items():
+        line = next(line for line in text.splitlines() if line.strip().startswith(corner + " "))
+        assert line.split()[1:] == [f"{limit.c_rfout * 1e15:.3f}", "fF",
+                                    f"{limit.stage / 1e9:.2f}", "GHz",
+                                    f"{limit.coff * 1e15:.3f}", "fF",
+                                    f"{limit.single / 1e9:.2f}", "GHz"]
+    assert "under 45 GHz at every corner, so the stack runs with excess" in text
+
+
+def test_a_single_switch_prints_its_limit_at_the_three_locked_corners(inputs):
+    single = sizing.at_load(SizeTarget(f0=45e9, vcc=1.5, stack=1), 20.0, *inputs)
+    assert list(single.limits) == ["tt", "slow_hot", "fast_cold"]
+    assert all(limit.stage == limit.single for limit in single.limits.values())
+
+
+# A PROPOSAL THAT MISSES
+def margin_rows(text):
+    lines = text.splitlines()
+    header = next(index for index, line in enumerate(lines) if line.startswith("row "))
+    column = lines[header].index("predicted")
+    return {line[:column].strip(): line for line in lines[header + 1:]
+            if line[:column].strip() and not line.startswith(("note:", "size:"))}
+
+
+@pytest.mark.parametrize("arguments, rows", [
+    (["--vcc", "3"], ["vcb_q1", "vcb_q2", REST_ROW]),
+    (["--stack", "1", "--rload", "20"], ["vcb_q1"]),
+    (["--rload", "50"], ["pout_sat", REST_ROW]),
+    ([], [REST_ROW]),
+])
+def test_every_missed_row_is_marked_and_the_run_ends_with_status_1(arguments, rows):
+    result = run_cli("size", *arguments)
+    assert result.returncode == 1 and result.stderr == ""
+    printed = margin_rows(result.stdout)
+    failed = [name for name, line in printed.items() if line.endswith("FAIL")]
+    assert failed == rows
+    for name in rows:
+        assert re.search(r" -[0-9.]+( [a-zA-Z]+)? +FAIL$", printed[name]), printed[name]
+    judged = sum("not predicted" not in line for line in printed.values())
+    assert result.stdout.splitlines()[-1] == \
+        f"size: {len(rows)} of {judged} predicted rows missed: " + "; ".join(rows)
+
+
+def test_a_proposal_that_misses_is_written_and_says_so(tmp_path):
+    out = tmp_path / "proposal.toml"
+    result = run_cli("size", "--rload", "50", "--out", str(out))
+    assert result.returncode == 1
+    assert f"wrote {out}, a proposal that misses 2 predicted rows" in result.stdout.splitlines()
+    text = out.read_text(encoding="utf-8")
+    assert f"# The prediction misses: pout_sat; {REST_ROW}." in text
+    tomllib.loads(text)
+
+
+def test_a_proposal_that_meets_every_row_ends_with_status_0(tmp_path):
+    out = tmp_path / "proposal.toml"
+    result = run_cli("size", "--limits", os.path.join(CASES, "limits_vce_ratio_to_1p3.toml"),
+                     "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    assert "FAIL" not in result.stdout
+    assert result.stdout.splitlines()[-2:] == [f"wrote {out}",
+                                               "size: all 14 predicted rows are met"]
+    assert "misses" not in out.read_text(encoding="utf-8")
+
+
+@pytest.mark.parametrize("row, bound, value", [
+    ("vcb_q1", "high", lambda sized: sized.vcb["Q1"]),
+    ("vcb_q2", "high", lambda sized: sized.vcb["Q2"]),
+    ("pout_sat", "low", lambda sized: sizing.dbm(sized.chain.pout)),
+    ("pae_peak", "low", lambda sized: sized.chain.pae * 100),
+    ("gain_drift", "high", lambda sized: sized.drift),
+])
+def test_a_margin_just_past_its_bound_misses(sized, inputs, row, bound, value):
+    rows = dict(inputs[2].rows)
+    figure = value(sized)
+    for nudge, met in ((0.0, True), (1e-6, False)):
+        edge = figure - nudge if bound == "high" else figure + nudge
+        rows[row] = (None, edge) if bound == "high" else (edge, None)
+        found = [m for m in sizing.margins(sized, sizing.Limits(rows, "case")) if m.row == row]
+        assert [m.met for m in found] == [met]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_verdict_names_the_missed_rows_in_report_order(order):
+    rows = [sizing.Margin("a", "", "", "", True), sizing.Margin("b", "", "", "", False),
+            sizing.Margin("c", "", "", "", None), sizing.Margin("d", "", "", "", False)][::order]
+    names = ["b", "d"][::order]
+    assert sizing.verdict(rows) == "size: 2 of 3 predicted rows missed: " + "; ".join(names)
+    assert sizing.verdict(rows[:1] if order == 1 else rows[-1:]) == \
+        "size: all 1 predicted rows are met"
+
+
+# THE DESIGN FOLDER FROM ANY WORKING FOLDER
+def project_copy(tmp_path):
+    copy = tmp_path / "project"
+    (copy / "design").mkdir(parents=True)
+    (copy / "build").mkdir()
+    shutil.copy(DESIGN, copy / "design" / "stack_pa.toml")
+    shutil.copy(os.path.join(ROOT, "pyproject.toml"), copy)
+    return copy
+
+
+@pytest.mark.parametrize("where", ["from build", "from outside", "through a link",
+                                   "into a subfolder"])
+def test_size_refuses_the_design_folder_from_any_working_folder(tmp_path, where):
+    copy = project_copy(tmp_path)
+    committed = copy / "design" / "stack_pa.toml"
+    before = committed.read_bytes()
+    cwd, out = {"from build": (copy / "build", "../design/stack_pa.toml"),
+                "from outside": (tmp_path, str(committed)),
+                "through a link": (tmp_path, "alias/stack_pa.toml"),
+                "into a subfolder": (copy / "build", "../design/new/p.toml")}[where]
+    (tmp_path / "alias").symlink_to(copy / "design")
+    result = run_cli("size", *INPUTS, "--out", out, cwd=cwd)
+    assert result.returncode == 2, result.stdout[-300:]
+    assert "lies in the design folder" in result.stderr
+    assert committed.read_bytes() == before
+    assert sorted(os.listdir(copy / "design")) == ["stack_pa.toml"]
+
+
+def test_a_folder_named_design_outside_a_project_is_written(tmp_path):
+    copy = project_copy(tmp_path)
+    (tmp_path / "design").mkdir()
+    (copy / "pyproject.toml").write_text('[project]\nname = "nokit"\n')
+    for out in (tmp_path / "design" / "p.toml", copy / "design" / "p.toml"):
+        result = run_cli("size", *INPUTS, "--out", str(out), cwd=tmp_path)
+        assert result.returncode == 1 and result.stderr == ""
+        assert out.exists()
+
+
+# INPUTS THAT DISAGREE
+def switch_case(tmp_path, f0):
+    with open(SWITCH, encoding="utf-8") as handle:
+        data = json.load(handle)
+    data["conditions"]["f0"] = f0
+    case = tmp_path / "switch_case.json"
+    case.write_text(json.dumps(data), encoding="utf-8")
+    return str(case)
+
+
+@pytest.mark.parametrize("command", ["size", "sweep"])
+def test_switch_figures_taken_at_another_frequency_are_refused(tmp_path, command):
+    out = tmp_path / "out"
+    place = ["--out", str(out / "p.toml")] if command == "size" else ["--rload", "10:12:1",
+                                                                     "--out", str(out)]
+    result = run_cli(command, "--switch", switch_case(tmp_path, 30e9), *place)
+    assert result.returncode == 2 and result.stdout == ""
+    assert result.stderr.strip().endswith(
+        "switch_case.json: the switch figures were taken at 30 GHz, and --f0 is 45 GHz")
+    assert not out.exists()
+
+
+def test_a_frequency_just_past_the_tolerance_is_refused(tmp_path, inputs):
+    inside = sizing.load_switch(switch_case(tmp_path, 45e9 * (1 + 0.9e-6)))
+    sizing.check_frequency(inside, 45e9)
+    outside = sizing.load_switch(switch_case(tmp_path, 45e9 * (1 + 1.1e-6)))
+    with pytest.raises(sizing.SizeError, match="taken at 45 GHz, and --f0 is 45 GHz"):
+        sizing.check_frequency(outside, 45e9)
+
+
+DRIFT_LINE = "10,1,0.87858,0.83886,14.6494,13.7635,0.8859"
+
+
+def drift_case(tmp_path, line):
+    with open(DRIFT, encoding="utf-8") as handle:
+        text = handle.read()
+    assert DRIFT_LINE in text
+    case = tmp_path / "drift_case.csv"
+    case.write_text(text.replace(DRIFT_LINE, line), encoding="utf-8")
+    return str(case)
+
+
+@pytest.mark.parametrize("drift", ["0.1", "-0.5", "99", "0.8870"])
+def test_a_drift_that_disagrees_with_its_gains_is_refused(tmp_path, drift):
+    case = drift_case(tmp_path, DRIFT_LINE.rsplit(",", 1)[0] + "," + drift)
+    result = run_cli("size", "--drift", case, "--out", str(tmp_path / "p.toml"))
+    assert result.returncode == 2 and result.stdout == ""
+    assert result.stderr.strip().endswith(
+        f"line 29 gives a drift of {float(drift):g} dB, while its gain columns differ by "
+        "0.8859 dB")
+    assert not (tmp_path / "p.toml").exists()
+
+
+def test_a_drift_within_rounding_of_its_gains_is_taken(tmp_path):
+    rows = sizing.load_drift(drift_case(tmp_path, DRIFT_LINE.rsplit(",", 1)[0] + ",0.8868"))
+    assert [row.drift for row in rows if row.nx == 10 and row.density == 1e-3] == [0.8868]
+
+
+def test_a_garbled_gain_column_is_refused(tmp_path):
+    case = drift_case(tmp_path, DRIFT_LINE.replace("13.7635", "13.7635x"))
+    with pytest.raises(sizing.SizeError, match="line 29 is garbled"):
+        sizing.load_drift(case)
+
+
+# PRINTED FIGURES AGAINST RETURNED AND HAND VALUES
+def test_printed_figures_of_size_against_returned_and_hand_values(sized):
+    text = run_cli("size").stdout
+    # every ICMAX is NPN13G2_ICMAX of the process specification
+    assert re.findall(r"ICMAX ([0-9.]+) mA", text) == ["3.5"] * 4
+
+    # x of the stacked Class-E paper, eq. (2), from the drawn caps
+    f = typ10()
+    cb, cbe, c12 = 4 * sized.cb.capacitance, 40 * f["cbe"], sized.c12.capacitance
+    x = cb * cbe / (2 * c12 * (cb + cbe))
+    assert float(re.search(r"x = ([0-9.]+),", text).group(1)) == pytest.approx(x, abs=5e-4)
+    assert x == pytest.approx(0.164, abs=0.001)
+
+    # the current per emitter from Idc and the count
+    average = sized.idc / 40 * 1e3
+    found = re.search(r"per emitter ([0-9.]+) mA average and ([0-9.]+) mA peak", text)
+    assert float(found.group(1)) == pytest.approx(average, abs=5e-4)
+    assert float(found.group(2)) == pytest.approx(2.862 * average, abs=5e-4)
+    rows = margin_rows(text)
+    assert rows["ic_avg_per_emitter"].split()[1] == f"{average:.3f}"
+    assert rows["ic_peak_per_emitter"].split()[1] == f"{2.862 * average:.3f}"
+
+
+def sweep_rows(text):
+    return [line.split() for line in text.splitlines() if re.match(r"[0-9.]+ ohm ", line)]
+
+
+def test_sweep_marks_the_margin_exactly_where_pout_reaches_the_limit_plus_1_db(tmp_path):
+    result = run_cli("sweep", "--rload", "13:26:1", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    with open(tmp_path / "sweep.csv", encoding="utf-8") as handle:
+        table = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    printed = sweep_rows(result.stdout)
+    assert [row[0] for row in printed] == [row["r_ohm"] for row in table]
+    bands = set()
+    for row, line in zip(table, printed):
+        pout = float(row["pout_dbm"])
+        assert float(line[7]) == pytest.approx(pout, abs=0.006)
+        assert float(line[9]) == pytest.approx(float(row["pae_pct"]), abs=0.06)
+        assert (line[-1] == "margin") == (pout >= 14.0)
+        bands.add("over" if pout >= 14 else "between" if pout >= 12 else "under")
+    assert bands == {"over", "between", "under"}
+
+
+def test_sweep_plot_draws_each_curve_from_its_figures(inputs):
+    import matplotlib.pyplot as plt
+
+    points = sweep.run(TARGET, [10.0, 15.0, 20.0], *inputs)
+    figure = sweep.draw(points, inputs[2], "test")
+    curves = {line.get_label(): list(line.get_ydata()) for axis in figure.axes
+              for line in axis.get_lines()}
+    plt.close(figure)
+    omega = 2 * math.pi * 45e9
+    single = [100 * (1 - 4.03 * omega / p.omega_switch) for p in points]
+    assert curves["single Class-E limit, eq. (1)"] == pytest.approx(single, abs=0.01)
+    assert curves["stacked Class-E limit, eq. (3)"] == \
+        pytest.approx([2 * value - 100 for value in single], abs=0.01)
+    assert curves["stacked Class-E limit, eq. (3)"][0] == pytest.approx(58.2, abs=0.05)
+    assert curves["PAE predicted"] == pytest.approx([100 * p.chain.pae for p in points])
+    assert curves["Pout/Pdc predicted"] == \
+        pytest.approx([100 * p.chain.pout / p.chain.pdc for p in points])
+    assert curves["Pout predicted"] == pytest.approx([sizing.dbm(p.chain.pout) for p in points])
+    assert curves["Q1 emitters"] == [p.n1 * p.nx for p in points]
+    assert curves["pae_peak limit, 20 %"] == [20, 20]
+    assert curves["pout_sat limit, 13 dBm"] == [13, 13]
+    assert curves["limit + 1 dB, what --rload auto asks"] == [14, 14]

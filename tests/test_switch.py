@@ -293,6 +293,46 @@ def test_a_bias_that_did_not_settle_fails():
             switch.drift_points(good.replace(bad, message), pairs, switch.Conditions(), "case")
 
 
+# PRINTED TABLES
+def columns(text):
+    lines = [re.split(r"\s{2,}", line.strip()) for line in text.splitlines()]
+    return lines[0], lines[1:]
+
+
+def committed_figures():
+    with open(SWITCH_JSON, encoding="utf-8") as file:
+        rows = json.load(file)["figures"]
+    return [switch.SwitchFigures(**{key: row[key] for key in
+                                    ("corner", "temp", "nx", "ron", "coff", "cbe", "cbc")})
+            for row in rows]
+
+
+def test_printed_switch_table_against_a_hand_calculation():
+    header, rows = columns(switch.figures_table(committed_figures(), switch.Conditions()))
+    assert header[-2:] == ["single (%)", "stacked (%)"]
+    assert len(rows) == 9
+    for row in rows:
+        cell = dict(zip(header, row))
+        omega_switch = 1 / (float(cell["rON (ohm)"]) * float(cell["COFF (fF)"]) * 1e-15)
+        assert float(cell["omega_switch (rad/s)"]) == pytest.approx(omega_switch, rel=2e-3)
+        assert float(cell["single (%)"]) == pytest.approx(100 * (1 - 4.03 * OMEGA / omega_switch),
+                                                          abs=0.1)
+        assert float(cell["stacked (%)"]) == pytest.approx(
+            100 * (1 - 2 * 4.03 * OMEGA / omega_switch), abs=0.15)
+    # one precision per column
+    for index, name in enumerate(header):
+        places = {len(row[index].split(".")[1]) if "." in row[index] else 0 for row in rows}
+        assert len(places) == 1, name
+
+
+def test_printed_drift_table_calls_the_gain_h21():
+    points = [switch.DriftPoint(nx=10, density=1e-3, vbe_cold=0.87858, vbe_hot=0.83886,
+                                gain_cold=14.6494, gain_hot=13.7635)]
+    header, rows = columns(switch.drift_table(points))
+    assert header[4:] == ["|h21| 25 C (dB)", "|h21| 75 C (dB)", "drift (dB)"]
+    assert rows[0][:7] == ["10", "1.0", "0.8786", "0.8389", "14.65", "13.76", "0.886"]
+
+
 # COMMAND LINE
 def outputs(tmp_path):
     return ["--work", str(tmp_path / "work"), "--json", str(tmp_path / "s.json")]
