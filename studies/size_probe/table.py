@@ -4,6 +4,8 @@ from pathlib import Path
 
 RUNS = Path(__file__).resolve().parent / "run"
 LEVELS = [-5, -2, 1, 3, 5, 7, 9, 12]
+REST = {"i(vfeed)": ("core current", 1e3, "mA"), "v(mid)": ("MID", 1, "V"),
+        "v(x1.b1_0)": ("Q1 base b1_0", 1, "V"), "v(x1.b2_0)": ("Q2 base b2_0", 1, "V")}
 
 
 def read(name, part="final"):
@@ -11,6 +13,22 @@ def read(name, part="final"):
     if not path.exists():
         return None
     return {k: float(v) for k, v in (item.split("=") for item in path.read_text().split())}
+
+
+def rest_point(name):
+    """The operating point that the deck prints before its transient."""
+    path = RUNS / name / "ngspice.log"
+    if not path.exists():
+        return None
+    values = {}
+    for line in path.read_text().splitlines():
+        key, sign, value = line.partition(" = ")
+        if sign and key in REST:
+            values[key] = float(value)
+    missing = [key for key in REST if key not in values]
+    if missing:
+        raise SystemExit(f"{path}: no operating point for {', '.join(missing)}")
+    return values
 
 
 def seconds(name):
@@ -23,7 +41,8 @@ def row(cells):
 
 def sweep_table(prefix):
     header = ["Pav (dBm)", "Pin (dBm)", "Pout (dBm)", "Gain (dB)", "Pdc (mW)", "PAE (%)",
-              "CE (%)", "Idc (mA)", "VCE2/VCE1 pk", "VCB1/BVCBO", "VCB2/BVCBO",
+              "CE (%)", "Idc (mA)", "VCE2/VCE1 pk", "VCE1 + VCE2 pk (V)", "VCB1/BVCBO",
+              "VCB2/BVCBO",
               "dPout 300-320 (dB)", "Run (s)"]
     lines = [row(header), row(["---"] * len(header))]
     for level in LEVELS:
@@ -36,7 +55,7 @@ def sweep_table(prefix):
             f"{level:+d}", f"{final['pin_dbm']:.2f}", f"{final['pout_dbm']:.2f}",
             f"{final['gain_db']:.2f}", f"{final['pdc_mw']:.1f}", f"{final['pae_pct']:.1f}",
             f"{final['ce_pct']:.1f}", f"{final['idc_ma']:.1f}", f"{final['vce_ratio']:.2f}",
-            f"{final['vcb1_frac']:.2f}", f"{final['vcb2_frac']:.2f}", f"{settle:+.3f}",
+            f"{final['vce1_pk'] + final['vce2_pk']:.2f}", f"{final['vcb1_frac']:.2f}", f"{final['vcb2_frac']:.2f}", f"{settle:+.3f}",
             f"{seconds(name):.0f}"]))
     return "\n".join(lines)
 
@@ -93,6 +112,11 @@ def step_table():
 def main():
     print("## Input element at Pav = +4 dBm, T/200\n")
     print(tune_table())
+    rest = rest_point("sweep_7")
+    if rest is not None:
+        print("\n## Rest point, the operating point before the transient of sweep_7\n")
+        for key, (label, scale, unit) in REST.items():
+            print(f"- {label}: {rest[key] * scale:.3f} {unit}")
     for prefix, label in [("sweep", "T/200"), ("fine", "T/1600")]:
         print(f"\n## Power sweep, max step {label}\n")
         print(sweep_table(prefix))
