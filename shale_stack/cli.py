@@ -188,7 +188,8 @@ def command_size(arguments):
             raise_if_stopped(stops)
             write_all([(arguments.out, text_writer(text))])
         print(f"wrote {arguments.out}" + (f", a proposal that misses {len(missing)} predicted "
-                                          "rows" if missing else ""))
+                                          f"row{'s' if len(missing) > 1 else ''}"
+                                          if missing else ""))
     print(sizing.verdict(rows))
     return 1 if missing else 0
 

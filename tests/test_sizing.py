@@ -601,13 +601,17 @@ def test_every_missed_row_is_marked_and_the_run_ends_with_status_1(arguments, ro
         f"size: {len(rows)} of {judged} predicted rows missed: " + "; ".join(rows)
 
 
-def test_a_proposal_that_misses_is_written_and_says_so(tmp_path):
+@pytest.mark.parametrize("load, said, rows", [
+    ("50", "2 predicted rows", ["pout_sat", REST_ROW]),
+    ("auto", "1 predicted row", [REST_ROW]),
+])
+def test_a_proposal_that_misses_is_written_and_says_so(tmp_path, load, said, rows):
     out = tmp_path / "proposal.toml"
-    result = run_cli("size", "--rload", "50", "--out", str(out))
+    result = run_cli("size", "--rload", load, "--out", str(out))
     assert result.returncode == 1
-    assert f"wrote {out}, a proposal that misses 2 predicted rows" in result.stdout.splitlines()
+    assert f"wrote {out}, a proposal that misses {said}" in result.stdout.splitlines()
     text = out.read_text(encoding="utf-8")
-    assert f"# The prediction misses: pout_sat; {REST_ROW}." in text
+    assert f"# The prediction misses: {'; '.join(rows)}." in text
     tomllib.loads(text)
 
 
