@@ -21,17 +21,25 @@ First review
      - Test or run
    * - DR1
      - No load meets both the peak current at ICMAX and the ideal Class-E C1 at 45 GHz, because
-       both scale as 1/R. The npn13G2 Class-E frequency limit is 30 to 39 GHz.
+       both scale as 1/R. The review put the npn13G2 Class-E frequency limit at 30 to 39 GHz by
+       letting each switch of the stack carry 2 C1. RFOUT sees more than that: one switch
+       reaches C1 at 15 to 21 GHz, and the stack, at about 4.2 fF per Q1 emitter, at 12 to
+       14 GHz.
      - high
-     - ``size`` prints the limit, sizes Q1 from the current and resonates the excess shunt
+     - ``size`` prints the limit of the stack from the capacitance that RFOUT sees, with the
+       limit of one switch beside it, sizes Q1 from the current and resonates the excess shunt
        capacitance with a finite DC-feed inductor, counting its Q = 15 loss.
-     - ``equations.class_e_frequency_limit`` gives 29.5 GHz and 39.3 GHz for the stack at
-       2.8 fF and 2.1 fF per emitter (``tests/test_equations.py``). With the committed switch
-       figures at Nx = 10 it is 39.4 GHz at typ, 42.8 GHz at bcs and 36.4 GHz at wcs.
-       ``tests/test_sizing.py::test_size_returns_a_design_at_45_ghz_with_pout_margin`` runs
-       ``size --rload auto`` on the committed figures and checks that the excess branch is
-       taken, and ``size`` prints the average and peak current per emitter against ICMAX (1.21 mA
-       and 3.47 mA for the committed design, see ``doc/size.md``).
+     - ``equations.class_e_frequency_limit`` gives 14.75 GHz for one switch at 2.8 fF per
+       emitter and 13.08 GHz for 4.2 fF at RFOUT per Q1 emitter with 0.752 of the current
+       (``tests/test_equations.py``). With the committed switch figures at Nx = 10 the stack's
+       limit is 13.07 GHz at tt, 12.00 GHz at slow_hot and 14.31 GHz at fast_cold, and one
+       switch's 19.70, 18.18 and 21.40 GHz (``make size``, see ``doc/size.md``).
+       ``tests/test_sizing.py::test_stack_frequency_limit_is_where_rfout_reaches_c1`` holds the
+       typ limit to f0 C1 / C_RFOUT at the committed load, and
+       ``test_size_returns_a_design_at_45_ghz_with_pout_margin`` runs ``size --rload auto`` on
+       the committed figures and checks that the excess branch is taken. ``size`` prints the
+       average and peak current per emitter against ICMAX (1.214 mA and 3.474 mA for the
+       committed design).
    * - DR2
      - ``make block`` ran ``size``, which rewrote the design file, so planted faults and tuned
        values were lost.
@@ -73,8 +81,10 @@ First review
      - ``size`` prints the chain from Pdc to the load and picks R for 1 dB of margin.
      - ``size`` prints the chain and picks R = 13.4 ohm for 14.51 dBm predicted (see
        ``doc/size.md``). ``tests/test_sizing.py::test_pout_chain_at_15_ohm_against_a_hand_calculation``
-       redoes the chain by hand, and the chain reduces to the ideal Class-E formula without
-       losses. The large-signal probe of the sized core (``studies/size_probe``, T/200) gives
+       redoes the chain by hand, and for one switch without losses the chain reduces to the
+       ideal Class-E formula. ``size`` marks every predicted row that misses with FAIL and exits
+       with status 1 (``test_every_missed_row_is_marked_and_the_run_ends_with_status_1``). The
+       large-signal probe of the sized core (``studies/size_probe``, T/200) gives
        12.14 dBm at peak PAE and 12.84 dBm at the top of its sweep, so the margin is not shown
        yet. The block's row is open (pending ``stack_pa:spec:pout_sat``).
    * - DR6

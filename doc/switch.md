@@ -11,7 +11,7 @@
 | CCS | COFF less CBC, the collector-substrate part through the substrate network of the card |
 | omega_switch | 1 / (rON COFF) |
 
-The efficiency limits use eq. (1) and (3) of the stacked Class-E paper with chi = 4.03, the value that gives the paper's 87.5 % at omega_switch = 9.11e12 rad/s and 45 GHz.
+The efficiency limits use eq. (1) and (3) of the stacked Class-E paper with chi = 4.03, the value that gives the paper's 87.5 % at omega_switch = 9.11e12 rad/s and 45 GHz. `switch` prints one table of these figures per emitter, each column in one unit and one precision, and the drift study's table gives the pair's |h21| at both temperatures.
 
 ## Figures per emitter
 
@@ -31,7 +31,7 @@ From `shale-stack switch --cell npn13g2 --nx 1,4,10 --json design/switch_npn13g2
 
 rON per emitter does not change with Nx, because the card scales RE, RCX and RCI as 1/Nx. COFF per emitter falls from 2.84 fF to 2.10 fF at typ, because the substrate capacitance Csub of the card shrinks as Nx grows and takes an ever larger share of the series path to the substrate pin. The design uses Nx = 10, where the stacked limit is 58 % at typ and 44 % at wcs and 75 C, well under the paper's 75 %.
 
-With ICMAX = 3.5 mA and VCC = 1.5 V, the Class-E frequency limit of the double stack (DR1 of the design review) comes out at 39.4 GHz at typ, 42.8 GHz at bcs and 36.4 GHz at wcs for Nx = 10, all under 45 GHz, so the block has to run with excess shunt capacitance.
+With ICMAX = 3.5 mA and VCC = 1.5 V, one switch at Nx = 10 reaches its Class-E frequency limit (DR1 of the design review), where the emitters for the peak current bring exactly C1, at 19.7 GHz at typ, 21.4 GHz at bcs and 18.2 GHz at wcs. The double stack is lower still, 13.1 GHz at typ, because RFOUT sees half of C12 and most of CBC2 on top of CCS2 (4.2 fF per Q1 emitter at typ, `doc/size.md`). Both lie far under 45 GHz, so the block has to run with excess shunt capacitance.
 
 The capacitances agree with the depletion formula evaluated by hand from the VBIC card within 1 % at typ and bcs, for Nx = 1 and 10 (`tests/test_switch.py`). rON lies 9 to 10 % above RE + RCX of the card. In saturation at this overdrive the epi resistance RCI is nearly all modulated away, and the rest is the residue.
 

@@ -1,6 +1,6 @@
 # Large-signal probe of the sized core
 
-We wrapped `hbt_stack` as emitted from the committed design file (4 x npn13G2 Nx = 10 per switch, the `size --rload auto` proposal) in the networks that `size` proposes and ran a transient power sweep at 45 GHz, typ, 27 C, VCC = 1.5 V. The probe asks how far a simulation of the core lands from the solver's prediction. It is a study with ideal parts around the core, not a signed-off bench. Every number below comes from one `./run.sh all` on the design file of commit 8453f74, and its `table` stage prints the tables.
+We wrapped `hbt_stack` as emitted from the committed design file (4 x npn13G2 Nx = 10 per switch, the `size --rload auto` proposal) in the networks that `size` proposes and ran a transient power sweep at 45 GHz, typ, 27 C, VCC = 1.5 V. The probe asks how far a simulation of the core lands from the solver's prediction. It is a study with ideal parts around the core, not a signed-off bench. Every number below comes from one `./run.sh all` on the design file of commit 8453f74, and its `table` stage prints the tables. The T/200 sweep was run again with `./run.sh sweep` at commit 7f96ca1, whose emitted core has the same values, and `./run.sh table` at commit dafd04d gave the same figures to the printed digits, together with the rest point and the summed peak VCE quoted below.
 
 ## Bench
 
@@ -39,20 +39,20 @@ All figures are taken over periods 380 to 400.
 
 ## Results at T/200
 
-| Pav (dBm) | Pin (dBm) | Pout (dBm) | gain (dB) | Pdc (mW) | PAE (%) | CE (%) | Idc (mA) | VCE ratio | VCB1 / BVCBO | VCB2 / BVCBO | settling (dB) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -5 | -14.45 | 7.54 | 21.99 | 63.8 | 8.8 | 9.0 | 42.0 | 2.23 | -0.04 | 0.18 | -0.002 |
-| -2 | -10.18 | 9.56 | 19.74 | 56.8 | 15.7 | 16.1 | 37.4 | 2.03 | -0.00 | 0.21 | -0.001 |
-| +1 | -5.45 | 10.67 | 16.12 | 50.7 | 22.5 | 23.4 | 33.3 | 1.80 | 0.05 | 0.24 | +0.001 |
-| +3 | -2.31 | 11.15 | 13.47 | 50.3 | 24.8 | 26.4 | 33.0 | 1.69 | 0.09 | 0.25 | +0.001 |
-| +5 | 0.59 | 11.78 | 11.18 | 51.7 | 26.9 | 29.6 | 33.9 | 1.58 | 0.15 | 0.26 | +0.003 |
-| +7 | 3.42 | 12.14 | 8.72 | 52.7 | 26.9 | 31.7 | 34.5 | 1.56 | 0.21 | 0.26 | +0.000 |
-| +9 | 6.10 | 12.40 | 6.30 | 53.3 | 24.9 | 33.3 | 34.8 | 1.58 | 0.28 | 0.27 | -0.001 |
-| +12 | 9.94 | 12.84 | 2.90 | 53.8 | 17.4 | 36.8 | 34.9 | 1.59 | 0.45 | 0.27 | +0.002 |
+| Pav (dBm) | Pin (dBm) | Pout (dBm) | gain (dB) | Pdc (mW) | PAE (%) | CE (%) | Idc (mA) | VCE ratio | VCE1 + VCE2 peak (V) | VCB1 / BVCBO | VCB2 / BVCBO | settling (dB) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| -5 | -14.45 | 7.54 | 21.99 | 63.8 | 8.8 | 9.0 | 42.0 | 2.23 | 2.16 | -0.04 | 0.18 | -0.002 |
+| -2 | -10.18 | 9.56 | 19.74 | 56.8 | 15.7 | 16.1 | 37.4 | 2.03 | 2.35 | -0.00 | 0.21 | -0.001 |
+| +1 | -5.45 | 10.67 | 16.12 | 50.7 | 22.5 | 23.4 | 33.3 | 1.80 | 2.49 | 0.05 | 0.24 | +0.001 |
+| +3 | -2.31 | 11.15 | 13.47 | 50.3 | 24.8 | 26.4 | 33.0 | 1.69 | 2.56 | 0.09 | 0.25 | +0.001 |
+| +5 | 0.59 | 11.78 | 11.18 | 51.7 | 26.9 | 29.6 | 33.9 | 1.58 | 2.64 | 0.15 | 0.26 | +0.003 |
+| +7 | 3.42 | 12.14 | 8.72 | 52.7 | 26.9 | 31.7 | 34.5 | 1.56 | 2.69 | 0.21 | 0.26 | +0.000 |
+| +9 | 6.10 | 12.40 | 6.30 | 53.3 | 24.9 | 33.3 | 34.8 | 1.58 | 2.71 | 0.28 | 0.27 | -0.001 |
+| +12 | 9.94 | 12.84 | 2.90 | 53.8 | 17.4 | 36.8 | 34.9 | 1.59 | 2.75 | 0.45 | 0.27 | +0.002 |
 
-Peak PAE is 26.9 % at Pav = +5 and +7 dBm, with 8.7 dB of gain at +7 dBm. Pout is still rising at +12 dBm (12.84 dBm), so the sweep does not reach a hard saturation. The core draws 38.9 mA at rest, and its current dips under drive, so it behaves as a class-AB stage rather than a switch.
+Peak PAE is 26.9 % at Pav = +5 and +7 dBm, with 8.7 dB of gain at +7 dBm. `size` takes this gain for its drive. Pout is still rising at +12 dBm (12.84 dBm), so the sweep does not reach a hard saturation. The core draws 38.9 mA at rest (the operating point that each deck prints before its transient, which `table` prints from `sweep_7`), and its current dips under drive, so it behaves as a class-AB stage rather than a switch.
 
-The load into the series branch is 16.0 + j15.3 ohm at every level, near the Class-E load of 13.4 (1 + j1.15) ohm, and the output network passes 83.7 % of what enters it. The DC-feed inductor loses 0.7 to 1.8 mW. MID sits at 0.451 V at rest and rises to 0.58 V under drive, while the Q1 bases rest at 0.879 V. Q1's collector-base junction is therefore forward biased at rest, and the mean of `b1_0` falls from 0.88 V to 0.45 V as the drive grows.
+The load into the series branch is 16.0 + j15.3 ohm at every level, near the Class-E load of 13.4 (1 + j1.15) ohm, and the output network passes 83.7 % of what enters it. The DC-feed inductor loses 0.7 to 1.8 mW. MID sits at 0.451 V at rest and rises to 0.58 V under drive, while the Q1 bases rest at 0.879 V (`b1_0` in the rest point). Q1's collector-base junction is therefore forward biased at rest, and the mean of `b1_0` falls from 0.88 V to 0.45 V as the drive grows.
 
 ## Timestep dependence
 
@@ -77,11 +77,13 @@ Pout over periods 300 to 320 and 380 to 400 differs by at most 0.003 dB at every
 
 ## Against the prediction
 
+The `size` column comes from `make size` at commit f697e11, which takes its gain from this study. CE is Pout at 50 ohm over VCC Idc, and the matching prediction is Pout over the supply power of the Class-E waveform, not the collector efficiency limit of eq. (3) (58.2 %).
+
 | quantity | `size` | T/200, peak PAE (+7 dBm) | T/1600, peak PAE (+3 dBm) |
 | --- | --- | --- | --- |
 | Pout (dBm) | 14.51 | 12.14 (12.84 at +12 dBm) | 10.34 (10.98 at +12 dBm) |
-| PAE (%) | 34.6 at an assumed 10 dB gain | 26.9 (8.7 dB gain) | 25.7 (11.3 dB gain) |
-| collector efficiency (%) | 58 | 31.7 | 28.5 |
+| PAE (%) | 33.3 at 8.7 dB of gain | 26.9 (8.7 dB gain) | 25.7 (11.3 dB gain) |
+| Pout over VCC Idc (%) | 38.8 | 31.7 | 28.5 |
 | Idc (mA) | 48.6 | 34.5 | 25.3 |
 | DC-feed loss (mW) | 8.8 | 1.6 | 1.0 |
 | output network efficiency (%) | 84.2 | 83.7 | 83.7 |
@@ -89,7 +91,7 @@ Pout over periods 300 to 320 and 380 to 400 differs by at most 0.003 dB at every
 | VCE ratio | 1.00 off-state split, 1.26 with MID at rest | 1.56 | 1.61 |
 | peak VCB over BVCBO, Q1 and Q2 | 0.81 and 0.81 | 0.21 and 0.26 | 0.16 and 0.23 |
 
-The networks behave as `size` predicts. The core does not switch. The peak VCEs of Q1 and Q2 add up to 2.69 V at +7 dBm against the 5.3 V peak of a Class-E stage, MID stays low because the Q2 base divider cannot lift it at 1 mA per emitter of rest current, and Q2 carries 1.5 to 2.2 times the peak VCE of Q1. The voltage stress is low, so there is room to push the swing up.
+The networks behave as `size` predicts. The core does not switch. The peak VCEs of Q1 and Q2 add up to 2.69 V at +7 dBm (the summed peak in the T/200 table) against the 5.3 V peak of a Class-E stage, MID stays low because the Q2 base divider cannot lift it at 1 mA per emitter of rest current, and Q2 carries 1.5 to 2.2 times the peak VCE of Q1. The voltage stress is low, so there is room to push the swing up.
 
 ## Running
 
