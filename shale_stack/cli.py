@@ -23,8 +23,11 @@ FAILURES = (DesignError, EmitError, FloorplanError, KitError, LefError, OutputEr
             SizeError, SpiceError, SwitchError)
 
 
-STOP_NOTES = {"emit": "nothing was moved into place", "switch": "no output was written",
-              "size": "no output was written", "sweep": "no output was written"}
+# What a stop leaves behind, before the outputs go into place and after
+STOP_NOTES = {"emit": ("nothing was moved into place", "every view was moved into place"),
+              "switch": ("no output was written", "every output was written"),
+              "size": ("no output was written", "every output was written"),
+              "sweep": ("no output was written", "every output was written")}
 DESIGN_FOLDER = "design"
 GAIN_RANGE = (0.1, 40.0)          # dB
 
@@ -79,8 +82,9 @@ def command_switch(arguments):
         # The last point at which a stop leaves every output as it was.
         raise_if_stopped(stops)
         write_all(writers)
-    for path in outputs:
-        print(f"wrote {path}")
+        for path in outputs:
+            print(f"wrote {path}")
+        raise_if_stopped(stops, finished=True)
 
 
 def number_option(name, text):
@@ -156,6 +160,7 @@ def command_size(arguments):
         with held() as stops:
             raise_if_stopped(stops)
             write_all([(arguments.out, text_writer(text))])
+            raise_if_stopped(stops, finished=True)
         print(f"wrote {arguments.out}")
 
 
@@ -175,6 +180,7 @@ def command_sweep(arguments):
         raise_if_stopped(stops)
         write_all([(outputs[0], text_writer(sweep.table_csv(points, generator))),
                    (outputs[1], lambda path: sweep.plot(points, limits, path, generator))])
+        raise_if_stopped(stops, finished=True)
     for path in outputs:
         print(f"wrote {path}")
 
@@ -323,7 +329,8 @@ def main(argv=None):
         say(arguments.command, error)
         return 2
     except Stopped as stop:
-        say(arguments.command, f"{stop}; {STOP_NOTES[arguments.command]}")
+        before, after = STOP_NOTES[arguments.command]
+        say(arguments.command, f"{stop}; {after if stop.finished else before}")
         return 128 + stop.number
     except KeyboardInterrupt:
         say(arguments.command, "interrupted")

@@ -179,4 +179,7 @@ def emit(design, out, views):
             if not keep:
                 shutil.rmtree(scratch, ignore_errors=True)
                 remove_empty(made)
+
+        # A stop that came during the moves or the clean-up is acted on now.
+        raise_if_stopped(stops, finished=True)
         return written

@@ -6,8 +6,9 @@ STOPS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
 
 
 class Stopped(BaseException):
-    def __init__(self, number):
+    def __init__(self, number, finished=False):
         self.number = number
+        self.finished = finished                # every output was already in place
         super().__init__(f"stopped by {signal.Signals(number).name}")
 
 
@@ -35,9 +36,9 @@ def held():
             signal.signal(number, handler)
 
 
-def raise_if_stopped(pending):
+def raise_if_stopped(pending, finished=False):
     if pending:
-        raise Stopped(pending[0])
+        raise Stopped(pending[0], finished)
 
 
 def ignore_from_now():

@@ -13,6 +13,7 @@ import pytest
 import shale_stack
 from conftest import CASES, DESIGN, ROOT, run_cli
 from shale_stack.netlist import HBT_STACK_PORTS
+from shale_stack.signals import Stopped
 
 
 def digest(folder):
@@ -322,10 +323,12 @@ def test_a_signal_during_the_moves_waits_until_they_are_done(tmp_path, monkeypat
 
         monkeypatch.setattr(emit.os, "replace", move)
         try:
-            emit.emit(nx9, str(out), list(emit.VIEWS))
+            with pytest.raises(Stopped) as stop:
+                emit.emit(nx9, str(out), list(emit.VIEWS))
         except KeyboardInterrupt:
             pytest.fail(f"interrupt raised after move {signalled} of {moves}")
         monkeypatch.undo()
+        assert stop.value.number == signal.SIGINT and stop.value.finished
         assert digest(out) == expected, f"move {signalled} of {moves}"
 
 
@@ -384,6 +387,34 @@ def test_a_stop_while_drawing_is_not_raised_inside_the_drawing(tmp_path, monkeyp
     assert captured.err.strip() == ("shale-stack emit: stopped by SIGINT; "
                                     "nothing was moved into place")
     assert digest(out) == before
+    assert sorted(os.listdir(out)) == ["gds", "lef", "spice"]
+
+
+def test_a_stop_during_the_moves_ends_emit_after_them(tmp_path, monkeypatch, capsys):
+    from shale_stack import cli, design, emit
+
+    nx9 = os.path.join(CASES, "design_nx9.toml")
+    new = tmp_path / "new"
+    emit.emit(design.load(nx9), str(new), list(emit.VIEWS))
+    out = tmp_path / "build"
+    first_build(out)
+    replace = os.replace
+    calls = []
+
+    def move(source, target):
+        replace(source, target)
+        calls.append(target)
+        if len(calls) == 2:
+            os.kill(os.getpid(), signal.SIGTERM)
+
+    monkeypatch.setattr(emit.os, "replace", move)
+    code = cli.main(["emit", "--design", nx9, "--out", str(out)])
+    monkeypatch.undo()
+    captured = capsys.readouterr()
+    assert code == 128 + signal.SIGTERM
+    assert captured.err.strip() == ("shale-stack emit: stopped by SIGTERM; "
+                                    "every view was moved into place")
+    assert digest(out) == digest(new)
     assert sorted(os.listdir(out)) == ["gds", "lef", "spice"]
 
 

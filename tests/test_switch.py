@@ -479,6 +479,78 @@ def test_a_stop_signal_ends_the_ngspice_runs_and_writes_nothing(tmp_path):
             os.kill(int(pid), 0)
 
 
+STOPPED_WRITES = """
+import os, signal, sys
+from shale_stack import cli, switch
+number = signal.{name}
+# The caller's disposition is inherited (nohup ignores SIGHUP), so it is set here.
+signal.signal(number, signal.SIG_IGN if {ignored} else
+              signal.default_int_handler if number == signal.SIGINT else signal.SIG_DFL)
+figures = [switch.SwitchFigures("typ", 27.0, 1, 60.0, 2.8e-15, 3.0e-15, 1.0e-15)]
+points = [switch.DriftPoint(1, 1e-3, 0.90, 0.85, 10.0, 9.5)]
+
+def characterise(*words, stops, **options):
+    if {moves} == 0:
+        os.kill(os.getpid(), number)
+    return "run", figures, points
+
+switch.characterise = characterise
+replace = os.replace
+moves = []
+
+def move(source, target):
+    replace(source, target)
+    moves.append(target)
+    if len(moves) == {moves}:
+        os.kill(os.getpid(), number)
+
+os.replace = move
+sys.exit(cli.main(sys.argv[1:]))
+"""
+
+
+def stopped_switch(tmp_path, name, moves, ignored=False):
+    """A switch run without ngspice, stopped before the writes (moves 0) or after
+    that many renames of write_all."""
+    (tmp_path / "s.json").write_text("old figures\n")
+    (tmp_path / "d.csv").write_text("old drift\n")
+    script = STOPPED_WRITES.format(name=name, moves=moves, ignored=ignored)
+    return subprocess.run([sys.executable, "-c", script, "switch", "--cell", "npn13g2",
+                           "--nx", "1", "--drift", *outputs(tmp_path),
+                           "--csv", str(tmp_path / "d.csv")],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("name", ["SIGTERM", "SIGINT"])
+def test_a_stop_while_the_outputs_are_written_ends_the_run_after_them(tmp_path, name):
+    result = stopped_switch(tmp_path, name, moves=1)
+    assert result.returncode == 128 + getattr(signal, name), result.stderr
+    assert result.stderr.strip() == (f"shale-stack switch: stopped by {name}; "
+                                     "every output was written")
+    written = json.loads((tmp_path / "s.json").read_text())
+    assert written["generator"].startswith("shale-stack switch --cell npn13g2 --nx 1")
+    assert [row["nx"] for row in written["figures"]] == [1]
+    lines = (tmp_path / "d.csv").read_text().splitlines()
+    assert lines[0].startswith("# made by shale-stack switch") and lines[-1].startswith("1,1,")
+    assert sorted(os.listdir(tmp_path)) == ["d.csv", "s.json"]
+
+
+def test_a_stop_just_before_the_writes_keeps_the_old_outputs(tmp_path):
+    result = stopped_switch(tmp_path, "SIGTERM", moves=0)
+    assert result.returncode == 128 + signal.SIGTERM, result.stderr
+    assert result.stderr.strip() == ("shale-stack switch: stopped by SIGTERM; "
+                                     "no output was written")
+    assert (tmp_path / "s.json").read_text() == "old figures\n"
+    assert (tmp_path / "d.csv").read_text() == "old drift\n"
+
+
+def test_an_ignored_stop_while_the_outputs_are_written_is_ignored(tmp_path):
+    result = stopped_switch(tmp_path, "SIGHUP", moves=1, ignored=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert json.loads((tmp_path / "s.json").read_text())["figures"][0]["nx"] == 1
+
+
 def test_a_relative_pdk_root_still_finds_the_models(tmp_path):
     # ngspice runs in the run folder, where a relative PDK_ROOT would point nowhere.
     root = os.environ["PDK_ROOT"]
