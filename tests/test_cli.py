@@ -41,6 +41,38 @@ def test_bad_top_level_arguments_exit_2_with_one_line(arguments):
     assert len(result.stderr.strip().splitlines()) == 1
 
 
+INTERRUPTED_IMPORT = """
+import importlib, os, runpy, signal, sys, tomllib
+
+class Interrupt:
+    def find_spec(self, name, path=None, target=None):
+        if name == "shale_stack.layout.hbt_stack":
+            os.kill(os.getpid(), signal.SIGINT)
+        return None
+
+signal.signal(signal.SIGINT, signal.default_int_handler)
+sys.meta_path.insert(0, Interrupt())
+sys.argv = ["shale-stack", *sys.argv[2:]]
+if sys.argv[1] == "module":
+    runpy.run_module("shale_stack", run_name="__main__")
+else:
+    with open("pyproject.toml", "rb") as file:
+        module, name = tomllib.load(file)["project"]["scripts"]["shale-stack"].split(":")
+    getattr(importlib.import_module(module), name)()
+"""
+
+
+@pytest.mark.parametrize("route", ["module", "script"])
+@pytest.mark.parametrize("arguments", [["--version"], ["emit", "--help"]])
+def test_an_interrupt_while_the_commands_load_is_one_line(route, arguments):
+    # KLayout loads with the commands, which takes long enough to be interrupted.
+    result = subprocess.run([sys.executable, "-c", INTERRUPTED_IMPORT, route, *arguments],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 130, result.stderr
+    assert result.stderr == "shale-stack: stopped by SIGINT; nothing was done\n"
+    assert result.stdout == ""
+
+
 STOPPED_WRITE = """
 import os, signal, sys
 from shale_stack import cli
