@@ -298,6 +298,33 @@ def test_a_fault_at_any_move_restores_the_previous_build(tmp_path, monkeypatch, 
         assert sorted(os.listdir(out)) == ["gds", "lef", "spice"], f"move {failing} of {moves}"
 
 
+def test_a_failed_restore_keeps_the_replaced_files_where_the_message_says(tmp_path,
+                                                                       monkeypatch):
+    from shale_stack import design, emit
+
+    out = tmp_path / "build"
+    before = first_build(out)
+    nx9 = design.load(os.path.join(CASES, "design_nx9.toml"))
+    moves = moves_over(monkeypatch, out, nx9)
+    replace = os.replace
+    calls = []
+
+    # The last move fails, and so does every restore after it.
+    def move(source, target):
+        calls.append(target)
+        if len(calls) >= moves:
+            raise PermissionError(1, "Operation not permitted", target)
+        replace(source, target)
+
+    monkeypatch.setattr(emit.os, "replace", move)
+    with pytest.raises(emit.KeptBackup) as failure:
+        emit.emit(nx9, str(out), list(emit.VIEWS))
+    monkeypatch.undo()
+    kept = re.search(r"the replaced files are kept in (.+)$", str(failure.value)).group(1)
+    assert os.path.isdir(kept)
+    assert sorted(digest(kept).values()) == sorted(before.values())
+
+
 def test_a_signal_during_the_moves_waits_until_they_are_done(tmp_path, monkeypatch,
                                                             interruptible):
     from shale_stack import design, emit
