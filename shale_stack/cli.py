@@ -322,8 +322,12 @@ def solver_options(command):
 
 
 def main(argv=None):
-    arguments = parser().parse_args(argv)
+    # Stops are held while the arguments are read too, so one that comes just after
+    # start.py has imported the commands is still reported in one line.
+    with held() as stops:
+        arguments = parser().parse_args(argv)
     try:
+        raise_if_stopped(stops)
         arguments.run(arguments)
     except FAILURES as error:
         say(arguments.command, error)
@@ -340,7 +344,11 @@ def main(argv=None):
 
 def run():
     # Once the command is done, a late stop would only make the exit status untrue.
-    code = main()
+    # argparse ends --help, --version and a usage error with SystemExit of its own.
+    try:
+        code = main()
+    except SystemExit as end:
+        code = end.code
     ignore_from_now()
     sys.exit(code)
 

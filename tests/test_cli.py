@@ -73,6 +73,42 @@ def test_an_interrupt_while_the_commands_load_is_one_line(route, arguments):
     assert result.stdout == ""
 
 
+EARLY_OR_LATE_STOP = """
+import atexit, os, signal, sys
+from shale_stack import cli
+signal.signal(signal.SIGINT, signal.default_int_handler)
+parser = cli.parser
+
+def interrupted_parser():
+    os.kill(os.getpid(), signal.SIGINT)
+    return parser()
+
+if sys.argv[1] == "early":
+    cli.parser = interrupted_parser
+else:
+    atexit.register(lambda: os.kill(os.getpid(), signal.SIGINT))
+sys.argv[1:2] = []
+cli.run()
+"""
+
+
+def test_an_interrupt_while_the_arguments_are_read_is_one_line(tmp_path):
+    result = subprocess.run([sys.executable, "-c", EARLY_OR_LATE_STOP, "early", "emit",
+                             "--out", str(tmp_path / "build")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 130, result.stderr
+    assert result.stderr == "shale-stack emit: stopped by SIGINT; nothing was moved into place\n"
+    assert os.listdir(tmp_path) == []
+
+
+@pytest.mark.parametrize("arguments, code", [(["--version"], 0), (["--versions"], 2)])
+def test_a_stop_after_argparse_has_answered_is_ignored(arguments, code):
+    result = subprocess.run([sys.executable, "-c", EARLY_OR_LATE_STOP, "late", *arguments],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == code, result.stderr
+    assert len((result.stdout + result.stderr).splitlines()) == 1
+
+
 STOPPED_WRITE = """
 import os, signal, sys
 from shale_stack import cli
