@@ -6,6 +6,7 @@ import shutil
 import signal
 import subprocess
 import sys
+import sysconfig
 
 import klayout.db as db
 import pytest
@@ -564,6 +565,11 @@ def test_missing_kit_is_a_clear_error(tmp_path):
 
 
 # DESIGN FILE IS SOURCE
+def entries(folders):
+    return {os.path.join(folder, entry.name): entry.stat(follow_symlinks=False).st_mtime_ns
+            for folder in folders for entry in os.scandir(folder)}
+
+
 def test_make_block_leaves_the_design_file_alone(tmp_path):
     copy = tmp_path / "project"
     for name in ["shale_stack", "design", "lef"]:
@@ -573,9 +579,29 @@ def test_make_block_leaves_the_design_file_alone(tmp_path):
         shutil.copy(os.path.join(ROOT, name), copy / name)
     design = copy / "design" / "stack_pa.toml"
     before = design.read_bytes()
-    result = subprocess.run(["make", "block", f"PYTHON={sys.executable}"], cwd=copy,
+
+    # The copy is installed into an environment of its own, so that test runs side by
+    # side do not install over each other. A .pth file lets it read pip and the
+    # dependencies from the running environment, which pip leaves alone because it
+    # lies outside the new one.
+    venv = tmp_path / "venv"
+    subprocess.run([sys.executable, "-m", "venv", "--without-pip", str(venv)], check=True)
+    own = subprocess.run([str(venv / "bin" / "python"), "-c",
+                          "import sysconfig; print(sysconfig.get_paths()['purelib'])"],
+                         capture_output=True, text=True, check=True).stdout.strip()
+    shared = sorted({sysconfig.get_paths()[kind] for kind in ("purelib", "platlib")})
+    with open(os.path.join(own, "shared.pth"), "w", encoding="utf-8") as file:
+        file.write("".join(f"{folder}\n" for folder in shared))
+    installed = entries(shared)
+
+    result = subprocess.run(["make", "block", f"VENV={venv}"], cwd=copy,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr[-2000:]
+    assert os.path.isdir(os.path.join(own, "shale_stack"))
+    script = subprocess.run([str(venv / "bin" / "shale-stack"), "--version"], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert script.stdout == f"shale-stack {shale_stack.__version__}\n", script.stderr
+    assert entries(shared) == installed
     assert (copy / "build" / "gds" / "hbt_stack.gds").exists()
     assert design.read_bytes() == before
     assert sorted(os.listdir(copy / "build")) == ["gds", "lef", "spice"]
