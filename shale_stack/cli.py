@@ -3,6 +3,7 @@ import math
 import os
 import re
 import shlex
+import signal
 import sys
 import tomllib
 
@@ -24,8 +25,11 @@ FAILURES = (DesignError, EmitError, FloorplanError, KitError, LefError, OutputEr
             SizeError, SpiceError, SwitchError)
 
 
-STOP_NOTES = {"emit": "nothing was moved into place", "switch": "no output was written",
-              "size": "no output was written", "sweep": "no output was written"}
+# What a stop leaves behind, before the outputs go into place and after
+STOP_NOTES = {"emit": ("nothing was moved into place", "every view was moved into place"),
+              "switch": ("no output was written", "every output was written"),
+              "size": ("no output was written", "every output was written"),
+              "sweep": ("no output was written", "every output was written")}
 DESIGN_FOLDER = "design"
 PROJECT = "shale-stack"
 GAIN_RANGE = (0.1, 40.0)          # dB
@@ -81,8 +85,9 @@ def command_switch(arguments):
         # The last point at which a stop leaves every output as it was.
         raise_if_stopped(stops)
         write_all(writers)
-    for path in outputs:
-        print(f"wrote {path}")
+        for path in outputs:
+            print(f"wrote {path}")
+        raise_if_stopped(stops, finished=True)
 
 
 def number_option(name, text):
@@ -187,6 +192,7 @@ def command_size(arguments):
         with held() as stops:
             raise_if_stopped(stops)
             write_all([(arguments.out, text_writer(text))])
+            raise_if_stopped(stops, finished=True)
         print(f"wrote {arguments.out}" + (f", a proposal that misses {len(missing)} predicted "
                                           f"row{'s' if len(missing) > 1 else ''}"
                                           if missing else ""))
@@ -210,6 +216,7 @@ def command_sweep(arguments):
         raise_if_stopped(stops)
         write_all([(outputs[0], text_writer(sweep.table_csv(points, generator))),
                    (outputs[1], lambda path: sweep.plot(points, limits, path, generator))])
+        raise_if_stopped(stops, finished=True)
     for path in outputs:
         print(f"wrote {path}")
 
@@ -357,14 +364,19 @@ def solver_options(command):
 
 
 def main(argv=None):
-    arguments = parser().parse_args(argv)
+    # Stops are held while the arguments are read too, so one that comes just after
+    # start.py has imported the commands is still reported in one line.
+    with held() as stops:
+        arguments = parser().parse_args(argv)
     try:
+        raise_if_stopped(stops)
         code = arguments.run(arguments)
     except FAILURES as error:
         say(arguments.command, error)
         return 2
     except Stopped as stop:
-        say(arguments.command, f"{stop}; {STOP_NOTES[arguments.command]}")
+        before, after = STOP_NOTES[arguments.command]
+        say(arguments.command, f"{stop}; {after if stop.finished else before}")
         return 128 + stop.number
     except KeyboardInterrupt:
         say(arguments.command, "interrupted")
@@ -374,7 +386,16 @@ def main(argv=None):
 
 def run():
     # Once the command is done, a late stop would only make the exit status untrue.
-    code = main()
+    # argparse ends --help, --version and a usage error with SystemExit of its own.
+    try:
+        code = main()
+    except SystemExit as end:
+        code = end.code
+    except BrokenPipeError:
+        # The reader of the output has gone (as with | head). The run ends as a tool killed
+        # by SIGPIPE would, and stdout goes to /dev/null so the exit flush stays quiet.
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        code = 128 + signal.SIGPIPE
     ignore_from_now()
     sys.exit(code)
 

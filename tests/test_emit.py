@@ -6,6 +6,7 @@ import shutil
 import signal
 import subprocess
 import sys
+import sysconfig
 
 import klayout.db as db
 import pytest
@@ -13,6 +14,7 @@ import pytest
 import shale_stack
 from conftest import CASES, DESIGN, ROOT, run_cli
 from shale_stack.netlist import HBT_STACK_PORTS
+from shale_stack.signals import Stopped
 
 
 def digest(folder):
@@ -297,6 +299,33 @@ def test_a_fault_at_any_move_restores_the_previous_build(tmp_path, monkeypatch, 
         assert sorted(os.listdir(out)) == ["gds", "lef", "spice"], f"move {failing} of {moves}"
 
 
+def test_a_failed_restore_keeps_the_replaced_files_where_the_message_says(tmp_path,
+                                                                       monkeypatch):
+    from shale_stack import design, emit
+
+    out = tmp_path / "build"
+    before = first_build(out)
+    nx9 = design.load(os.path.join(CASES, "design_nx9.toml"))
+    moves = moves_over(monkeypatch, out, nx9)
+    replace = os.replace
+    calls = []
+
+    # The last move fails, and so does every restore after it.
+    def move(source, target):
+        calls.append(target)
+        if len(calls) >= moves:
+            raise PermissionError(1, "Operation not permitted", target)
+        replace(source, target)
+
+    monkeypatch.setattr(emit.os, "replace", move)
+    with pytest.raises(emit.KeptBackup) as failure:
+        emit.emit(nx9, str(out), list(emit.VIEWS))
+    monkeypatch.undo()
+    kept = re.search(r"the replaced files are kept in (.+)$", str(failure.value)).group(1)
+    assert os.path.isdir(kept)
+    assert sorted(digest(kept).values()) == sorted(before.values())
+
+
 def test_a_signal_during_the_moves_waits_until_they_are_done(tmp_path, monkeypatch,
                                                             interruptible):
     from shale_stack import design, emit
@@ -322,10 +351,12 @@ def test_a_signal_during_the_moves_waits_until_they_are_done(tmp_path, monkeypat
 
         monkeypatch.setattr(emit.os, "replace", move)
         try:
-            emit.emit(nx9, str(out), list(emit.VIEWS))
+            with pytest.raises(Stopped) as stop:
+                emit.emit(nx9, str(out), list(emit.VIEWS))
         except KeyboardInterrupt:
             pytest.fail(f"interrupt raised after move {signalled} of {moves}")
         monkeypatch.undo()
+        assert stop.value.number == signal.SIGINT and stop.value.finished
         assert digest(out) == expected, f"move {signalled} of {moves}"
 
 
@@ -384,6 +415,34 @@ def test_a_stop_while_drawing_is_not_raised_inside_the_drawing(tmp_path, monkeyp
     assert captured.err.strip() == ("shale-stack emit: stopped by SIGINT; "
                                     "nothing was moved into place")
     assert digest(out) == before
+    assert sorted(os.listdir(out)) == ["gds", "lef", "spice"]
+
+
+def test_a_stop_during_the_moves_ends_emit_after_them(tmp_path, monkeypatch, capsys):
+    from shale_stack import cli, design, emit
+
+    nx9 = os.path.join(CASES, "design_nx9.toml")
+    new = tmp_path / "new"
+    emit.emit(design.load(nx9), str(new), list(emit.VIEWS))
+    out = tmp_path / "build"
+    first_build(out)
+    replace = os.replace
+    calls = []
+
+    def move(source, target):
+        replace(source, target)
+        calls.append(target)
+        if len(calls) == 2:
+            os.kill(os.getpid(), signal.SIGTERM)
+
+    monkeypatch.setattr(emit.os, "replace", move)
+    code = cli.main(["emit", "--design", nx9, "--out", str(out)])
+    monkeypatch.undo()
+    captured = capsys.readouterr()
+    assert code == 128 + signal.SIGTERM
+    assert captured.err.strip() == ("shale-stack emit: stopped by SIGTERM; "
+                                    "every view was moved into place")
+    assert digest(out) == digest(new)
     assert sorted(os.listdir(out)) == ["gds", "lef", "spice"]
 
 
@@ -506,6 +565,11 @@ def test_missing_kit_is_a_clear_error(tmp_path):
 
 
 # DESIGN FILE IS SOURCE
+def entries(folders):
+    return {os.path.join(folder, entry.name): entry.stat(follow_symlinks=False).st_mtime_ns
+            for folder in folders for entry in os.scandir(folder)}
+
+
 def test_make_block_leaves_the_design_file_alone(tmp_path):
     copy = tmp_path / "project"
     for name in ["shale_stack", "design", "lef"]:
@@ -515,9 +579,29 @@ def test_make_block_leaves_the_design_file_alone(tmp_path):
         shutil.copy(os.path.join(ROOT, name), copy / name)
     design = copy / "design" / "stack_pa.toml"
     before = design.read_bytes()
-    result = subprocess.run(["make", "block", f"PYTHON={sys.executable}"], cwd=copy,
+
+    # The copy is installed into an environment of its own, so that test runs side by
+    # side do not install over each other. A .pth file lets it read pip and the
+    # dependencies from the running environment, which pip leaves alone because it
+    # lies outside the new one.
+    venv = tmp_path / "venv"
+    subprocess.run([sys.executable, "-m", "venv", "--without-pip", str(venv)], check=True)
+    own = subprocess.run([str(venv / "bin" / "python"), "-c",
+                          "import sysconfig; print(sysconfig.get_paths()['purelib'])"],
+                         capture_output=True, text=True, check=True).stdout.strip()
+    shared = sorted({sysconfig.get_paths()[kind] for kind in ("purelib", "platlib")})
+    with open(os.path.join(own, "shared.pth"), "w", encoding="utf-8") as file:
+        file.write("".join(f"{folder}\n" for folder in shared))
+    installed = entries(shared)
+
+    result = subprocess.run(["make", "block", f"VENV={venv}"], cwd=copy,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr[-2000:]
+    assert os.path.isdir(os.path.join(own, "shale_stack"))
+    script = subprocess.run([str(venv / "bin" / "shale-stack"), "--version"], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert script.stdout == f"shale-stack {shale_stack.__version__}\n", script.stderr
+    assert entries(shared) == installed
     assert (copy / "build" / "gds" / "hbt_stack.gds").exists()
     assert design.read_bytes() == before
     assert sorted(os.listdir(copy / "build")) == ["gds", "lef", "spice"]
