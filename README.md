@@ -20,7 +20,20 @@ make size       # the solver's proposal, into build/size/stack_pa.toml
 make sweep      # renew the committed sweep plot doc/sweep.png and its data doc/sweep.csv
 ```
 
+| target | time on this machine (8 cores) |
+| --- | --- |
+| `make block` | 24 s in a new clone, packages downloaded included, most of it pip |
+| `make test` | 3.5 min, of which pytest takes 3 min and signoff 20 s |
+| `make switch` | 24 s |
+| `make size` | 1.4 s |
+| `make sweep` | 3 s |
+| `make emit`, `make lef` | 1.5 s |
+
+The times come from one run of `.ci/run` in a new clone of commit deec21b (`make block` and `make test`) and from single runs of the other targets at the same code.
+
 `make block` only emits. It never re-sizes, so it leaves `design/stack_pa.toml` as committed. pip is given a copy of the sources to build from, so it leaves no setuptools output (`build/lib`, `build/bdist.*`) beside the views and no `*.egg-info` folder in the tree. `make lef` copies a fresh abstract over the committed `lef/hbt_stack.lef`, which signoff compares with the built one. The last line that `make test` prints is signoff's verdict.
+
+After `make block` the command `shale-stack` lives in `.venv/bin`. Run it as `.venv/bin/shale-stack`, or put it on `PATH` for the shell with `source .venv/bin/activate`. The make targets call it themselves. `make size` ends with an error from make whenever the proposal misses a predicted row, which the committed design does (see `doc/size.md`).
 
 ## The tool
 
@@ -28,21 +41,37 @@ make sweep      # renew the committed sweep plot doc/sweep.png and its data doc/
 shale-stack emit --design design/stack_pa.toml --out build --views spice,gds,lef
 ```
 
-`emit` writes `build/spice/hbt_stack.spice`, `build/gds/hbt_stack.gds` and `build/lef/hbt_stack.lef`. Every view is built in a scratch folder inside `--out` first, and the files it replaces are kept there until every view has been moved into place. A bad design file or argument, and an output folder that is a file or cannot be written, give one line on stderr and exit status 2. The previous build then stays as it was, also when a move fails halfway. Ctrl-C, SIGTERM or SIGHUP stop a run before anything is moved into place (exit status 128 plus the signal number); one that comes during the moves waits until they are done. Each run gives the kit's PCell library a temporary folder of its own, so emits can run side by side. `shale-stack --help` lists the commands, `shale-stack emit --help` gives each option with its default, and `--version` prints the version.
+`emit` writes `build/spice/hbt_stack.spice`, `build/gds/hbt_stack.gds` and `build/lef/hbt_stack.lef`. Every view is built in a scratch folder inside `--out` first, and the files it replaces are kept there until every view has been moved into place. A bad design file or argument, and an output folder that is a file or cannot be written, give one line on stderr and exit status 2. The previous build then stays as it was, also when a move fails halfway. Ctrl-C, SIGTERM or SIGHUP stop a run before anything is moved into place (exit status 128 plus the signal number). One that comes during the moves waits until they are done, and then ends the run with the same status and a line that says every view was moved into place. Each run gives the kit's PCell library a temporary folder of its own, so emits can run side by side. `shale-stack --help` lists the commands, `shale-stack emit --help` gives each option with its default, and `--version` prints the version.
 
 ```
 shale-stack switch --cell npn13g2 --nx 1,4,10 --json design/switch_npn13g2.json \
     --drift --csv design/drift_npn13g2.csv --plot doc/drift_npn13g2.png
 ```
 
-`switch` runs ngspice (which must be on `PATH`) on the kit's npn13G2 at cornerHBT typ, bcs and wcs, one deck and one thread per corner in its own folder under `--work` (default `build/switch`), and prints rON, COFF, CBE, CBC and omega_switch per emitter with the run conditions and the Class-E efficiency limits at 45 GHz. `--drift` adds the gain drift of a Q1/Q2 pair at constant collector current from 25 C to 75 C against the quiescent current per emitter. The committed figures and their reading are in `doc/switch.md`. A bad argument, an output that cannot be written, and an ngspice run that fails or prints a missing, garbled or implausible figure give one line on stderr and exit status 2, and no output file is written or changed. The outputs are written together at the end, all or none. Ctrl-C, SIGTERM or SIGHUP end the ngspice runs and the command (exit status 128 plus the signal number) without writing any output.
+`switch` runs ngspice (which must be on `PATH`) on the kit's npn13G2 at cornerHBT typ, bcs and wcs, one deck and one thread per corner, and prints rON, COFF, CBE, CBC and omega_switch per emitter with the run conditions and the Class-E efficiency limits at 45 GHz. `--drift` adds the drift of |h21| of a Q1/Q2 pair at constant collector current from 25 C to 75 C against the quiescent current per emitter. The committed figures and their reading are in `doc/switch.md`. Every run makes a new folder `switch-*` under `--work` (default `build/switch`) with a folder for each deck, and keeps it, so the folders add up until `make clean`. A bad argument, an output that cannot be written, and an ngspice run that fails or prints a missing, garbled or implausible figure give one line on stderr and exit status 2, and no output file is written or changed. The outputs are written together at the end, all or none. Ctrl-C, SIGTERM or SIGHUP end the ngspice runs and the command (exit status 128 plus the signal number) without writing any output. One that comes while the outputs are written waits until all of them are in place, and then ends the run in the same way with a line that says so. `size` and `sweep` do the same with their outputs.
+
+A stop while the tool is still loading (its first 0.2 s or so, most of it KLayout) is one line on stderr with exit status 128 plus the signal number. In the first few tens of milliseconds, before Python runs any code of the tool, Ctrl-C can still end in a Python traceback. A reader of the output that goes away, as `| head` can, ends the run with status 141 and writes nothing that was not yet written.
+
+The corners of `switch` are the kit's cornerHBT corners, each run at the temperature of the specification corner that uses it. `size` adds the two crossed corners of the plan, where cap_cmim and the HBTs move apart.
+
+| corner of the specification | cornerHBT corner of `switch` | cap_cmim corner | temperature |
+| --- | --- | --- | --- |
+| tt | typ | typ | 27 C |
+| slow_hot | wcs | wcs | 75 C |
+| fast_cold | bcs | bcs | 25 C |
+| cap_wcs_hbt_bcs (own corner) | bcs | wcs | 25 C |
+| cap_bcs_hbt_wcs (own corner) | wcs | bcs | 75 C |
 
 ```
 shale-stack size --f0 45e9 --vcc 1.5 --stack 2 --rload auto --out build/size/stack_pa.toml
 shale-stack sweep --rload 5:40:0.5 --out doc
 ```
 
-`size` reads the committed switch figures, the drift study and the limits of the specification, and solves the stack at one load R at the stack (`--rload OHMS`, 0.5 to 50 ohm) or at the R of highest predicted PAE among those that give 1 dB of Pout over the pout_sat limit (`--rload auto`). It prints the Class-E frequency limit, the current per emitter against ICMAX, the excess shunt capacitance and the DC-feed inductor that tunes it out, the off-state divider, the design as drawn (counts, cap_cmim and rppd sizes, bias voltages), the lumped networks, the chain from the supply to the 50 ohm load with chi and with the textbook rON loss side by side, and the margin against every limit that it predicts. `--out` writes the proposal as a design file, and never into `design/`. `--stack 1` solves a plain Class-E stage for comparison. `sweep` runs the same solver over a range of R and writes `sweep.png` (efficiency and PAE against R with the Q1 emitter count on a second axis and both limits drawn, and Pout below) and `sweep.csv` into `--out`. A bad argument, a range that is not START:STOP:STEP with STOP not under START and a positive step, a missing or garbled input file, and a target that nothing meets give one line on stderr and exit status 2, and nothing is written. The method, its assumptions and the committed results are in `doc/size.md`.
+`size` reads the committed switch figures, the drift study and the limits of the specification, and solves the stack at one load R at the stack (`--rload OHMS`, 0.5 to 50 ohm) or at the R of highest predicted PAE among those that give 1 dB of Pout over the pout_sat limit (`--rload auto`, which weighs every load from 1 to 50 ohm in steps of 0.1 ohm). It prints the Class-E frequency limit of the stack and of one switch at every corner, the current per emitter against ICMAX, the excess shunt capacitance and the DC-feed inductor that tunes it out, the off-state divider, the design as drawn (counts, cap_cmim and rppd sizes, bias voltages), the lumped networks, the chain from the supply to the 50 ohm load side by side with chi and with a collector efficiency of 1 - 1.365 rON/R, and the margin against every limit that it predicts. The drive is set by a gain of 8.7 dB that was measured on the landed core by the size study, not predicted (`--gain` sets another). A row that misses is marked FAIL, the last line names every missed row, and the command exits with status 1. `--out` then still writes the proposal as a design file, with the missed rows in its header, and never into the `design/` folder of a project, whatever the working folder and through links too. `--stack 1` solves a plain Class-E stage for comparison.
+
+`sweep` runs the same solver over a range of R and writes `sweep.png` (efficiency and PAE against R with the Q1 emitter count on a second axis and both limits drawn, and Pout below) and `sweep.csv` into `--out`. The range START:STOP:STEP runs from START in steps of STEP up to STOP, which is in the range only where a step lands on it, so `5:40:3` ends at 38 ohm. The printed table begins with the loads it holds and marks each load with 1 dB of Pout margin.
+
+Both commands give one line on stderr and exit status 2, and write nothing, for a bad argument, a range that is not START:STOP:STEP with STOP not under START and a positive step, a range of fewer than two loads, a missing or garbled input file, switch figures taken at another frequency than `--f0`, a drift row whose drift disagrees with its own gain columns by more than 0.001 dB, and a target that nothing meets. The method, its assumptions and the committed results are in `doc/size.md`.
 
 ## Sign-off
 
