@@ -310,6 +310,7 @@ def frequency_limits(target, data, nx, cmid_ratio):
     divider drawn per emitter as the solver draws it, and the stack's own supply current.
     """
     stacked = target.stack == 2
+    cmid, c12, cb = divider_per_emitter(data.at("typ", nx), cmid_ratio)
     limits = {}
     for name, hbt, cap in SPLIT_CORNERS:
         if not stacked and hbt != cap:
@@ -317,7 +318,6 @@ def frequency_limits(target, data, nx, cmid_ratio):
         f = data.at(hbt, nx)
         if stacked:
             k = CAP_CORNER[cap]
-            cmid, c12, cb = divider_per_emitter(data.at("typ", nx), cmid_ratio)
             m, b = split_at(data, nx, 1, c12, cmid, cb, hbt, cap)
             c_rfout = rfout_capacitance(1, f, k * c12, m, b)
             scaling = equations.stack_pout_scaling(k * cb, f.cbe, k * c12) / 4
@@ -524,7 +524,7 @@ def solve(target, r, data, drift_rows, limits, nx, gain_db=GAIN_DB):
     # 4. OFF-STATE DIVIDER PER EMITTER, so that the stack scaling is known first
     if stacked:
         cmid_ratio = cmid_for_skew(data, nx)
-        cmid_e, c12_e, cb_e = divider_per_emitter(typ, cmid_ratio)
+        _, c12_e, cb_e = divider_per_emitter(typ, cmid_ratio)
         scaling = equations.stack_pout_scaling(cb_e, typ.cbe, c12_e) / 4
         eta = equations.eta_stacked(omega, typ.omega_switch)
     else:
@@ -776,8 +776,8 @@ def report(sized, limits, sources, gain_source=GAIN_SOURCE):
         lines += [f"4. off-state divider: CMID = {sized.cmid_ratio:.2f} C11 (C11 = "
                   f"{format_value(sized.c11, 'F')}) keeps the VCE ratio at all "
                   f"{len(SPLIT_CORNERS)} corners within {SKEW_WINDOW[0]:.3f} to "
-                  f"{SKEW_WINDOW[1]:.3f} ({min(split):.3f} to {max(split):.3f}, the crossed "
-                  f"corners at the ends); C12 = CMID + C11 + CBE2/2, CB = CBE2 + 3 CBC2 per "
+                  f"{SKEW_WINDOW[1]:.3f} ({min(split):.3f} to {max(split):.3f}); "
+                  f"C12 = CMID + C11 + CBE2/2, CB = CBE2 + 3 CBC2 per "
                   f"instance; x = {sized.x:.3f}, so the stack gives {c.scaling:.3f} of the ideal "
                   f"Class-E power at VCC (stacked Class-E paper, eq. (2))"]
     else:
