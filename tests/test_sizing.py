@@ -615,10 +615,20 @@ def test_a_proposal_that_misses_is_written_and_says_so(tmp_path, load, said, row
     tomllib.loads(text)
 
 
+VCE_RATIO_ROW = 'name = "vce_ratio"\nfigure = "large_signal.vce_ratio"\nmin = 0.8\nmax = 1.25\n'
+
+
 def test_a_proposal_that_meets_every_row_ends_with_status_0(tmp_path):
+    # A case, not the specification: the vce_ratio row widened to 1.3, so that the
+    # committed figures give a proposal that meets every row.
+    with open(LIMITS, encoding="utf-8") as handle:
+        text = handle.read()
+    assert text.count(VCE_RATIO_ROW) == 1
+    case = tmp_path / "limits_case.toml"
+    case.write_text(text.replace(VCE_RATIO_ROW, VCE_RATIO_ROW.replace("1.25", "1.3")),
+                    encoding="utf-8")
     out = tmp_path / "proposal.toml"
-    result = run_cli("size", "--limits", os.path.join(CASES, "limits_vce_ratio_to_1p3.toml"),
-                     "--out", str(out))
+    result = run_cli("size", "--limits", str(case), "--out", str(out))
     assert result.returncode == 0, result.stderr
     assert "FAIL" not in result.stdout
     assert result.stdout.splitlines()[-2:] == [f"wrote {out}",
