@@ -3,7 +3,8 @@ Design review
 
 Two design reviews of the plan came before the first cell was drawn. The first hunted ordinary
 operation, limits and mode changes, and budgets, and gave the findings DR1 to DR10. The second
-review read the plan and the specification and gave the cases S1 to S6. Each row below says what
+review read the plan and the specification and gave the cases S1 to S6. A third read the bench
+plan and gave BR1 to BR5. Each row below says what
 was found, what was done, and which test or run covers it. Where that test or run does not exist
 yet, the row says so, and the part stays on ``signoff/pending``.
 
@@ -99,8 +100,11 @@ First review
      - A series-R inductor model at Q = 15 drops 19 % of VCC across a choke of 5 R.
      - medium
      - Inductance with a parallel Q w0 L and a stated series DC resistance.
-     - ``size`` counts every inductor with a parallel Q w0 L. The bench model is not written
-       yet (pending ``shale-stack:model:inductor_q15``).
+     - ``size`` counts every inductor with a parallel Q w0 L. The bench model
+       ``models/inductor_q15.lib`` holds L in parallel with a resistance set so that the whole
+       model, with its DC resistance of 1.5 mohm per pH, has Q = 15 at 45 GHz.
+       ``tests/test_inductor.py`` runs an ngspice ac analysis of it and finds Q and abs(Z)
+       within 1 % of the hand formula, and the DC drop of 10 mA within 1 % of the hand figure.
    * - DR8
      - Fault builds re-ran characterisation and sizing, and the thermal time constant eats the
        transient budget.
@@ -192,3 +196,63 @@ sources around kit devices).
      - Study case 6: 50 emitters at 0.3 mA each, 0.87 ohm of added input resistance per pH
        (half the 9 ohm that the case expected at 5 pH), and 2.8 to 3.5 dB less gain into a
        fixed 10 ohm load at 5 pH. The sensitivity bench is not written yet.
+
+Bench review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - BR1
+     - Comparing the last two groups of 10 periods passes a run that is still 0.5 dB short,
+       because neighbouring groups differ by about 10/tau of what is left.
+     - high
+     - ``large_signal`` fits a + b exp(-t/tau) to 10-period group means of Pout and of the DC
+       level of MID over the second half of each run, and voids the run when more than
+       0.05 dB or 5 mV is still to come. An unsettled run is run again with twice the periods,
+       up to 1600.
+     - ``tests/test_measure.py``: an exponential with 0.3 dB to come whose last two groups
+       differ by less than 0.02 dB is void, cases just past and inside both bounds, and a steady
+       drift. The 1000-period run at each corner is ``studies/settling``.
+   * - BR2
+     - No quiescent density meets both the drift row and PAE.
+     - high
+     - ``size`` solves drift and PAE together and fails clearly where nothing fits.
+     - ``tests/test_sizing.py`` (a drift study where no density fits). The small-signal bench is
+       not written yet (pending ``stack_pa:spec:gain_drift``).
+   * - BR3
+     - A run voided by the bench's own consistency checks is no catch for a planted fault.
+     - high
+     - ``peak_at_end`` is a printed figure held by a goal. Only a garbled waveform, an unsettled
+       run, a DC-power disagreement or an unreadable BVCBO voids a run.
+     - ``tests/test_measure.py::test_a_peak_at_either_end_is_a_figure_not_a_failure`` (the
+       figure printed, exit status 0). The two specification faults are not planted yet
+       (pending ``shale-stack:fault:cb_halved`` and ``shale-stack:fault:q1_fingers_halved``).
+   * - BR4
+     - One fixed list of drives misses the peak as corners move it, and reads pout_sat short
+       of saturation.
+     - medium-high
+     - Two passes at each corner: 4 dB steps from -5 dBm to at least 3 dB past the peak, then
+       0.5 dB steps around the parabola through the coarse peak, followed until the peak has a
+       run 0.5 dB to either side. ``sat_slope`` is a stretch row with a goal of at most
+       0.2 dB/dB.
+     - ``tests/test_measure.py`` (the coarse pass extended past a high peak and stopped at
+       23 dBm, the fine pass on a parabola and on a peak at its edge), and ``large_signal`` at
+       three corners in ``signoff run``. The two crossed corners are not run yet (pending
+       ``shale-stack:study:crossings``).
+   * - BR5
+     - The DC-bin check compared two averages of the same samples, so it could not fail.
+     - medium
+     - The deck has ngspice average each source's current with ``.meas tran avg`` over the
+       window on its own time points. The run is void where a source's DC power from the FFT
+       and from that average differ by more than 1 % of the total, where the totals do, where
+       the waveforms and the averages hold different sources, or where the average's window is
+       not the FFT's.
+     - ``tests/test_measure.py``: a dropped supply on either side, an average over another
+       window, and the VCC average moved by 1.1 % and 0.9 % either way.

@@ -73,7 +73,7 @@ MACRO hbt_stack
       RECT 120.77 25.42 121.73 26.32 ;
     END
   END VCC
-  PIN GND
+  PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
@@ -90,7 +90,7 @@ MACRO hbt_stack
       RECT 39.18 4.3 66.28 7.45 ;
       RECT 39.18 7.45 61.33 28.77 ;
     END
-  END GND
+  END VSS
   OBS
       LAYER Metal1 ;
       RECT 38.98 17.52 59.955 17.76 ;

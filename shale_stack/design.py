@@ -24,6 +24,7 @@ class Design:
     cmid: CapCmim
     divider_top: Rppd
     divider_bottom: Rppd
+    trap: CapCmim
     geometry: StackGeometry
 
 
@@ -33,10 +34,10 @@ SECTIONS = {
     "q2": NpnArray, "q2.ballast": Rppd, "q2.cb": CapCmim,
     "c12": CapCmim, "cmid": CapCmim,
     "divider.top": Rppd, "divider.bottom": Rppd,
-    "geometry": StackGeometry,
+    "trap": CapCmim, "geometry": StackGeometry,
 }
 OPTIONAL = {"geometry"}
-TOP_KEYS = {"kit", "q1", "q2", "c12", "cmid", "divider", "geometry", "override"}
+TOP_KEYS = {"kit", "q1", "q2", "c12", "cmid", "divider", "trap", "geometry", "override"}
 
 
 def table_at(data, path):
@@ -111,7 +112,8 @@ def parse(data):
                   q1_coupling=parts["q1_coupling"], q2=parts["q2"],
                   q2_ballast=parts["q2_ballast"], cb=parts["q2_cb"], c12=parts["c12"],
                   cmid=parts["cmid"], divider_top=parts["divider_top"],
-                  divider_bottom=parts["divider_bottom"], geometry=parts["geometry"])
+                  divider_bottom=parts["divider_bottom"], trap=parts["trap"],
+                  geometry=parts["geometry"])
 
 
 def load(path):

@@ -9,7 +9,8 @@ from .lef import write_lef
 from .signals import held, raise_if_stopped
 
 VIEWS = ("spice", "gds", "lef")
-CELLS = ("hbt_stack",)
+# stack_pa has a schematic only, until it is laid out around hbt_stack
+CELLS = {"hbt_stack": VIEWS, "stack_pa": ("spice",)}
 
 
 class EmitError(RuntimeError):
@@ -30,17 +31,17 @@ def parse_views(text):
 
 def build_views(design, folder, views):
     """Write every view into folder; raises on the first failure."""
-    canvas = None
-    for cell in CELLS:
-        if "spice" in views:
+    for cell, cell_views in CELLS.items():
+        wanted = [view for view in views if view in cell_views]
+        if "spice" in wanted:
             os.makedirs(os.path.join(folder, "spice"), exist_ok=True)
-            netlist.write(design, os.path.join(folder, "spice", f"{cell}.spice"))
-        if "gds" in views or "lef" in views:
+            netlist.write(design, cell, os.path.join(folder, "spice", f"{cell}.spice"))
+        if "gds" in wanted or "lef" in wanted:
             canvas = draw_hbt_stack(design)
-        if "gds" in views:
+        if "gds" in wanted:
             os.makedirs(os.path.join(folder, "gds"), exist_ok=True)
             canvas.write(os.path.join(folder, "gds", f"{cell}.gds"))
-        if "lef" in views:
+        if "lef" in wanted:
             os.makedirs(os.path.join(folder, "lef"), exist_ok=True)
             write_lef(canvas, cell, os.path.join(folder, "lef", f"{cell}.lef"))
 

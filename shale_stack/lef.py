@@ -4,7 +4,7 @@ from .layout.draw import METALS
 from .netlist import HBT_STACK_PORTS
 
 DIRECTIONS = {"OUT": "OUTPUT", "IN": "INPUT"}
-USES = {"GND": "GROUND", "VCC": "POWER"}
+USES = {"VSS": "GROUND", "VCC": "POWER"}
 
 
 class LefError(RuntimeError):

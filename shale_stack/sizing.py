@@ -38,6 +38,9 @@ VBE_OFF = -0.4                    # V, Q1 base-emitter voltage at the peak of MI
 SKEW_WINDOW = (1 / 1.1, 1.1)      # off-state VCE ratio at every corner, for CMID
 CMID_STEP = 0.05                  # CMID is searched in steps of this fraction of C11
 CMID_MAX = 3.0
+# The trap shorts RFIN at f0/2 with the external inductor, through the Q1 input caps,
+# which are a few ohm there. Its value only sets that inductor, so it is fixed.
+TRAP = CapCmim(8.1e-6, 8.1e-6)
 CAP_CORNER = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}   # cornerCAP.lib, cap_carea
 ROW_PLATE = 4.4e-6                # m, l of a cap that sits in a device row (CB, input)
 PLATE_MAX = 12.0e-6               # m, widest C12 or CMID plate that the MID channel takes
@@ -1009,6 +1012,11 @@ def proposal(sized, generator, missing=()):
         f"{comment(format_value(sized.divider_top.resistance, 'ohm'))}",
         f"bottom = {toml_pair(sized.divider_bottom)}"
         f"{comment(format_value(sized.divider_bottom.resistance, 'ohm'))}",
+        "",
+        "# Half-harmonic trap from RFIN to TRAP, in series with the external inductor.",
+        "[trap]",
+        f"w = {toml_number(TRAP.w)}",
+        f"l = {toml_number(TRAP.l)}{comment(format_value(TRAP.capacitance, 'F'))}",
         "",
         "[geometry]",
         "ring_overlap = 0.5e-6",

@@ -13,6 +13,7 @@ import pytest
 
 import shale_stack
 from conftest import CASES, DESIGN, ROOT, run_cli
+from shale_stack import emit
 from shale_stack.netlist import HBT_STACK_PORTS
 from shale_stack.signals import Stopped
 
@@ -42,11 +43,28 @@ def test_every_view_is_written(built):
 def test_netlist_holds_each_instance(built):
     text = (built / "spice" / "hbt_stack.spice").read_text()
     assert f".subckt hbt_stack {' '.join(HBT_STACK_PORTS)}" in text
-    assert len(re.findall(r"^XQ1_\d+ MID b1_\d+ GND GND npn13G2 Nx=10$", text, re.M)) == 4
-    assert len(re.findall(r"^XQ2_\d+ OUT b2_\d+ MID GND npn13G2 Nx=10$", text, re.M)) == 4
+    assert len(re.findall(r"^XQ1_\d+ MID b1_\d+ VSS VSS npn13G2 Nx=10$", text, re.M)) == 4
+    assert len(re.findall(r"^XQ2_\d+ OUT b2_\d+ MID VSS npn13G2 Nx=10$", text, re.M)) == 4
     assert len(re.findall(r"^XCIN_\d+ IN b1_\d+ cap_cmim", text, re.M)) == 4
-    assert len(re.findall(r"^XCB_\d+ GND b2_\d+ cap_cmim", text, re.M)) == 4
+    assert len(re.findall(r"^XCB_\d+ VSS b2_\d+ cap_cmim", text, re.M)) == 4
     assert " m=" not in text
+
+
+def test_stack_pa_holds_the_core_and_the_trap(built):
+    text = (built / "spice" / "stack_pa.spice").read_text()
+    assert (".subckt stack_pa RFIN RFOUT VCC VDD_LV TRAP B1 MID B2 VSS\n"
+            "* VDD_LV feeds the bias cell, which is not drawn yet\n"
+            "Xcore RFOUT MID RFIN B1 B2 VCC VSS hbt_stack\n") in text
+    assert re.search(r"^XCTRAP RFIN TRAP cap_cmim w=8.1u l=8.1u$", text, re.M)
+    assert not (built / "gds" / "stack_pa.gds").exists()
+    assert not (built / "lef" / "stack_pa.lef").exists()
+
+
+def test_no_port_is_called_ground_in_any_case(built):
+    # ngspice takes a node named GND as node 0, even as a subcircuit port
+    for cell in emit.CELLS:
+        text = (built / "spice" / f"{cell}.spice").read_text()
+        assert not re.search(r"\bgnd\b", text, re.I), cell
 
 
 def labels_on_metal(gds):
@@ -101,7 +119,7 @@ def test_lef_has_a_pin_for_every_port(built):
     text = (built / "lef" / "hbt_stack.lef").read_text()
     for port in HBT_STACK_PORTS:
         assert re.search(rf"PIN {port}\n.*?PORT\n\s+LAYER \w+ ;\n\s+RECT", text, re.S), port
-    assert re.search(r"PIN GND\n.*LAYER Metal1 ;.*LAYER TopMetal1 ;.*END GND", text, re.S)
+    assert re.search(r"PIN VSS\n.*LAYER Metal1 ;.*LAYER TopMetal1 ;.*END VSS", text, re.S)
     assert "OBS" in text
 
 
@@ -497,7 +515,7 @@ def test_six_emits_at_once_share_one_temporary_folder(tmp_path):
     assert [code for code, _ in results] == [0] * 6, [error for _, error in results]
     views = [digest(tmp_path / f"build{index}") for index in range(6)]
     assert all(view == views[0] for view in views)
-    assert len(views[0]) == 3
+    assert len(views[0]) == 4
     assert os.listdir(shared) == []
 
 
@@ -537,7 +555,7 @@ def test_a_stop_after_a_finished_run_keeps_its_status(tmp_path):
                              "--out", str(tmp_path / "build")],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert len(digest(tmp_path / "build")) == 3
+    assert len(digest(tmp_path / "build")) == 4
 
 
 def test_empty_out_is_refused_and_writes_nothing(tmp_path):

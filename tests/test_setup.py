@@ -39,4 +39,5 @@ def test_no_pending_view_row_names_a_view_that_emit_writes():
         if reason is None:
             continue
         named = set(re.findall(r"\b(stack_pa|hbt_stack|bias_ref)\b", reason))
-        assert named - set(emit.CELLS), f"{view}: {reason.strip()}"
+        unbuilt = {cell for cell in named if view not in emit.CELLS.get(cell, ())}
+        assert unbuilt, f"{view}: {reason.strip()}"

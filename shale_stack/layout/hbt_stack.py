@@ -266,7 +266,7 @@ def draw_hbt_stack(design):
               stack_left=cb_stack, ballast_x=ballast2_x, bus_left=bus2_left,
               names=[q2_base(index) for index in range(len(q2))])
 
-    # TOP PLATE BARS: IN over the input caps, GND over the CBs
+    # TOP PLATE BARS: IN over the input caps, VSS over the CBs
     in_bar = top_plate_bar(canvas, coupling, q1, coupling_left)
     cb_bar = top_plate_bar(canvas, cb, q2, cb_left)
 
@@ -336,8 +336,8 @@ def draw_hbt_stack(design):
     canvas.rect("Metal1", box(supply_pin.left, supply_pin.bottom - 600, supply_pin.right,
                               supply_pin.top))
     canvas.label("Metal1", "VCC", supply_pin.center().x, supply_pin.bottom - 300)
-    canvas.label("Metal1", "GND", *centre(ring_bars[0]))
-    canvas.label("TopMetal1", "GND", *centre(ground_top))
+    canvas.label("Metal1", "VSS", *centre(ring_bars[0]))
+    canvas.label("TopMetal1", "VSS", *centre(ground_top))
 
     extent = canvas.top.bbox()
     canvas.top.transform(db.Trans(-extent.left, -extent.bottom))

@@ -25,6 +25,10 @@ l = 5.3e-6
 top = {w = 0.5e-6, l = 2.1e-6}
 bottom = {w = 0.5e-6, l = 19.2e-6}
 
+[trap]
+w = 8.10e-6
+l = 8.10e-6
+
 [geometry]
 ring_overlap = 0.5e-6
 channel = 14e-6

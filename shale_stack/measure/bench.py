@@ -1,0 +1,183 @@
+from concurrent.futures import ThreadPoolExecutor
+import fcntl
+import json
+import os
+import re
+import shutil
+import subprocess
+import threading
+import time
+
+from .. import kit, spice
+from .waves import MeasureError, Unsettled, read_raw
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+
+class Slots:
+    """One lock file a core, shared by every bench command of a signoff run.
+
+    signoff starts the corners side by side, so each command takes a slot before
+    it starts ngspice, and no more runs than cores go at once.
+    """
+
+    def __init__(self, folder, count=None):
+        self.folder = folder
+        self.count = count or len(os.sched_getaffinity(0))
+        os.makedirs(folder, exist_ok=True)
+
+    def take(self):
+        while True:
+            for index in range(self.count):
+                handle = open(os.path.join(self.folder, f"slot{index}"), "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    return handle
+                except BlockingIOError:
+                    handle.close()
+            time.sleep(0.2)
+
+    @staticmethod
+    def give(handle):
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+class Bench:
+    """Where a bench command runs, from signoff's variables or from options."""
+
+    def __init__(self, folder, header, netlist, corner):
+        for label, path in (("header", header), ("netlist", netlist)):
+            if not path or not os.path.isfile(path):
+                raise MeasureError(f"no {label} file ({path or 'none given'})")
+        self.folder = os.path.abspath(folder)
+        self.header = os.path.abspath(header)
+        self.netlist = os.path.abspath(netlist)
+        self.corner = corner
+        os.makedirs(self.folder, exist_ok=True)
+        shared = os.path.dirname(os.path.dirname(self.folder)) if "SIGNOFF_DIR" in os.environ \
+            else self.folder
+        self.slots = Slots(os.path.join(shared, ".slots"))
+        self.lock = threading.Lock()
+        self.runs = 0
+        self.seconds = 0.0
+
+    def bases(self):
+        """Labelled bases of Q1 and Q2 in the block, as ngspice vector names."""
+        with open(self.netlist, encoding="utf-8", errors="replace") as handle:
+            text = handle.read()
+        core = re.search(r"^\.subckt\s+hbt_stack\b(.*?)^\.ends", text, re.M | re.S | re.I)
+        if core is None:
+            raise MeasureError(f"{self.netlist} holds no hbt_stack")
+        found = {}
+        for array in ("1", "2"):
+            indices = sorted({int(index) for index in re.findall(rf"\bb{array}_(\d+)\b",
+                                                                   core.group(1))})
+            if not indices:
+                raise MeasureError(f"{self.netlist}: hbt_stack labels no base b{array}_N")
+            found[f"q{array}"] = [f"v(xdut.xcore.b{array}_{index})" for index in indices]
+        return found
+
+    def run(self, deck, name, lines, judge, stages=1):
+        """Run deck in its own folder with lines as its point.spice.
+
+        The deck prints 'checkpoint N' after it has written stage N. judge(folder, N,
+        log of that stage) gives the result, or raises Unsettled to wait for the next
+        stage; ngspice is ended as soon as a result is had.
+        """
+        folder = os.path.join(self.folder, name)
+        scratch = os.path.join(folder, "tmp")
+        os.makedirs(scratch, exist_ok=True)
+        with open(os.path.join(folder, "point.spice"), "w") as handle:
+            handle.write("\n".join([f".include {self.header}", f".include {self.netlist}"]
+                                   + lines) + "\n")
+        shutil.copy(deck, os.path.join(folder, "deck.cir"))
+        environment = dict(os.environ, TMPDIR=scratch, OMP_NUM_THREADS="1")
+        if "SPICE_USERINIT_DIR" not in os.environ:
+            shutil.copy(os.path.join(kit.pdk_root(), "libs.tech", "ngspice", ".spiceinit"),
+                        folder)
+            environment.update(PDK_ROOT=os.path.dirname(kit.pdk_root()), PDK="ihp-sg13g2")
+        # ngspice holds its output back when it goes to a file, so the checkpoints
+        # would be seen only at the end of the run without stdbuf
+        buffering = shutil.which("stdbuf")
+        if buffering is None:
+            raise MeasureError("stdbuf (coreutils) is not on PATH")
+        log_path = os.path.join(folder, "ngspice.log")
+        slot = self.slots.take()
+        start = time.monotonic()
+        try:
+            with open(log_path, "w") as log:
+                process = subprocess.Popen([buffering, "-oL", spice.ngspice(), "-b", "deck.cir"],
+                                           cwd=folder,
+                                           stdout=log, stderr=subprocess.STDOUT,
+                                           stdin=subprocess.DEVNULL, env=environment)
+            try:
+                return self.follow(process, folder, log_path, judge, stages)
+            finally:
+                if process.poll() is None:
+                    process.kill()
+                process.wait()
+        finally:
+            Slots.give(slot)
+            with self.lock:
+                self.runs += 1
+                self.seconds += time.monotonic() - start
+
+    @staticmethod
+    def follow(process, folder, log_path, judge, stages):
+        done = 0
+        while True:
+            finished = process.poll() is not None
+            with open(log_path, encoding="utf-8", errors="replace") as handle:
+                text = handle.read()
+            lines = text.splitlines()
+            for number, line in enumerate(lines, 1):
+                if line.strip() != spice.SETUP_NOTICE and spice.ERROR_LINE.search(line):
+                    raise MeasureError(f"{log_path} line {number}: {line.strip()}")
+            marks = [index for index, line in enumerate(lines)
+                     if line.strip().startswith("checkpoint ")]
+            if len(marks) > done:
+                begin = marks[done - 1] + 1 if done else 0
+                stage_log = "\n".join(lines[begin:marks[done]]) + "\n"
+                done += 1
+                try:
+                    return judge(folder, done, stage_log)
+                except Unsettled:
+                    if done >= stages:
+                        raise
+                continue
+            if finished:
+                if process.returncode != 0:
+                    raise MeasureError(f"ngspice exited with status {process.returncode} "
+                                       f"in {folder}")
+                raise MeasureError(f"ngspice ended after {done} of {stages} checkpoints "
+                                   f"in {folder}")
+            time.sleep(0.2)
+
+    def side_by_side(self, work, items):
+        """work(item) for each item, as many at once as there are slots."""
+        if not items:
+            return []
+        with ThreadPoolExecutor(max_workers=min(len(items), self.slots.count)) as pool:
+            return list(pool.map(work, items))
+
+
+def from_environment(folder=None, header=None, netlist=None, corner=None):
+    return Bench(folder or os.environ.get("SIGNOFF_DIR"),
+                 header or os.environ.get("SIGNOFF_HEADER"),
+                 netlist or os.environ.get("SIGNOFF_NETLIST"),
+                 corner or os.environ.get("SIGNOFF_CORNER", "unnamed"))
+
+
+def waves_of(folder, stage, keep=False):
+    path = os.path.join(folder, f"wave{stage}.raw")
+    waves = read_raw(path)
+    if not keep:
+        os.remove(path)
+    return waves
+
+
+def save_json(path, data):
+    with open(path, "w") as handle:
+        json.dump(data, handle, indent=1)
+        handle.write("\n")

@@ -1,0 +1,348 @@
+from dataclasses import dataclass
+import math
+import os
+import re
+
+import numpy as np
+
+from .bench import ROOT, waves_of
+from .waves import (MeasureError, Unsettled, Void, dbm, harmonic, power, resample, settling,
+                    vector)
+
+F0 = 45e9
+PER_PERIOD = 200                  # resampled points a period
+WINDOW = 20                       # last periods, for every figure of a point
+GROUP = 10                        # periods a group, for the settling fit
+POUT_TO_COME_DB = 0.05
+MID_TO_COME_V = 5e-3
+PDC_AGREEMENT = 0.01              # of the total DC power
+TAUS = np.geomspace(2.0, 2000.0, 120)   # periods, the settling fits tried
+
+# source: the node that it holds up
+SOURCES = {"vcc": "vcc", "vlv": "vdd_lv", "vb1": "vb1"}
+
+# DRIVE PLAN, available power at the source in dBm
+COARSE = (-5.0, -1.0, 3.0, 7.0, 11.0)
+COARSE_STEP = 4.0
+PAST_PEAK = 3.0
+HIGHEST = 23.0
+FINE_STEP = 0.5
+FINE_ROUNDS = 3                   # runs of FINE_STEP after the first, to surround the peak
+STAGES = 4                        # checkpoints of a run, at PERIODS times 1, 2, 4 and 8
+
+
+@dataclass(frozen=True)
+class Point:
+    pav_dbm: float
+    periods: int
+    pin: float                    # W, fundamental into the input network
+    pout: float                   # W, fundamental into the load
+    pdc: float                    # W, every supply and forcing source, from the FFT
+    pdc_ngspice: float            # W, the same from ngspice's averages
+    vcb_q1: float                 # V, peak of any Q1 device
+    vcb_q2: float
+    vce_q1: float                 # V, peak
+    vce_q2: float
+    vbc_forward: float            # V, largest of any device
+    pout_to_come_db: float
+    mid_to_come_v: float
+
+    @property
+    def pae(self):
+        return (self.pout - self.pin) / self.pdc
+
+    @property
+    def pin_dbm(self):
+        return dbm(self.pin)
+
+    @property
+    def pout_dbm(self):
+        return dbm(self.pout)
+
+    @property
+    def gain_db(self):
+        return self.pout_dbm - self.pin_dbm
+
+
+# NGSPICE AVERAGES
+AVERAGE_LINE = re.compile(r"^idc_(\w+)\s*=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$")
+
+
+def averages(log):
+    """{source: (mean current, from, to)} from the .meas lines of a run's log."""
+    found = {}
+    for number, line in enumerate(log.splitlines(), 1):
+        if not line.startswith("idc_"):
+            continue
+        match = AVERAGE_LINE.match(line.strip())
+        if match is None:
+            raise MeasureError(f"log line {number} is not an average: {line.strip()!r}")
+        source = match.group(1)
+        try:
+            values = tuple(float(field) for field in match.groups()[1:])
+        except ValueError:
+            raise MeasureError(f"log line {number}: {line.strip()!r} is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"log line {number}: {line.strip()!r} is not finite")
+        if source in found:
+            raise MeasureError(f"the log gives idc_{source} twice")
+        found[source] = values
+    if not found:
+        raise MeasureError("the log holds no supply averages (idc_...)")
+    return found
+
+
+# ONE DRIVE LEVEL
+def window_of(waves, name, first, last):
+    return resample(waves["time"], vector(waves, name), F0, first, last, PER_PERIOD)
+
+
+def fundamental_power(waves, voltage, current, first, last):
+    periods = last - first
+    v = harmonic(window_of(waves, voltage, first, last), periods, 1)
+    i = harmonic(window_of(waves, current, first, last), periods, 1)
+    return power(v, i)
+
+
+def dc_power(waves, sources, means, first, last):
+    """Power of every source from the FFT's DC bin, and from ngspice's averages.
+
+    A source that the waveforms and the averages do not both hold, or an average
+    over another window, voids the run.
+    """
+    held = {name for name in SOURCES if f"i({name})" in waves}
+    if held != set(means):
+        raise Void(f"the waveforms hold the currents of {', '.join(sorted(held)) or 'no source'} "
+                   f"and ngspice averaged {', '.join(sorted(means))}")
+    periods = last - first
+    tolerance = 0.5 / PER_PERIOD / F0
+    from_fft = {}
+    from_ngspice = {}
+    for name in sorted(held):
+        mean, start, stop = means[name]
+        if abs(start - first / F0) > tolerance or abs(stop - last / F0) > tolerance:
+            raise Void(f"ngspice averaged {name} from {start * F0:.3f} to {stop * F0:.3f} "
+                       f"periods, not over the window {first}..{last}")
+        voltage = window_of(waves, f"v({sources[name]})", first, last)
+        current = window_of(waves, f"i({name})", first, last)
+        from_fft[name] = -harmonic(voltage * current, periods, 0)
+        from_ngspice[name] = -harmonic(voltage, periods, 0) * mean
+    total = sum(from_ngspice.values())
+    if not total > 0:
+        raise Void(f"the sources deliver {total:g} W")
+    for name in sorted(held):
+        if abs(from_fft[name] - from_ngspice[name]) > PDC_AGREEMENT * total:
+            raise Void(f"DC power of {name}: {from_fft[name] * 1e3:.4g} mW from the FFT, "
+                       f"{from_ngspice[name] * 1e3:.4g} mW from ngspice's average")
+    pdc = sum(from_fft.values())
+    if abs(pdc - total) > PDC_AGREEMENT * total:
+        raise Void(f"DC power {pdc * 1e3:.4g} mW from the FFT, {total * 1e3:.4g} mW from "
+                   "ngspice's averages")
+    return pdc, total
+
+
+def to_come(waves, periods):
+    """Pout (dB) and MID's DC level (V) still to come, fitted over the second half."""
+    groups = (periods // 2) // GROUP
+    starts = [periods - GROUP * (groups - index) for index in range(groups)]
+    pout = [dbm(fundamental_power(waves, "v(load)", "i(vout)", start, start + GROUP))
+            for start in starts]
+    mid = [harmonic(window_of(waves, "v(mid)", start, start + GROUP), GROUP, 0)
+           for start in starts]
+    centres = [start + GROUP / 2 for start in starts]
+    pout_step, _ = settling(centres, pout, TAUS)
+    mid_step, _ = settling(centres, mid, TAUS)
+    return abs(pout_step), abs(mid_step)
+
+
+def peak_in(waves, expression, first, last):
+    time = waves["time"]
+    inside = (time >= first / F0) & (time <= last / F0)
+    return float(np.max(expression[inside]))
+
+
+def point(waves, log, pav_dbm, periods, bases):
+    """Figures of one drive level; bases is {"q1": [vector names], "q2": [...]}."""
+    first, last = periods - WINDOW, periods
+    pout_to_come, mid_to_come = to_come(waves, periods)
+    if pout_to_come > POUT_TO_COME_DB or mid_to_come > MID_TO_COME_V:
+        raise Unsettled(f"not settled after {periods} periods: {pout_to_come:.3f} dB of Pout and "
+                   f"{mid_to_come * 1e3:.1f} mV at MID still to come")
+    pdc, pdc_ngspice = dc_power(waves, SOURCES, averages(log), first, last)
+
+    out = vector(waves, "v(rfout)")
+    mid = vector(waves, "v(mid)")
+    if not bases.get("q1") or not bases.get("q2"):
+        raise MeasureError("no labelled base of Q1 or Q2 was given")
+    q1 = [vector(waves, name) for name in bases["q1"]]
+    q2 = [vector(waves, name) for name in bases["q2"]]
+    return Point(
+        pav_dbm=pav_dbm,
+        periods=periods,
+        pin=fundamental_power(waves, "v(ns)", "i(vin)", first, last),
+        pout=fundamental_power(waves, "v(load)", "i(vout)", first, last),
+        pdc=pdc,
+        pdc_ngspice=pdc_ngspice,
+        vcb_q1=max(peak_in(waves, mid - base, first, last) for base in q1),
+        vcb_q2=max(peak_in(waves, out - base, first, last) for base in q2),
+        vce_q1=peak_in(waves, mid, first, last),
+        vce_q2=peak_in(waves, out - mid, first, last),
+        vbc_forward=max([peak_in(waves, base - mid, first, last) for base in q1]
+                        + [peak_in(waves, base - out, first, last) for base in q2]),
+        pout_to_come_db=pout_to_come,
+        mid_to_come_v=mid_to_come,
+    )
+
+
+# THE SWEEP
+def peak_pae(points):
+    """The point of greatest PAE; of equal ones, the lowest drive."""
+    ordered = sorted(points, key=lambda item: item.pav_dbm)
+    best = ordered[0]
+    for candidate in ordered[1:]:
+        if candidate.pae > best.pae:
+            best = candidate
+    return best
+
+
+def figures(points, bvcbo):
+    if len(points) < 2:
+        raise MeasureError(f"{len(points)} drive levels are too few for a sweep")
+    if not bvcbo > 0:
+        raise MeasureError(f"BVCBO of {bvcbo} V")
+    ordered = sorted(points, key=lambda item: item.pav_dbm)
+    drives = [item.pav_dbm for item in ordered]
+    if len(set(drives)) != len(drives):
+        raise MeasureError("two runs of the sweep have the same drive")
+    peak = peak_pae(ordered)
+    top, below = ordered[-1], ordered[-2]
+    if top.pin_dbm <= below.pin_dbm:
+        raise MeasureError(f"{top.pav_dbm:+.1f} dBm delivers no more than {below.pav_dbm:+.1f} dBm")
+    return {
+        "pout_sat_dbm": max(item.pout_dbm for item in ordered),
+        "pae_peak_pct": 100 * peak.pae,
+        "gain_at_peak_pae_db": peak.gain_db,
+        "vcb_q1_frac": max(item.vcb_q1 for item in ordered) / bvcbo,
+        "vcb_q2_frac": max(item.vcb_q2 for item in ordered) / bvcbo,
+        "vce_ratio": peak.vce_q2 / peak.vce_q1,
+        "vbc_fwd_max_v": max(item.vbc_forward for item in ordered),
+        "sat_slope": (top.pout_dbm - below.pout_dbm) / (top.pin_dbm - below.pin_dbm),
+        "peak_at_end": int(peak is ordered[0] or peak is ordered[-1]),
+        "pav_at_peak_pae_dbm": peak.pav_dbm,
+        "pin_at_peak_pae_dbm": peak.pin_dbm,
+        "drives": len(ordered),
+    }
+
+
+# DRIVE PLAN
+def has(drives, value):
+    return any(abs(drive - value) < 1e-6 for drive in drives)
+
+
+def extension(points):
+    """The next coarse drive, while the sweep ends less than PAST_PEAK over the peak."""
+    top = max(item.pav_dbm for item in points)
+    if top - peak_pae(points).pav_dbm >= PAST_PEAK - 1e-9:
+        return None
+    following = top + COARSE_STEP
+    return following if following <= HIGHEST + 1e-9 else None
+
+
+def vertex(points, peak):
+    """Drive of the parabola's top through the peak and its neighbours, within a step."""
+    ordered = sorted(points, key=lambda item: item.pav_dbm)
+    index = ordered.index(peak)
+    if index in (0, len(ordered) - 1):
+        return peak.pav_dbm
+    (x0, y0), (x1, y1), (x2, y2) = ((item.pav_dbm, item.pae) for item in ordered[index - 1:index + 2])
+    denominator = (x1 - x0) * (y1 - y2) - (x1 - x2) * (y1 - y0)
+    if denominator <= 0:
+        return x1
+    top = x1 - 0.5 * ((x1 - x0) ** 2 * (y1 - y2) - (x1 - x2) ** 2 * (y1 - y0)) / denominator
+    return min(max(top, x1 - COARSE_STEP / 2), x1 + COARSE_STEP / 2)
+
+
+def first_fine(points):
+    """Drives FINE_STEP apart around the parabola's top that are not yet run."""
+    centre = round(vertex(points, peak_pae(points)) / FINE_STEP) * FINE_STEP
+    drives = [item.pav_dbm for item in points]
+    wanted = [centre - FINE_STEP, centre, centre + FINE_STEP]
+    return [drive for drive in wanted if not has(drives, drive)]
+
+
+def fine(points):
+    """Drives FINE_STEP either side of the peak, inside the sweep, that are not yet run."""
+    peak = peak_pae(points).pav_dbm
+    drives = [item.pav_dbm for item in points]
+    wanted = [peak - FINE_STEP, peak + FINE_STEP]
+    return [drive for drive in wanted
+            if min(drives) <= drive <= max(drives) and not has(drives, drive)]
+
+
+# THE BENCH
+STEPS = 200                       # largest time step, a period over this
+PERIODS = 200
+DECK = "benches/large_signal.cir"
+SAVES = ["v(ns)", "i(vin)", "v(load)", "i(vout)", "v(rfout)", "v(mid)"] \
+    + [f"v({node})" for node in SOURCES.values()] + [f"i({name})" for name in SOURCES]
+
+
+def checkpoints(periods):
+    return [periods * 2 ** index for index in range(STAGES)]
+
+
+def point_lines(drive, periods, steps, bases):
+    probes = SAVES + bases["q1"] + bases["q2"]
+    lines = [f".param pav_dbm={drive:g}", f".csparam t_max={1 / F0 / steps!r}"]
+    # A stop can come one time step early, so each is set two steps past its window.
+    for stage, length in enumerate(checkpoints(periods), 1):
+        lines.append(f".csparam t_first{stage}={(length - WINDOW) / F0!r} "
+                     f"t_last{stage}={length / F0!r} "
+                     f"t_stop{stage}={(length + 2 / steps) / F0!r}")
+    return lines + [f".save {' '.join(probes[index:index + 8])}"
+                    for index in range(0, len(probes), 8)]
+
+
+def run_name(drive):
+    return f"pav{drive:+05.1f}"
+
+
+def measure(bench, drives, periods=PERIODS, steps=STEPS, keep=False):
+    """One Point for each drive, run side by side; keep leaves the waveforms.
+
+    A run that has not settled goes on to the next checkpoint, up to eight times the
+    periods.
+    """
+    deck = os.path.join(ROOT, DECK)
+    bases = bench.bases()
+    lengths = checkpoints(periods)
+
+    def one(drive):
+        def judge(folder, stage, log):
+            length = lengths[stage - 1]
+            try:
+                return point(waves_of(folder, stage, keep), log, drive, length, bases)
+            except MeasureError as error:
+                raise type(error)(f"{run_name(drive)} at {length} periods: {error}") from None
+
+        return bench.run(deck, run_name(drive), point_lines(drive, periods, steps, bases),
+                         judge, STAGES)
+
+    return bench.side_by_side(one, list(drives))
+
+
+def sweep(bench, periods=PERIODS, steps=STEPS):
+    """Coarse pass to PAST_PEAK over the peak, then FINE_STEP around it."""
+    def extended(points):
+        while (following := extension(points)) is not None:
+            points = points + measure(bench, [following], periods, steps)
+        return points
+
+    points = extended(measure(bench, COARSE, periods, steps))
+    points += measure(bench, first_fine(points), periods, steps)
+    for _ in range(FINE_ROUNDS):
+        more = fine(points)
+        if not more:
+            break
+        points += measure(bench, more, periods, steps)
+    return sorted(extended(points), key=lambda item: item.pav_dbm)

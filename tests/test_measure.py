@@ -1,0 +1,480 @@
+from dataclasses import replace
+import math
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from shale_stack import kit
+from shale_stack.measure import __main__ as command, bench, large_signal as ls, waves
+from shale_stack.measure.waves import MeasureError, Unsettled, Void
+
+F0 = ls.F0
+OMEGA = 2 * math.pi * F0
+
+
+# SYNTHETIC RUN
+def synthetic(periods=100, load=1.0, pin=(0.2, 4e-3, math.radians(60)), idc=30e-3,
+              ib1=0.5e-3, mid=0.55, out_peak=3.0, bases=((0.8, 0.7), (0.5, 0.4)),
+              load_of_t=None, mid_of_t=None, drop=()):
+    """Waves of a settled stage, with each quantity chosen for a figure known by hand."""
+    time = np.arange(periods * 200 + 1) / (200 * F0)
+    phase = OMEGA * time
+    amplitude = load if load_of_t is None else load_of_t(time * F0)
+    level = mid if mid_of_t is None else mid_of_t(time * F0)
+    vin, iin, angle = pin
+    found = {
+        "time": time,
+        "v(ns)": vin * np.cos(phase),
+        "i(vin)": iin * np.cos(phase - angle),
+        "v(load)": amplitude * np.cos(phase),
+        "i(vout)": amplitude / 50 * np.cos(phase),
+        "v(vcc)": np.full_like(time, 1.5),
+        "i(vcc)": -(idc + 10e-3 * np.cos(phase)),
+        "v(vdd_lv)": np.full_like(time, 1.2),
+        "i(vlv)": np.zeros_like(time),
+        "v(vb1)": np.full_like(time, 0.9),
+        "i(vb1)": np.full_like(time, -ib1),
+        # MID swings from level - 0.5 to level + 0.5, RFOUT from 0 to out_peak
+        "v(mid)": level + 0.5 * np.sin(phase),
+        "v(rfout)": out_peak / 2 * (1 + np.sin(phase)),
+    }
+    for array, peaks in (("1", bases[0]), ("2", bases[1])):
+        for index, peak in enumerate(peaks):
+            # a base that peaks at `peak` a quarter period after the collectors do
+            found[f"v(xdut.xcore.b{array}_{index})"] = peak - 0.1 + 0.1 * np.cos(phase)
+    for name in drop:
+        del found[name]
+    return found
+
+
+def log_of(periods=100, idc=30e-3, ib1=0.5e-3, first=None, sources=("vcc", "vlv", "vb1"),
+           scale=1.0):
+    first = periods - ls.WINDOW if first is None else first
+    means = {"vcc": -idc * scale, "vlv": 0.0, "vb1": -ib1}
+    return "\n".join(f"idc_{name}             =  {means[name]:e} from=  {first / F0:e} "
+                     f"to=  {periods / F0:e}" for name in sources) + "\n"
+
+
+BASES = {"q1": ["v(xdut.xcore.b1_0)", "v(xdut.xcore.b1_1)"],
+         "q2": ["v(xdut.xcore.b2_0)", "v(xdut.xcore.b2_1)"]}
+
+
+def measured(periods=100, log=None, **options):
+    return ls.point(synthetic(periods, **options), log or log_of(periods), 5.0, periods, BASES)
+
+
+# ONE POINT, BY HAND
+def test_powers_pae_and_gain_agree_with_a_hand_calculation():
+    item = measured()
+    pin = 0.5 * 0.2 * 4e-3 * math.cos(math.radians(60))   # 0.2 mW
+    pout = 1.0 ** 2 / (2 * 50)                             # 10 mW
+    pdc = 1.5 * 30e-3 + 0.9 * 0.5e-3                       # 45.45 mW
+    assert item.pin == pytest.approx(pin, rel=1e-4)
+    assert item.pout == pytest.approx(pout, rel=1e-4)
+    assert item.pdc == pytest.approx(pdc, rel=1e-4)
+    assert item.pae == pytest.approx((pout - pin) / pdc, rel=1e-4)
+    assert item.gain_db == pytest.approx(10 * math.log10(pout / pin), abs=1e-3)
+    assert item.gain_db == pytest.approx(16.99, abs=0.01)
+
+
+def test_peak_voltages_agree_with_a_hand_calculation():
+    # MID = 0.55 + 0.5 sin, RFOUT = 1.5 + 1.5 sin, and each base = peak - 0.1 + 0.1 cos,
+    # so a difference peaks at its offset plus the root of its two amplitudes squared
+    item = measured()
+    assert item.vce_q1 == pytest.approx(1.05, abs=1e-3)
+    assert item.vce_q2 == pytest.approx(0.95 + 1.0, abs=1e-3)
+    assert item.vcb_q1 == pytest.approx(-0.05 + math.sqrt(0.26), abs=1e-3)
+    assert item.vcb_q2 == pytest.approx(1.2 + math.sqrt(2.26), abs=1e-3)
+    assert item.vbc_forward == pytest.approx(0.15 + math.sqrt(0.26), abs=1e-3)
+
+
+@pytest.mark.parametrize("bases", [((0.8, 0.7), (0.5, 0.4)), ((0.7, 0.8), (0.4, 0.5))])
+def test_the_largest_vcb_and_forward_vbc_are_picked_in_either_order(bases):
+    item = measured(bases=bases)
+    assert item.vcb_q1 == pytest.approx(-0.05 + math.sqrt(0.26), abs=1e-3)
+    assert item.vcb_q2 == pytest.approx(1.2 + math.sqrt(2.26), abs=1e-3)
+    assert item.vbc_forward == pytest.approx(0.15 + math.sqrt(0.26), abs=1e-3)
+
+
+def test_a_forward_vbc_of_q2_counts_too():
+    # a Q2 base 0.4 V higher than before peaks 0.8 V over RFOUT's lowest, over Q1's 0.66
+    item = measured(bases=((0.8, 0.7), (0.9, 0.4)))
+    assert item.vbc_forward == pytest.approx(-0.7 + math.sqrt(2.26), abs=1e-3)
+
+
+# DC POWER CROSS-CHECK
+def test_a_dropped_supply_voids_the_run():
+    with pytest.raises(Void, match="currents of vb1, vcc and ngspice averaged vb1, vcc, vlv"):
+        ls.point(synthetic(drop=["i(vlv)"]), log_of(), 5.0, 100, BASES)
+    with pytest.raises(Void, match="ngspice averaged vcc, vlv"):
+        ls.point(synthetic(), log_of(sources=("vcc", "vlv")), 5.0, 100, BASES)
+
+
+def test_an_average_over_another_window_voids_the_run():
+    with pytest.raises(Void, match="not over the window 80..100"):
+        measured(log=log_of(first=70))
+
+
+@pytest.mark.parametrize("scale, voided", [(1.011, True), (0.989, True), (1.009, False),
+                                           (0.991, False)])
+def test_the_fft_and_ngspice_must_agree_within_one_percent(scale, voided):
+    # the VCC average alone is moved; it is 99 % of the total
+    log = log_of(scale=scale)
+    total = 1.5 * 30e-3 * scale + 0.9 * 0.5e-3
+    shift = 1.5 * 30e-3 * abs(scale - 1) / total
+    assert (shift > ls.PDC_AGREEMENT) == voided
+    if voided:
+        with pytest.raises(Void, match="DC power of vcc"):
+            measured(log=log)
+    else:
+        measured(log=log)
+
+
+# SETTLING
+def test_an_exponential_that_neighbouring_groups_pass_is_void():
+    # Pout still rising by 0.3 dB with tau = 200 periods: the last two groups of ten
+    # differ by about 0.015 dB, and the fit finds the 0.3 dB to come
+    tau = 200.0
+    scale = 1 - 10 ** (-0.3 / 20)
+    amplitude = lambda periods: 1.0 - scale * np.exp(-(periods - 400) / tau)
+    run = synthetic(400, load_of_t=amplitude)
+    last_two = [waves.dbm(ls.fundamental_power(run, "v(load)", "i(vout)", start, start + 10))
+                for start in (380, 390)]
+    assert abs(last_two[1] - last_two[0]) < 0.02
+    pout_to_come, mid_to_come = ls.to_come(run, 400)
+    assert pout_to_come == pytest.approx(0.3, rel=0.1)
+    with pytest.raises(Unsettled, match="dB of Pout"):
+        ls.point(run, log_of(400), 5.0, 400, BASES)
+
+
+@pytest.mark.parametrize("to_come, voided", [(0.055, True), (0.045, False)])
+def test_pout_to_come_just_past_and_inside_the_limit(to_come, voided):
+    scale = 1 - 10 ** (-to_come / 20)
+    amplitude = lambda periods: 1.0 - scale * np.exp(-(periods - 400) / 100.0)
+    run = synthetic(400, load_of_t=amplitude)
+    if voided:
+        with pytest.raises(Unsettled):
+            ls.point(run, log_of(400), 5.0, 400, BASES)
+    else:
+        item = ls.point(run, log_of(400), 5.0, 400, BASES)
+        assert item.pout_to_come_db == pytest.approx(to_come, rel=0.05)
+
+
+@pytest.mark.parametrize("to_come, voided", [(5.5e-3, True), (4.5e-3, False)])
+def test_mid_to_come_just_past_and_inside_the_limit(to_come, voided):
+    level = lambda periods: 0.55 + to_come * np.exp(-(periods - 400) / 100.0)
+    run = synthetic(400, mid_of_t=level)
+    if voided:
+        with pytest.raises(Unsettled, match="mV at MID"):
+            ls.point(run, log_of(400), 5.0, 400, BASES)
+    else:
+        item = ls.point(run, log_of(400), 5.0, 400, BASES)
+        assert item.mid_to_come_v == pytest.approx(to_come, rel=0.05)
+
+
+def test_a_steady_drift_reads_as_unsettled():
+    level = lambda periods: 0.55 + 2e-5 * periods
+    with pytest.raises(Unsettled):
+        ls.point(synthetic(400, mid_of_t=level), log_of(400), 5.0, 400, BASES)
+
+
+# THE SWEEP
+def point_at(drive, pae, pin_dbm=None, pout_dbm=30.0, **fields):
+    pin_dbm = drive - 5 if pin_dbm is None else pin_dbm
+    pin = 1e-3 * 10 ** (pin_dbm / 10)
+    pout = 1e-3 * 10 ** (pout_dbm / 10)
+    base = ls.Point(pav_dbm=drive, periods=400, pin=pin, pout=pout, pdc=(pout - pin) / pae,
+                    pdc_ngspice=(pout - pin) / pae, vcb_q1=1.0, vcb_q2=1.0, vce_q1=1.0,
+                    vce_q2=1.0, vbc_forward=0.5, pout_to_come_db=0.0, mid_to_come_v=0.0)
+    return replace(base, **fields)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_peak_pae_is_picked_in_either_order(order):
+    points = [point_at(1.0, 0.20), point_at(3.0, 0.27, pout_dbm=12.0, pin_dbm=2.0),
+              point_at(5.0, 0.25, pin_dbm=4.0)][::order]
+    peak = ls.peak_pae(points)
+    assert peak.pav_dbm == 3.0
+    found = ls.figures(points, 3.8)
+    assert found["pae_peak_pct"] == pytest.approx(27.0)
+    assert found["gain_at_peak_pae_db"] == pytest.approx(10.0)
+    assert found["peak_at_end"] == 0
+
+
+def test_of_equal_peaks_the_lower_drive_is_taken():
+    points = [point_at(5.0, 0.25), point_at(3.0, 0.25)]
+    assert ls.peak_pae(points).pav_dbm == 3.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_saturated_power_vcb_and_ratio_take_the_right_points(order):
+    points = [point_at(1.0, 0.20, pout_dbm=11.0, vcb_q1=1.2, vcb_q2=1.9),
+              point_at(3.0, 0.30, pout_dbm=12.0, vce_q1=1.0, vce_q2=1.5, vbc_forward=0.8),
+              point_at(5.0, 0.25, pout_dbm=12.5, vcb_q1=1.0, vcb_q2=2.1)][::order]
+    found = ls.figures(points, 3.8)
+    assert found["pout_sat_dbm"] == pytest.approx(12.5)
+    assert found["vcb_q1_frac"] == pytest.approx(1.2 / 3.8)
+    assert found["vcb_q2_frac"] == pytest.approx(2.1 / 3.8)
+    assert found["vce_ratio"] == pytest.approx(1.5)
+    assert found["vbc_fwd_max_v"] == pytest.approx(0.8)
+
+
+def test_sat_slope_between_the_two_highest_drives():
+    points = [point_at(1.0, 0.2, pin_dbm=-4, pout_dbm=9.0),
+              point_at(5.0, 0.2, pin_dbm=0.0, pout_dbm=12.0),
+              point_at(9.0, 0.2, pin_dbm=4.0, pout_dbm=12.6)]
+    assert ls.figures(points, 3.8)["sat_slope"] == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("peak", [1.0, 9.0])
+def test_a_peak_at_either_end_is_a_figure_not_a_failure(peak, monkeypatch, tmp_path, capsys):
+    points = [point_at(drive, 0.3 if drive == peak else 0.2, pout_dbm=10 + drive / 10)
+              for drive in (1.0, 5.0, 9.0)]
+    monkeypatch.setattr(ls, "sweep", lambda *arguments, **options: points)
+    monkeypatch.setattr(kit, "bvcbo", lambda: 3.8)
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    status = command.main(["large_signal", "--out", str(tmp_path / "run"),
+                           "--header", str(tmp_path / "header.spice"),
+                           "--netlist", str(tmp_path / "cells.spice")])
+    printed = capsys.readouterr().out.splitlines()
+    assert status == 0
+    assert "peak_at_end = 1" in printed
+    assert f"pav_at_peak_pae_dbm = {peak:.4f}" in printed
+
+
+def test_a_sweep_of_one_drive_or_two_of_the_same_fails():
+    with pytest.raises(MeasureError, match="too few"):
+        ls.figures([point_at(1.0, 0.2)], 3.8)
+    with pytest.raises(MeasureError, match="same drive"):
+        ls.figures([point_at(1.0, 0.2), point_at(1.0, 0.3)], 3.8)
+
+
+# DRIVE PLAN
+def pae_curve(top):
+    return lambda drive: 0.3 - 0.004 * (drive - top) ** 2
+
+
+def test_the_coarse_pass_goes_on_until_three_db_past_the_peak():
+    curve = pae_curve(12.0)
+    points = [point_at(drive, curve(drive)) for drive in ls.COARSE]
+    assert ls.extension(points) == 15.0
+    points.append(point_at(15.0, curve(15.0)))
+    assert ls.extension(points) is None
+
+
+def test_the_fine_pass_brackets_the_parabola_top():
+    curve = pae_curve(6.2)
+    points = [point_at(drive, curve(drive)) for drive in ls.COARSE]
+    assert ls.vertex(points, ls.peak_pae(points)) == pytest.approx(6.2)
+    assert ls.first_fine(points) == [5.5, 6.0, 6.5]
+    points += [point_at(drive, curve(drive)) for drive in (5.5, 6.0, 6.5)]
+    assert ls.fine(points) == []
+
+
+def test_the_fine_pass_follows_a_peak_to_its_edge():
+    points = [point_at(drive, pae) for drive, pae in
+              [(3.0, 0.2), (5.0, 0.25), (5.5, 0.27), (6.0, 0.28), (7.0, 0.26)]]
+    assert ls.fine(points) == [6.5]
+    points.append(point_at(6.5, 0.29))
+    assert ls.fine(points) == []
+    assert ls.peak_pae(points).pav_dbm == 6.5
+    points.append(point_at(6.5 + 0.5, 0.26))
+
+
+def test_two_top_drives_of_the_same_pin_fail():
+    with pytest.raises(MeasureError, match="delivers no more"):
+        ls.figures([point_at(1.0, 0.2, pin_dbm=3.0), point_at(5.0, 0.3, pin_dbm=3.0)], 3.8)
+
+
+def test_the_coarse_pass_stops_at_the_highest_drive():
+    curve = pae_curve(40.0)
+    points = [point_at(drive, curve(drive)) for drive in ls.COARSE + (15.0, 19.0, 23.0)]
+    assert ls.extension(points) is None
+
+
+# FILES
+def raw_file(path, names, rows, points=None, flags="real"):
+    header = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {points or len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode()
+                     + np.asarray(rows, dtype="<f8").tobytes())
+    return str(path)
+
+
+def test_a_raw_file_is_read_by_name(tmp_path):
+    path = raw_file(tmp_path / "wave.raw", ["time", "V(mid)"], [[0, 1.0], [1e-12, 2.0]])
+    found = waves.read_raw(path)
+    assert list(found) == ["time", "v(mid)"]
+    assert found["v(mid)"].tolist() == [1.0, 2.0]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "no such file"),
+    ("cut", "cut short"),
+    ("complex", "not a real analysis"),
+    ("text", "not a binary ngspice raw file"),
+    ("time", "time does not rise"),
+    ("nan", "not finite"),
+])
+def test_a_missing_or_garbled_waveform_file_fails(tmp_path, case, message):
+    path = tmp_path / "wave.raw"
+    rows = [[0, 1.0], [1e-12, 2.0], [2e-12, 3.0]]
+    if case == "cut":
+        raw_file(path, ["time", "v(mid)"], rows, points=4)
+    elif case == "complex":
+        raw_file(path, ["time", "v(mid)"], rows, flags="complex")
+    elif case == "text":
+        path.write_text("Title: test\nValues:\n0 0 1\n")
+    elif case == "time":
+        raw_file(path, ["time", "v(mid)"], [[0, 1.0], [0, 2.0], [1e-12, 3.0]])
+    elif case == "nan":
+        raw_file(path, ["time", "v(mid)"], [[0, 1.0], [1e-12, float("nan")], [2e-12, 3.0]])
+    with pytest.raises(MeasureError, match=message):
+        waves.read_raw(str(path))
+
+
+def test_a_waveform_without_a_probe_fails():
+    with pytest.raises(MeasureError, match="no v\\(rfout\\)"):
+        ls.point(synthetic(drop=["v(rfout)"]), log_of(), 5.0, 100, BASES)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("", "no supply averages"),
+    ("idc_vcc = -3e-2 from= 1e-9\n", "not an average"),
+    ("idc_vcc = failed from= 1e-9 to= 2e-9\n", "not a number"),
+    ("idc_vcc = -3e-2 from= 1e-9 to= 2e-9\nidc_vcc = -3e-2 from= 1e-9 to= 2e-9\n", "twice"),
+])
+def test_missing_or_garbled_averages_fail(log, message):
+    with pytest.raises(MeasureError, match=message):
+        ls.averages(log)
+
+
+# BVCBO FROM THE KIT
+def test_bvcbo_is_the_kits_minimum():
+    assert kit.bvcbo() == 3.8
+
+
+def spec_text():
+    return kit.process_spec_text()
+
+
+def test_bvcbo_missing_from_section_3_1_fails():
+    text = "\n".join(line for line in spec_text().splitlines()
+                     if "NPN13G2_BVCBO" not in line)
+    with pytest.raises(kit.KitError, match="0 NPN13G2_BVCBO rows"):
+        kit.bvcbo_from(text)
+
+
+@pytest.mark.parametrize("garbled", ["V      3,8     4.8", "V      n/a     4.8", "mV     3.8     4.8",
+                                     "V      5.8     4.8"])
+def test_a_garbled_bvcbo_row_fails(garbled):
+    text = spec_text().replace("V      3.8     4.8", garbled, 1)
+    assert text != spec_text()
+    with pytest.raises(kit.KitError, match="NPN13G2_BVCBO"):
+        kit.bvcbo_from(text)
+
+
+def test_without_pdftotext_the_reader_fails(monkeypatch):
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(kit.KitError, match="pdftotext is not on PATH"):
+        kit.process_spec_text()
+
+
+# THE REAL BENCH, BY HAND
+def test_pout_of_one_run_agrees_with_the_load_voltage_by_hand(built, tmp_path):
+    models = os.path.join(kit.pdk_root(), "libs.tech", "ngspice", "models")
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join([
+        f".lib {models}/cornerHBT.lib hbt_typ",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        f".lib {models}/cornerRES.lib res_typ",
+        ".temp 27", ".param vdd=1.5", ".param vdd_lv=1.2",
+        f".include {ROOT}/models/inductor_q15.lib"]) + "\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text((built / "spice" / "hbt_stack.spice").read_text()
+                     + (built / "spice" / "stack_pa.spice").read_text())
+    run = bench.Bench(str(tmp_path / "run"), str(header), str(cells), "tt")
+    [item] = ls.measure(run, [5.0], keep=True)
+    found = waves.read_raw(str(tmp_path / "run" / "pav+05.0" / "wave1.raw"))
+
+    # fundamental of V(load) by the trapezoid rule on ngspice's own time points
+    time, load = found["time"], found["v(load)"]
+    inside = time >= (ls.PERIODS - ls.WINDOW) / F0
+    span = ls.WINDOW / F0
+    real = np.trapezoid(load[inside] * np.cos(OMEGA * time[inside]), time[inside]) * 2 / span
+    imaginary = np.trapezoid(load[inside] * np.sin(OMEGA * time[inside]), time[inside]) * 2 / span
+    by_hand = (real ** 2 + imaginary ** 2) / (2 * 50)
+    assert item.pout == pytest.approx(by_hand, rel=0.005)
+    assert 5e-3 < item.pout < 50e-3
+
+
+# STAGED RUNS
+class Finished:
+    def __init__(self, status=0):
+        self.returncode = status
+
+    def poll(self):
+        return self.returncode
+
+
+def follow(tmp_path, log, judge, stages=4, status=0):
+    path = tmp_path / "ngspice.log"
+    path.write_text(log)
+    return bench.Bench.follow(Finished(status), str(tmp_path), str(path), judge, stages)
+
+
+def test_the_first_settled_checkpoint_is_taken(tmp_path):
+    seen = []
+
+    def judge(folder, stage, log):
+        seen.append((stage, log.split()))
+        if stage == 1:
+            raise Unsettled("not yet")
+        return f"stage {stage}"
+
+    log = "idc_vcc = 1\ncheckpoint 1\nidc_vcc = 2\ncheckpoint 2\nidc_vcc = 3\ncheckpoint 3\n"
+    assert follow(tmp_path, log, judge) == "stage 2"
+    assert seen == [(1, ["idc_vcc", "=", "1"]), (2, ["idc_vcc", "=", "2"])]
+
+
+def test_a_run_unsettled_at_its_last_checkpoint_fails(tmp_path):
+    def judge(folder, stage, log):
+        raise Unsettled(f"not settled at stage {stage}")
+
+    with pytest.raises(Unsettled, match="stage 2"):
+        follow(tmp_path, "checkpoint 1\ncheckpoint 2\n", judge, stages=2)
+
+
+@pytest.mark.parametrize("log, status, message", [
+    ("checkpoint 1\n", 0, "ended after 1 of 4 checkpoints"),
+    ("", 1, "exited with status 1"),
+    ("Error: no such vector v(load)\ncheckpoint 1\n", 0, "line 1: Error"),
+])
+def test_a_run_that_ends_early_or_errs_fails(tmp_path, log, status, message):
+    def judge(folder, stage, log):
+        raise Unsettled("not yet")
+
+    with pytest.raises(MeasureError, match=message):
+        follow(tmp_path, log, judge, status=status)
+
+
+def test_no_more_runs_than_slots_go_at_once(tmp_path):
+    import threading
+    import time
+
+    slots = bench.Slots(str(tmp_path / "slots"), count=2)
+    first, second = slots.take(), slots.take()
+    taken = threading.Event()
+    waiter = threading.Thread(target=lambda: (slots.give(slots.take()), taken.set()))
+    waiter.start()
+    time.sleep(0.5)
+    assert not taken.is_set()
+    bench.Slots.give(first)
+    waiter.join(timeout=5)
+    assert taken.is_set()
+    bench.Slots.give(second)

@@ -11,6 +11,7 @@ The machine needs:
 - the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` must be set),
 - `python3` 3.11 or later with the `venv` module,
 - the sign-off command `signoff` on `PATH`. The project needs it and does not ship it.
+- `ngspice` on `PATH`, and `pdftotext` (Debian package poppler-utils), with which the large-signal bench reads BVCBO from the kit's process specification.
 
 ```
 make block      # install the package into .venv and emit every view into build/
@@ -72,6 +73,24 @@ shale-stack sweep --rload 5:40:0.5 --out doc
 `sweep` runs the same solver over a range of R and writes `sweep.png` (efficiency and PAE against R with the Q1 emitter count on a second axis and both limits drawn, and Pout below) and `sweep.csv` into `--out`. The range START:STOP:STEP runs from START in steps of STEP up to STOP, which is in the range only where a step lands on it, so `5:40:3` ends at 38 ohm. The printed table begins with the loads it holds and marks each load with 1 dB of Pout margin.
 
 Both commands give one line on stderr and exit status 2, and write nothing, for a bad argument, a range that is not START:STOP:STEP with STOP not under START and a positive step, a range of fewer than two loads, a missing or garbled input file, switch figures taken at another frequency than `--f0`, a drift row whose drift disagrees with its own gain columns by more than 0.001 dB, and a target that nothing meets. The method, its assumptions and the committed results are in `doc/size.md`.
+
+## Benches
+
+`emit` also writes `build/spice/stack_pa.spice`, the schematic of the block, which holds `hbt_stack` and the half-harmonic trap capacitor (`doc/stack_pa.md`). signoff simulates it in the benches that `signoff/stack_pa.toml` lists. The bench inductors are the project's own lumped model, `models/inductor_q15.lib` (Q = 15 at 45 GHz with its DC resistance inside), which signoff includes in every run.
+
+```
+python3 -m shale_stack.measure large_signal        # as signoff runs it, from its variables
+python3 -m shale_stack.measure large_signal --out DIR --header FILE --netlist FILE \
+    --corner tt --drives 5,7 --periods 1000 --keep
+```
+
+`large_signal` runs `benches/large_signal.cir` once for each input power, side by side, with one thread and one folder each, and prints its figures as `name = number`. It finds each corner's peak PAE in two passes and judges every run for settling and for its DC power, as `doc/large_signal.md` says. Under signoff it takes the run folder, the corner's models and the cells from signoff's variables. Given `--out`, `--header` and `--netlist` it runs on its own, and `--drives` replaces the sweep with the listed powers. The runs of all corners share the cores through one lock file a core. A run that fails, does not settle by 1600 periods or disagrees on its DC power ends the command with status 1.
+
+To see what a bench prints while tuning:
+
+```
+signoff sim signoff/stack_pa.toml large_signal --corner tt --schematic
+```
 
 ## Sign-off
 
