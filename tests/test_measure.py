@@ -478,3 +478,34 @@ def test_no_more_runs_than_slots_go_at_once(tmp_path):
     waiter.join(timeout=5)
     assert taken.is_set()
     bench.Slots.give(second)
+
+
+def test_a_stop_ends_the_ngspice_runs_too(tmp_path):
+    import signal
+    import subprocess
+    import sys
+    import time
+
+    # a stand-in for ngspice that only waits, under a name that pgrep can find
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nexec sleep 61.4321\n")
+    fake.chmod(0o755)
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(".subckt hbt_stack a\n* b1_0 b2_0\n.ends\n")
+    env = dict(os.environ, PATH=f"{fake.parent}:{os.environ['PATH']}", PYTHONPATH=ROOT)
+    env.pop("SIGNOFF_DIR", None)
+    run = subprocess.Popen([sys.executable, "-m", "shale_stack.measure", "large_signal",
+                            "--out", str(tmp_path / "run"), "--header",
+                            str(tmp_path / "header.spice"), "--netlist",
+                            str(tmp_path / "cells.spice"), "--drives=1,2"],
+                           cwd=ROOT, env=env, stderr=subprocess.PIPE, text=True)
+    deadline = time.monotonic() + 30
+    while not subprocess.run(["pgrep", "-f", "sleep 61.4321"], capture_output=True).stdout:
+        assert time.monotonic() < deadline, "the runs never started"
+        time.sleep(0.1)
+    run.send_signal(signal.SIGTERM)
+    assert run.wait(timeout=30) == 128 + signal.SIGTERM
+    assert "stopped by signal 15" in run.stderr.read()
+    time.sleep(0.5)
+    assert not subprocess.run(["pgrep", "-f", "sleep 61.4321"], capture_output=True).stdout

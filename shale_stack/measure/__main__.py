@@ -1,6 +1,7 @@
 import argparse
 import csv
 import os
+import signal
 import sys
 import time
 
@@ -64,9 +65,21 @@ def write_csv(path, points):
             writer.writerow([form.format(value(item)) for _, form, value in COLUMNS])
 
 
+def end_on_signals(bench):
+    # A stop ends the ngspice runs too, which would otherwise go on alone.
+    def stop(number, frame):
+        bench.stop()
+        print(f"large_signal: stopped by signal {number}", file=sys.stderr)
+        os._exit(128 + number)
+
+    for number in (signal.SIGINT, signal.SIGTERM, signal.SIGHUP):
+        signal.signal(number, stop)
+
+
 def large_signal_command(options):
     bvcbo = kit.bvcbo()
     bench = benches.from_environment(options.out, options.header, options.netlist, options.corner)
+    end_on_signals(bench)
     start = time.monotonic()
     if options.drives:
         points = sorted(large_signal.measure(bench, options.drives, options.periods,
@@ -74,7 +87,8 @@ def large_signal_command(options):
                         key=lambda item: item.pav_dbm)
     else:
         points = large_signal.sweep(bench, options.periods, options.steps)
-    figures = large_signal.figures(points, bvcbo)
+    # a single listed drive has no sweep figures, only its row of the table
+    figures = large_signal.figures(points, bvcbo) if len(points) > 1 else {}
     wall = time.monotonic() - start
 
     write_csv(os.path.join(bench.folder, "sweep.csv"), points)

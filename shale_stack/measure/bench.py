@@ -61,6 +61,8 @@ class Bench:
         self.lock = threading.Lock()
         self.runs = 0
         self.seconds = 0.0
+        self.processes = []
+        self.stopped = False
 
     def bases(self):
         """Labelled bases of Q1 and Q2 in the block, as ngspice vector names."""
@@ -106,11 +108,14 @@ class Bench:
         slot = self.slots.take()
         start = time.monotonic()
         try:
-            with open(log_path, "w") as log:
+            with self.lock, open(log_path, "w") as log:
+                if self.stopped:
+                    raise MeasureError(f"{folder} was not run, because the bench was stopped")
                 process = subprocess.Popen([buffering, "-oL", spice.ngspice(), "-b", "deck.cir"],
                                            cwd=folder,
                                            stdout=log, stderr=subprocess.STDOUT,
                                            stdin=subprocess.DEVNULL, env=environment)
+                self.processes.append(process)
             try:
                 return self.follow(process, folder, log_path, judge, stages)
             finally:
@@ -122,6 +127,14 @@ class Bench:
             with self.lock:
                 self.runs += 1
                 self.seconds += time.monotonic() - start
+
+    def stop(self):
+        """End every ngspice run, and start no more."""
+        with self.lock:
+            self.stopped = True
+            for process in self.processes:
+                if process.poll() is None:
+                    process.kill()
 
     @staticmethod
     def follow(process, folder, log_path, judge, stages):

@@ -1,0 +1,98 @@
+# Large-signal bench
+
+The `large_signal` bench drives `stack_pa` at 45 GHz from a 50 ohm source into a 50 ohm load and sweeps the available input power. It gives the six large-signal rows of the specification (pout_sat, pae_peak, gain_at_peak_pae, vcb_q1, vcb_q2, vce_ratio) at every corner, and our own figures `sat_slope`, `peak_at_end` and `vbc_fwd_max_v`. signoff runs it as a command, `python3 -m shale_stack.measure large_signal`, once for each corner. The deck is `benches/large_signal.cir`.
+
+## Circuit
+
+| element | connection | value |
+| --- | --- | --- |
+| source | ideal sine, 50 ohm, DC free | available power `pav_dbm` |
+| input match | series inductor, source to RFIN | 15 pH |
+| input shunt | inductor, RFIN to ground | 132.0 pH, so that with the trap branch it is 97.73 pH at f0 |
+| trap inductor | TRAP to ground | 501.8 pH, resonant with the 99.7 fF trap capacitor at 22.5 GHz |
+| B1 | ideal 0.904 V through an ideal 10 nH choke | forcing, until `bias_ref` exists |
+| VCC | ideal 1.5 V (the corner's `vdd`) | to the block's VCC port and the DC-feed inductor |
+| VDD_LV | ideal 1.2 V (the corner's `vdd_lv`) | draws nothing yet |
+| DC-feed inductor | VCC to RFOUT | 104.6 pH |
+| output series inductor | RFOUT toward the load | 132.9 pH |
+| output shunt capacitor | load side of the series inductor to ground | cap_cmim 8.78 um by 8.78 um (117 fF) |
+| DC block | in front of the load, ideal, counted as part of the load | 20 pF |
+| load | | 50 ohm |
+
+Every inductor is `ind_q15` from `models/inductor_q15.lib`: L in parallel with a resistance, and a DC resistance of 1.5 mohm per pH in series (a TopMetal2 strip 10 um wide at 11 mohm per square, SG13G2 Process Specification section 2.13). The parallel resistance is set so that the whole model has Q = 15 at 45 GHz, which puts it about 9 % above Q w0 L. The network values are the ones that `size` proposes for the committed design, with the 15 pH input match of the size study. Only the source, the load with its DC block, the supplies and the B1 forcing are ideal.
+
+## Runs
+
+Each drive level is one ngspice run with a largest time step of T/200, one thread and a folder of its own. A run stops at checkpoints after 200, 400, 800 and 1600 periods, writes its waveforms there, and has ngspice average each supply current over the last 20 periods. The driver judges each checkpoint as it comes and ends the run at the first one that has settled. A run that has not settled by 1600 periods ends the command with status 1. The runs of all corners of one signoff run share the cores through one lock file a core, since signoff starts the corners side by side.
+
+The sweep has two passes at each corner. The coarse pass runs -5, -1, 3, 7 and 11 dBm, and goes on in 4 dB steps up to 23 dBm while its highest drive is less than 3 dB above the peak PAE. The fine pass runs 0.5 dB steps around the top of the parabola through the coarse peak and its neighbours, and then follows the peak until it has a run 0.5 dB to either side of it.
+
+## Figures
+
+Every figure of a run is taken over its last 20 periods, resampled to 200 points a period, with the fundamental from the FFT.
+
+| figure | definition |
+| --- | --- |
+| Pin | fundamental power into the input network at the source plane, 0.5 Re(V I*) at the 50 ohm resistor's inner end |
+| Pout | fundamental power into the 50 ohm load, 0.5 Re(V I*) |
+| Pdc | DC power of VCC, VDD_LV and the B1 forcing source, from the FFT's DC bin of each source's V I |
+| PAE | (Pout - Pin) / Pdc |
+| pout_sat_dbm | largest Pout of the sweep |
+| pae_peak_pct | largest PAE of the sweep; of equal values, the lowest drive's |
+| gain_at_peak_pae_db | Pout over Pin at the drive of peak PAE |
+| vcb_q1_frac, vcb_q2_frac | largest collector-base voltage of any device of the array over the sweep, from its labelled base (`b1_N`, `b2_N`) and its collector (MID, RFOUT), over BVCBO |
+| vce_ratio | peak of RFOUT - MID over peak of MID, at the drive of peak PAE |
+| vbc_fwd_max_v | largest base-collector voltage of any device over the sweep, printed with no goal |
+| sat_slope | Pout over Pin between the two highest drives, in dB/dB |
+| peak_at_end | 1 where the peak PAE is at the lowest or the highest drive |
+
+BVCBO is read on every run from the kit's process specification (section 3.1, NPN13G2_BVCBO, minimum column, 3.8 V) with `pdftotext`. A missing, garbled or unreadable value ends the command with status 1.
+
+A run is void, and the command ends with status 1, only where its figures would be untrue:
+
+- Settling. Exponentials a + b exp(-t/tau) are fitted to 10-period group means of Pout (in dBm) and of the DC level of MID over the second half of the run, for tau from 2 to 2000 periods. The run has not settled where the best fit leaves more than 0.05 dB of Pout or 5 mV at MID to come. A drift that no tau in that range explains reads as a large change to come.
+- DC power. Each source's DC power from the FFT must lie within 1 % of the total of its value from ngspice's own average (`meas tran avg` on ngspice's time points over the same 20 periods), and so must the totals. The waveforms and the averages must hold the same sources, and the averages' window must be the FFT's.
+- A missing or garbled waveform file or log line, or an ngspice error.
+
+`peak_at_end` and `sat_slope` never void a run, so that a planted fault which moves the peak is still judged on its rows. Each is a stretch row with a goal in `signoff/stack_pa.toml`.
+
+## Results on the committed design
+
+| figure | tt | slow_hot | fast_cold | limit |
+| --- | --- | --- | --- | --- |
+| pout_sat_dbm | 12.57 | 10.76 | 14.37 | at least 13 |
+| pae_peak_pct | 27.55 | 21.53 | 34.09 | at least 20 |
+| gain_at_peak_pae_db | 10.08 | 8.77 | 10.72 | at least 7 |
+| vcb_q1_frac | 0.382 | 0.373 | 0.408 | at most 0.9 |
+| vcb_q2_frac | 0.270 | 0.245 | 0.321 | at most 0.9 |
+| vce_ratio | 1.552 | 1.675 | 1.217 | 0.8 to 1.25 |
+| vbc_fwd_max_v | 0.876 | 0.838 | 0.876 | |
+| sat_slope | 0.080 | 0.088 | 0.063 | goal at most 0.2 |
+| peak_at_end | 0 | 0 | 0 | goal 0 |
+| drive of peak PAE (dBm) | +6.0 | +5.0 | +7.5 | |
+| drive levels run | 8 | 8 | 8 | |
+
+The table comes from `signoff run signoff/stack_pa.toml --only spec,goals` on commit 59ccdb3 with its cores held to two (`taskset -c 0,1`), which took 151 s for the spec check. The same run on eight cores gives the same figures to the digits shown. Pout and the VCE ratio miss at slow_hot and tt, so both rows are pending as ROW/schematic items too. Every figure is at T/200 only. The core rests with the base-collector junction of Q1 forward and reaches 0.84 to 0.88 V forward under drive, where the kit's npn13G2 card gives figures that fall as the step is made finer, so none of them is step-checked yet.
+
+The per-drive tables are in each corner's `sweep.csv` in signoff's run folder (`build/signoff/stack_pa/spec/large_signal/CORNER/`), beside `time.txt` with the number of runs and their times.
+
+## Checks
+
+- `tests/test_measure.py` compares Pout of one run of the real bench (+5 dBm, typ) with V1^2/(2 x 50), where V1 is the fundamental of V(load) by the trapezoid rule on ngspice's own time points. They agree within 0.5 %.
+- The same file holds PAE, gain and peak voltages on synthetic waveforms with answers by hand, the peak-PAE pick and the largest VCB and forward VBC in both orders, the settling fit, the DC-power check, the drive plan, missing and garbled inputs, and the checkpoints.
+- `tests/test_inductor.py` compares the inductor model in an ngspice ac run with its hand formula.
+
+## Against the prediction
+
+`size` predicts the committed design at tt only. At tt the bench gives 1.9 dB less Pout and 5.8 points less PAE than predicted, and 1.4 dB more gain than the 8.7 dB that `size` takes from the size study.
+
+| row | `size` at tt | bench at tt |
+| --- | --- | --- |
+| pout_sat | 14.51 dBm | 12.57 dBm |
+| pae_peak | 33.3 % | 27.55 % |
+| gain_at_peak_pae | 8.7 dB, taken from the size study | 10.08 dB |
+| vcb_q1 | 0.808 of BVCBO | 0.382 |
+| vcb_q2 | 0.807 of BVCBO | 0.270 |
+| vce_ratio | 1.000 in the off-state split, 1.256 with MID at its rest level | 1.552 |
+
+The predicted peak VCB assumes a Class-E swing of 3.56 VCC at RFOUT, which the stage does not reach, because it runs as an overdriven class-AB stage. The size study's probe gave 12.14 dBm at +7 dBm and T/200, the same as this bench at +7 dBm at tt.
