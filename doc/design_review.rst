@@ -190,7 +190,7 @@ sources around kit devices).
    * - S6
      - Extraction gives no inductance, and a 5 pH emitter strap can cost several dB of gain.
      - high
-     - Held in part. hbt_stack takes GND from a TopMetal1 plate straight above the Q1
+     - Held in part. hbt_stack takes VSS from a TopMetal1 plate straight above the Q1
        emitters, 0.14 pH by hand (``doc/layout.md``). The sensitivity bench must print every
        large-signal figure with the strap estimates in place, held by goals.
      - Study case 6: 50 emitters at 0.3 mA each, 0.87 ohm of added input resistance per pH

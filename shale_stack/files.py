@@ -7,16 +7,21 @@ class OutputError(ValueError):
     pass
 
 
-def read_text(path, failure, hint=""):
-    """The UTF-8 text of an input file; a missing or unreadable one raises failure
-    with one line."""
+def read_bytes(path, failure, hint=""):
+    """The bytes of an input file; a missing or unreadable one raises failure with one
+    line."""
     try:
         with open(path, "rb") as handle:
-            raw = handle.read()
+            return handle.read()
     except FileNotFoundError:
         raise failure(f"{path}: no such file{hint}") from None
     except OSError as error:
         raise failure(f"{path}: cannot be read ({error.strerror or error})") from None
+
+
+def read_text(path, failure, hint=""):
+    """The UTF-8 text of an input file, read as read_bytes does."""
+    raw = read_bytes(path, failure, hint)
     try:
         return raw.decode("utf-8")
     except UnicodeDecodeError as error:

@@ -116,6 +116,14 @@ def test_a_dropped_supply_voids_the_run():
 def test_an_average_over_another_window_voids_the_run():
     with pytest.raises(Void, match="not over the window 80..100"):
         measured(log=log_of(first=70))
+    with pytest.raises(Void, match="not over the window 80..100"):
+        measured(log=log_of(first=80 - 2 * ls.WINDOW_SLACK))
+
+
+def test_an_average_that_ends_a_step_late_is_the_same_window():
+    log = log_of().replace(f"to=  {100 / F0:e}", f"to=  {(100 + 0.005) / F0:e}")
+    assert "100.005" not in log and log != log_of()
+    measured(log=log)
 
 
 @pytest.mark.parametrize("scale, voided", [(1.011, True), (0.989, True), (1.009, False),
@@ -173,6 +181,15 @@ def test_mid_to_come_just_past_and_inside_the_limit(to_come, voided):
     else:
         item = ls.point(run, log_of(400), 5.0, 400, BASES)
         assert item.mid_to_come_v == pytest.approx(to_come, rel=0.05)
+
+
+def test_the_fit_of_a_long_run_holds_no_overflow():
+    # groups from 1000 to 2000 periods, where exp(1000 / 2) would overflow
+    times = np.arange(1005.0, 2000.0, 10.0)
+    values = 12.0 - 0.2 * np.exp(-(times - 1000) / 150)
+    with np.errstate(all="raise"):
+        step, tau = waves.settling(times, values, ls.TAUS)
+    assert abs(step) == pytest.approx(0.2 * math.exp(-995 / 150), rel=0.2)
 
 
 def test_a_steady_drift_reads_as_unsettled():
@@ -386,7 +403,7 @@ def test_without_pdftotext_the_reader_fails(monkeypatch):
 
 
 # THE REAL BENCH, BY HAND
-def test_pout_of_one_run_agrees_with_the_load_voltage_by_hand(built, tmp_path):
+def test_pout_of_one_run_agrees_with_the_load_voltage_by_hand(built, tmp_path, capsys):
     models = os.path.join(kit.pdk_root(), "libs.tech", "ngspice", "models")
     header = tmp_path / "header.spice"
     header.write_text("\n".join([
@@ -409,6 +426,9 @@ def test_pout_of_one_run_agrees_with_the_load_voltage_by_hand(built, tmp_path):
     real = np.trapezoid(load[inside] * np.cos(OMEGA * time[inside]), time[inside]) * 2 / span
     imaginary = np.trapezoid(load[inside] * np.sin(OMEGA * time[inside]), time[inside]) * 2 / span
     by_hand = (real ** 2 + imaginary ** 2) / (2 * 50)
+    with capsys.disabled():
+        print(f"\nPout at +5 dBm, typ: {item.pout * 1e3:.4f} mW from the bench, "
+              f"{by_hand * 1e3:.4f} mW from V1^2/(2 x 50)")
     assert item.pout == pytest.approx(by_hand, rel=0.005)
     assert 5e-3 < item.pout < 50e-3
 

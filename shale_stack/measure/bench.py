@@ -1,6 +1,5 @@
 from concurrent.futures import ThreadPoolExecutor
 import fcntl
-import json
 import os
 import re
 import shutil
@@ -189,8 +188,3 @@ def waves_of(folder, stage, keep=False):
         os.remove(path)
     return waves
 
-
-def save_json(path, data):
-    with open(path, "w") as handle:
-        json.dump(data, handle, indent=1)
-        handle.write("\n")

@@ -16,6 +16,7 @@ GROUP = 10                        # periods a group, for the settling fit
 POUT_TO_COME_DB = 0.05
 MID_TO_COME_V = 5e-3
 PDC_AGREEMENT = 0.01              # of the total DC power
+WINDOW_SLACK = 0.01               # periods, two steps of T/200
 TAUS = np.geomspace(2.0, 2000.0, 120)   # periods, the settling fits tried
 
 # source: the node that it holds up
@@ -115,7 +116,8 @@ def dc_power(waves, sources, means, first, last):
         raise Void(f"the waveforms hold the currents of {', '.join(sorted(held)) or 'no source'} "
                    f"and ngspice averaged {', '.join(sorted(means))}")
     periods = last - first
-    tolerance = 0.5 / PER_PERIOD / F0
+    # ngspice prints the time point where its average ended, which can be a step past
+    tolerance = WINDOW_SLACK / F0
     from_fft = {}
     from_ngspice = {}
     for name in sorted(held):

@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+from ..files import read_bytes
+
 
 class MeasureError(RuntimeError):
     pass
@@ -18,14 +20,7 @@ class Unsettled(Void):
 # NGSPICE RAW FILES
 def read_raw(path):
     """Vectors of a binary ngspice raw file of one real analysis, by lower-case name."""
-    try:
-        with open(path, "rb") as handle:
-            data = handle.read()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot be read ({error.strerror or error})") from None
-
+    data = read_bytes(path, MeasureError)
     marker = data.find(b"Binary:\n")
     if marker < 0:
         raise MeasureError(f"{path}: not a binary ngspice raw file")
@@ -118,12 +113,17 @@ def settling(times, values, taus):
     if len(times) < 4:
         raise MeasureError(f"{len(times)} groups are too few to fit a settling curve")
     best = None
+    span = times[-1] - times[0]
     for tau in taus:
-        decay = np.exp(-(times - times[-1]) / tau)
+        # decay runs from 1 at the first group, so no tau overflows it
+        decay = np.exp(-(times - times[0]) / tau)
         basis = np.column_stack([np.ones_like(times), decay])
-        (level, step), *_ = np.linalg.lstsq(basis, values, rcond=None)
+        try:
+            (level, step), *_ = np.linalg.lstsq(basis, values, rcond=None)
+        except np.linalg.LinAlgError as error:
+            raise MeasureError(f"the settling fit failed at tau = {tau:g} ({error})") from None
         residual = float(np.sum((basis @ [level, step] - values) ** 2))
         if best is None or residual < best[0]:
-            best = (residual, float(step), float(tau))
+            best = (residual, float(step * math.exp(-span / tau)), float(tau))
     return best[1], best[2]
 

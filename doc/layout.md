@@ -12,10 +12,10 @@ From left to right the cell holds:
 - the MID channel, with C12 above CMID,
 - the Q2 column,
 - the B2 bus and the Q2 ballasts,
-- the CB caps, one per device in its row, with their top plates joined by a TopMetal1 bar to GND,
+- the CB caps, one per device in its row, with their top plates joined by a TopMetal1 bar to VSS,
 - the Q2 base divider, two straight rppd bodies joined at the top (B2), with VCC at the foot of the short one.
 
-A ptap1 ring with a Metal1 rail surrounds everything and is labelled GND.
+A ptap1 ring with a Metal1 rail surrounds everything and is labelled VSS.
 
 ## Device rows
 
@@ -27,11 +27,11 @@ We share the collector side, not the base side, because every device has its own
 
 | net | path | metals |
 | --- | --- | --- |
-| GND | Q1 emitter bars straight up through via arrays to a Metal3/Metal4 plane, and on to a TopMetal1 plate over the Q1 column that carries the GND label | Metal2 to TopMetal1 |
+| VSS | Q1 emitter bars straight up through via arrays to a Metal3/Metal4 plane, and on to a TopMetal1 plate over the Q1 column that carries the VSS label | Metal2 to TopMetal1 |
 | MID | Q1 collector straps to the channel, channel plates, Q2 emitter bars | Metal1 and Metal2 straps, Metal2 to Metal4 plates, Metal2 and Metal3 bars |
 | OUT | Q2 collector straps straight up through via arrays to a TopMetal1 plane over the Q2 column | Metal1 to TopMetal1 |
 
-C12 sits on the MID channel with its bottom plate tied down to the Metal4 channel plate and its top plate on the OUT plane. CMID sits below it, with its top plate joined to the GND plate.
+C12 sits on the MID channel with its bottom plate tied down to the Metal4 channel plate and its top plate on the OUT plane. CMID sits below it, with its top plate joined to the VSS plate.
 
 ## Strap inductance by hand
 
@@ -39,11 +39,11 @@ Magic extracts no inductance, so we estimate it here. Each piece is taken as a s
 
 | path | bar | per piece | array |
 | --- | --- | --- | --- |
-| Q1 emitter to the GND plate | 3.94 um rise over an 18.5 um by 1.55 um bar | 0.55 pH | 0.14 pH (4 devices) |
+| Q1 emitter to the VSS plate | 3.94 um rise over an 18.5 um by 1.55 um bar | 0.55 pH | 0.14 pH (4 devices) |
 | Q2 collector to the OUT plane | 4.97 um rise over an 18.5 um by 4.46 um strap | 0.69 pH | 0.35 pH (2 straps) |
 | Q1 collectors to the MID channel | 18.5 um strap, 4.6 um wide, 1.45 um thick, L/3 = 2.9 pH, plus a 3.4 um feed of 0.69 pH | 3.6 pH | 1.8 pH (2 straps) |
 | MID channel to the Q2 emitters | 18.5 um bar, 1.55 um wide, 1.52 um thick, L/3 = 3.7 pH, plus a 2.4 um feed of 0.59 pH | 4.3 pH | 1.1 pH (4 devices) |
 
-The Q1 emitter is the figure that costs gain. An earlier arrangement with the GND label on the ring left about 1.8 pH of Metal3/Metal4 plane between the emitters and the port, and the second review study of an emitter strap (five Nx = 10 instances, `make -C studies/review2`, case 6) shows about 0.87 ohm of added input resistance per pH. The TopMetal1 plate straight above the emitters brings this to about 0.14 pH (0.3 pH with mutual coupling), so the level above must take GND from that plate and not from the ring.
+The Q1 emitter is the figure that costs gain. An earlier arrangement with the ground label on the ring left about 1.8 pH of Metal3/Metal4 plane between the emitters and the port, and the second review study of an emitter strap (five Nx = 10 instances, `make -C studies/review2`, case 6) shows about 0.87 ohm of added input resistance per pH. The TopMetal1 plate straight above the emitters brings this to about 0.14 pH (0.3 pH with mutual coupling), so the level above must take VSS from that plate and not from the ring.
 
 The MID path adds about 2.9 pH (0.8 ohm at 45 GHz) between the two switches, against an rON of about 2.1 ohm for 40 emitters. It is the largest strap term left, and a sensitivity bench must add it with the other estimates once the large-signal bench runs.
