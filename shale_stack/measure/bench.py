@@ -60,8 +60,7 @@ class Bench:
         self.lock = threading.Lock()
         self.runs = 0
         self.seconds = 0.0
-        self.processes = []
-        self.stopped = False
+        self.processes = spice.Runs()
 
     def bases(self):
         """Labelled bases of Q1 and Q2 in the block, as ngspice vector names."""
@@ -107,14 +106,13 @@ class Bench:
         slot = self.slots.take()
         start = time.monotonic()
         try:
-            with self.lock, open(log_path, "w") as log:
-                if self.stopped:
-                    raise MeasureError(f"{folder} was not run, because the bench was stopped")
-                process = subprocess.Popen([buffering, "-oL", spice.ngspice(), "-b", "deck.cir"],
-                                           cwd=folder,
-                                           stdout=log, stderr=subprocess.STDOUT,
-                                           stdin=subprocess.DEVNULL, env=environment)
-                self.processes.append(process)
+            with open(log_path, "w") as log:
+                process = self.processes.start(
+                    [buffering, "-oL", spice.ngspice(), "-b", "deck.cir"], cwd=folder,
+                    stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                    env=environment)
+            if process is None:
+                raise MeasureError(f"{folder} was not run, because the bench was stopped")
             try:
                 return self.follow(process, folder, log_path, judge, stages)
             finally:
@@ -129,11 +127,7 @@ class Bench:
 
     def stop(self):
         """End every ngspice run, and start no more."""
-        with self.lock:
-            self.stopped = True
-            for process in self.processes:
-                if process.poll() is None:
-                    process.kill()
+        self.processes.stop()
 
     @staticmethod
     def follow(process, folder, log_path, judge, stages):

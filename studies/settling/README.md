@@ -6,7 +6,7 @@ The `large_signal` bench accepts a run at the first checkpoint (200, 400, 800 or
 
 ## Results
 
-The bench's runs come from `signoff run signoff/stack_pa.toml --only spec,goals` on commit f99bc4c, and the long runs from `./run.sh` on the same design with the bench of commit f99bc4c and the settling fit of the next commit, which only rescales the fit's decay term.
+The bench's runs come from `signoff run signoff/stack_pa.toml --only spec,goals` on commit f99bc4c. The long runs come from `./run.sh` on the same design with the working tree just before commit c73c1a4, whose settling fit only rescales the decay term of the one in f99bc4c.
 
 | corner | drive (dBm) | periods | Pout (dBm) | PAE (%) | gain (dB) | VCE ratio | Pout to come (dB) | MID to come (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -19,4 +19,19 @@ The bench's runs come from `signoff run signoff/stack_pa.toml --only spec,goals`
 
 slow_hot and fast_cold agree within 0.01 dB of Pout, 0.05 points of PAE and 0.03 dB of gain. tt does not. The long run gives 0.070 dB less Pout, 0.25 points less PAE and 0.11 dB less gain than the 400-period run that the bench accepted, so the agreement of 0.05 dB that the plan asks for is missed at tt.
 
-The cause is not a slow exponential that the fit could have seen. A 1200-period run of the same core at +6.5 dBm (typ, `--drives=6.5 --periods 1200 --keep`, looked at by hand) settles within about 50 periods and then steps by 0.01 to 0.03 dB of Pout, and 1 to 3 mV at MID, at a few places (near 350, 600 and 750 periods) with flat stretches between. The time step stayed at T/200 throughout, so the steps are not the integrator changing its step. The core runs its Q1 base-collector junctions 0.8 to 0.88 V forward, where the kit's npn13G2 card gives figures that depend on the time step, and these steps are taken to be that effect. The fit sees a flat stretch as settled, and a step that comes later moves the figure after the bench has taken it. Runs out of deep saturation are expected to be free of it, which the sizing issue must show.
+The cause is not a slow exponential that the fit could have seen. A 1200-period run of the same core at +6.5 dBm and tt (`--drives=6.5 --periods 1200 --keep` on commit c73c1a4, with the models and cells of a tt run of the bench) settles within about 50 periods and then steps down at a few places with flat stretches between. `python groups.py WAVE.raw` prints its 10-period group means, of which every fifth is:
+
+| periods | Pout (dBm) | MID (mV) |
+| --- | --- | --- |
+| 300 to 310 | 12.0832 | 554.19 |
+| 350 to 360 | 12.0781 | 553.54 |
+| 400 to 410 | 12.0501 | 551.09 |
+| 450 to 460 | 12.0471 | 550.89 |
+| 600 to 610 | 12.0438 | 550.40 |
+| 650 to 660 | 12.0326 | 549.33 |
+| 700 to 710 | 12.0314 | 549.22 |
+| 750 to 760 | 12.0370 | 549.76 |
+| 800 to 810 | 12.0428 | 550.29 |
+| 1150 to 1160 | 12.0407 | 550.19 |
+
+The time step stayed at T/200 throughout (the kept waveform has steps shorter than that only in its first period and at its end), so the steps are not the integrator changing its step. The core runs its Q1 base-collector junctions 0.8 to 0.88 V forward, where the kit's npn13G2 card gives figures that depend on the time step, and that is the likely cause; this study does not prove it. The fit sees a flat stretch as settled, and a step that comes later moves the figure after the bench has taken it. A core out of deep saturation should be free of it, which the sizing issue must show.
