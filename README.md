@@ -24,13 +24,13 @@ make sweep      # renew the committed sweep plot doc/sweep.png and its data doc/
 | target | time on this machine (8 cores) |
 | --- | --- |
 | `make block` | 24 s in a new clone, packages downloaded included, most of it pip |
-| `make test` | 3.5 min, of which pytest takes 3 min and signoff 20 s |
+| `make test` | 4.1 min, of which pytest takes 3.2 min and signoff 1 min (54 s of it the large_signal bench) |
 | `make switch` | 24 s |
 | `make size` | 1.4 s |
 | `make sweep` | 3 s |
 | `make emit`, `make lef` | 1.5 s |
 
-The times come from one run of `.ci/run` in a new clone of commit deec21b (`make block` and `make test`) and from single runs of the other targets at the same code.
+The times of `make block` and `make test` come from one run of `.ci/run` in a new clone of commit f0c4e6b, and the others from single runs at commit deec21b. On two cores the large_signal bench took 164 s (`doc/large_signal.md`).
 
 `make block` only emits. It never re-sizes, so it leaves `design/stack_pa.toml` as committed. pip is given a copy of the sources to build from, so it leaves no setuptools output (`build/lib`, `build/bdist.*`) beside the views and no `*.egg-info` folder in the tree. `make lef` copies a fresh abstract over the committed `lef/hbt_stack.lef`, which signoff compares with the built one. The last line that `make test` prints is signoff's verdict.
 

@@ -61,24 +61,26 @@ A run is void, and the command ends with status 1, only where its figures would 
 | figure | tt | slow_hot | fast_cold | limit |
 | --- | --- | --- | --- | --- |
 | pout_sat_dbm | 12.57 | 10.76 | 14.37 | at least 13 |
-| pae_peak_pct | 27.55 | 21.53 | 34.09 | at least 20 |
+| pae_peak_pct | 27.54 | 21.53 | 34.09 | at least 20 |
 | gain_at_peak_pae_db | 10.08 | 8.77 | 10.72 | at least 7 |
 | vcb_q1_frac | 0.382 | 0.373 | 0.408 | at most 0.9 |
 | vcb_q2_frac | 0.270 | 0.245 | 0.321 | at most 0.9 |
 | vce_ratio | 1.552 | 1.675 | 1.217 | 0.8 to 1.25 |
 | vbc_fwd_max_v | 0.876 | 0.838 | 0.876 | |
-| sat_slope | 0.080 | 0.088 | 0.063 | goal at most 0.2 |
+| sat_slope | 0.080 | 0.086 | 0.063 | goal at most 0.2 |
 | peak_at_end | 0 | 0 | 0 | goal 0 |
 | drive of peak PAE (dBm) | +6.0 | +5.0 | +7.5 | |
 | drive levels run | 8 | 8 | 8 | |
 
-The table comes from `signoff run signoff/stack_pa.toml --only spec,goals` on commit 59ccdb3 with its cores held to two (`taskset -c 0,1`), which took 151 s for the spec check. The same run on eight cores gives the same figures to the digits shown. Pout and the VCE ratio miss at slow_hot and tt, so both rows are pending as ROW/schematic items too. Every figure is at T/200 only. The core rests with the base-collector junction of Q1 forward and reaches 0.84 to 0.88 V forward under drive, where the kit's npn13G2 card gives figures that fall as the step is made finer, so none of them is step-checked yet.
+The table comes from `signoff run signoff/stack_pa.toml` in `.ci/run` on a new clone of commit f0c4e6b (eight cores, 54 s for the spec check). `signoff run --only spec,goals` on the same commit with its cores held to two (`taskset -c 0,1`, beside that CI run on the other cores) printed the same figures and took 164 s for the spec check, against the 6 minutes allowed on a two-core machine. Pout and the VCE ratio miss at slow_hot and tt, so both rows are pending as ROW/schematic items too. Every figure is at T/200 only. The core rests with the base-collector junction of Q1 forward and reaches 0.84 to 0.88 V forward under drive, where the kit's npn13G2 card gives figures that fall as the step is made finer, so none of them is step-checked yet.
+
+A 1000-period run at each corner's drive of peak PAE (`studies/settling`) agrees with the bench within 0.01 dB of Pout at slow_hot and fast_cold, but gives 0.07 dB less Pout, 0.25 points less PAE and 0.11 dB less gain at tt. The plan asks for agreement within 0.05 dB, so tt misses it. The tt run steps down by 0.01 to 0.03 dB at a few places long after it has settled, at an unchanged time step, which the settling fit cannot foresee.
 
 The per-drive tables are in each corner's `sweep.csv` in signoff's run folder (`build/signoff/stack_pa/spec/large_signal/CORNER/`), beside `time.txt` with the number of runs and their times.
 
 ## Checks
 
-- `tests/test_measure.py` compares Pout of one run of the real bench (+5 dBm, typ) with V1^2/(2 x 50), where V1 is the fundamental of V(load) by the trapezoid rule on ngspice's own time points. They agree within 0.5 %.
+- `tests/test_measure.py` compares Pout of one run of the real bench (+5 dBm, typ) with V1^2/(2 x 50), where V1 is the fundamental of V(load) by the trapezoid rule on ngspice's own time points, and holds them to 0.5 %. In the pytest run of that CI run they were 15.4917 mW and 15.4980 mW.
 - The same file holds PAE, gain and peak voltages on synthetic waveforms with answers by hand, the peak-PAE pick and the largest VCB and forward VBC in both orders, the settling fit, the DC-power check, the drive plan, missing and garbled inputs, and the checkpoints.
 - `tests/test_inductor.py` compares the inductor model in an ngspice ac run with its hand formula.
 
@@ -89,7 +91,7 @@ The per-drive tables are in each corner's `sweep.csv` in signoff's run folder (`
 | row | `size` at tt | bench at tt |
 | --- | --- | --- |
 | pout_sat | 14.51 dBm | 12.57 dBm |
-| pae_peak | 33.3 % | 27.55 % |
+| pae_peak | 33.3 % | 27.54 % |
 | gain_at_peak_pae | 8.7 dB, taken from the size study | 10.08 dB |
 | vcb_q1 | 0.808 of BVCBO | 0.382 |
 | vcb_q2 | 0.807 of BVCBO | 0.270 |

@@ -6,7 +6,7 @@ The `large_signal` bench accepts a run at the first checkpoint (200, 400, 800 or
 
 ## Results
 
-The bench's runs come from `signoff run signoff/stack_pa.toml --only spec,goals` on commit f99bc4c. The long runs come from `./run.sh` on the same design with the working tree just before commit c73c1a4, whose settling fit only rescales the decay term of the one in f99bc4c.
+The bench's runs come from `signoff run` in `.ci/run` on a new clone of commit f0c4e6b, and the long runs from `./run.sh` on the same commit with `BENCH` set to that clone's run folders. The fast_cold run had not settled at 1000 or 2000 periods and was taken at 4000.
 
 | corner | drive (dBm) | periods | Pout (dBm) | PAE (%) | gain (dB) | VCE ratio | Pout to come (dB) | MID to come (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
