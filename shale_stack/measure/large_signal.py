@@ -168,8 +168,8 @@ def point(waves, log, pav_dbm, periods, bases):
     first, last = periods - WINDOW, periods
     pout_to_come, mid_to_come = to_come(waves, periods)
     if pout_to_come > POUT_TO_COME_DB or mid_to_come > MID_TO_COME_V:
-        raise Unsettled(f"not settled after {periods} periods: {pout_to_come:.3f} dB of Pout and "
-                   f"{mid_to_come * 1e3:.1f} mV at MID still to come")
+        raise Unsettled(f"not settled after {periods} periods: {pout_to_come:.3f} dB of Pout "
+                        f"and {mid_to_come * 1e3:.1f} mV at MID still to come")
     pdc, pdc_ngspice = dc_power(waves, SOURCES, averages(log), first, last)
 
     out = vector(waves, "v(rfout)")
