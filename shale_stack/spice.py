@@ -56,25 +56,35 @@ class Runs:
                     process.terminate()
 
 
+def run_folder(folder, kit_init=True):
+    """Make folder ready for ngspice with one thread and its own TMPDIR; the environment.
+
+    kit_init copies the kit's .spiceinit there. The kit's .spiceinit is read from the
+    folder that ngspice runs in, and it names the models by PDK_ROOT, which must not
+    be relative there.
+    """
+    scratch = os.path.join(folder, "tmp")
+    environment = dict(os.environ, TMPDIR=scratch, OMP_NUM_THREADS="1")
+    if kit_init:
+        root = os.path.abspath(pdk_root())
+        spiceinit = os.path.join(root, "libs.tech", "ngspice", ".spiceinit")
+        if not os.path.isfile(spiceinit):
+            raise KitError(f"the kit's ngspice set-up is missing ({spiceinit})")
+        environment.update(PDK_ROOT=os.path.dirname(root), PDK=KIT)
+    os.makedirs(scratch, exist_ok=True)
+    if kit_init:
+        shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
+    return environment
+
+
 def run_deck(deck, folder, name="deck", runs=None):
     """Run one deck in batch mode in its own folder with one thread; return the log."""
     program = ngspice()
-    root = os.path.abspath(pdk_root())
-    spiceinit = os.path.join(root, "libs.tech", "ngspice", ".spiceinit")
-    if not os.path.isfile(spiceinit):
-        raise KitError(f"the kit's ngspice set-up is missing ({spiceinit})")
-
-    # The kit's .spiceinit is read from the folder that ngspice runs in, and it
-    # names the models by PDK_ROOT, which must not be relative there.
-    scratch = os.path.join(folder, "tmp")
     deck_path = os.path.join(folder, f"{name}.cir")
     log_path = os.path.join(folder, f"{name}.log")
-    environment = dict(os.environ, PDK_ROOT=os.path.dirname(root), PDK=KIT, TMPDIR=scratch,
-                       OMP_NUM_THREADS="1")
     runs = runs or Runs()
     try:
-        os.makedirs(scratch, exist_ok=True)
-        shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
+        environment = run_folder(folder)
         with open(deck_path, "w", encoding="utf-8") as file:
             file.write(deck)
         with open(log_path, "w", encoding="utf-8") as log:

@@ -7,7 +7,7 @@ import subprocess
 import threading
 import time
 
-from .. import kit, spice
+from .. import spice
 from .waves import MeasureError, Unsettled, read_raw
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -86,17 +86,13 @@ class Bench:
         stage; ngspice is ended as soon as a result is had.
         """
         folder = os.path.join(self.folder, name)
-        scratch = os.path.join(folder, "tmp")
-        os.makedirs(scratch, exist_ok=True)
+        os.makedirs(folder, exist_ok=True)
+        # under signoff, ngspice reads signoff's own set-up from SPICE_USERINIT_DIR
+        environment = spice.run_folder(folder, "SPICE_USERINIT_DIR" not in os.environ)
         with open(os.path.join(folder, "point.spice"), "w") as handle:
             handle.write("\n".join([f".include {self.header}", f".include {self.netlist}"]
                                    + lines) + "\n")
         shutil.copy(deck, os.path.join(folder, "deck.cir"))
-        environment = dict(os.environ, TMPDIR=scratch, OMP_NUM_THREADS="1")
-        if "SPICE_USERINIT_DIR" not in os.environ:
-            shutil.copy(os.path.join(kit.pdk_root(), "libs.tech", "ngspice", ".spiceinit"),
-                        folder)
-            environment.update(PDK_ROOT=os.path.dirname(kit.pdk_root()), PDK="ihp-sg13g2")
         # ngspice holds its output back when it goes to a file, so the checkpoints
         # would be seen only at the end of the run without stdbuf
         buffering = shutil.which("stdbuf")

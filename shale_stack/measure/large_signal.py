@@ -111,7 +111,7 @@ def dc_power(waves, sources, means, first, last):
     A source that the waveforms and the averages do not both hold, or an average
     over another window, voids the run.
     """
-    held = {name for name in SOURCES if f"i({name})" in waves}
+    held = {name for name in sources if f"i({name})" in waves}
     if held != set(means):
         raise Void(f"the waveforms hold the currents of {', '.join(sorted(held)) or 'no source'} "
                    f"and ngspice averaged {', '.join(sorted(means))}")
