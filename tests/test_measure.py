@@ -8,7 +8,7 @@ import pytest
 
 from conftest import ROOT
 from shale_stack import kit
-from shale_stack.measure import __main__ as command, bench, large_signal as ls, waves
+from shale_stack.measure import __main__ as command, bench, large_signal as ls, picture, waves
 from shale_stack.measure.waves import MeasureError, Unsettled, Void
 
 F0 = ls.F0
@@ -17,34 +17,46 @@ OMEGA = 2 * math.pi * F0
 
 # SYNTHETIC RUN
 def synthetic(periods=100, load=1.0, pin=(0.2, 4e-3, math.radians(60)), idc=30e-3,
-              ib1=0.5e-3, mid=0.55, out_peak=3.0, bases=((0.8, 0.7), (0.5, 0.4)),
-              load_of_t=None, mid_of_t=None, drop=()):
+              ib1=0.5e-3, mid=0.55, out_peak=3.0, out_dc=1.5, bases=((0.8, 0.7), (0.5, 0.4)),
+              ic_q1=(3e-3, 5e-3), on_phase=0.0, half=0.0, load_of_t=None, mid_of_t=None,
+              drop=()):
     """Waves of a settled stage, with each quantity chosen for a figure known by hand."""
     time = np.arange(periods * 200 + 1) / (200 * F0)
     phase = OMEGA * time
     amplitude = load if load_of_t is None else load_of_t(time * F0)
     level = mid if mid_of_t is None else mid_of_t(time * F0)
     vin, iin, angle = pin
+    # a tone at f0/2 of amplitude half, in phase with nothing else
+    load_voltage = amplitude * np.cos(phase) + half * np.cos(phase / 2 + 0.3)
     found = {
         "time": time,
         "v(ns)": vin * np.cos(phase),
         "i(vin)": iin * np.cos(phase - angle),
-        "v(load)": amplitude * np.cos(phase),
-        "i(vout)": amplitude / 50 * np.cos(phase),
+        "v(load)": load_voltage,
+        "i(vout)": load_voltage / 50,
         "v(vcc)": np.full_like(time, 1.5),
         "i(vcc)": -(idc + 10e-3 * np.cos(phase)),
         "v(vdd_lv)": np.full_like(time, 1.2),
         "i(vlv)": np.zeros_like(time),
         "v(vb1)": np.full_like(time, 0.9),
         "i(vb1)": np.full_like(time, -ib1),
-        # MID swings from level - 0.5 to level + 0.5, RFOUT from 0 to out_peak
+        # MID swings from level - 0.5 to level + 0.5, RFOUT about out_dc by out_peak / 2
         "v(mid)": level + 0.5 * np.sin(phase),
-        "v(rfout)": out_peak / 2 * (1 + np.sin(phase)),
+        "v(rfout)": out_dc + out_peak / 2 * np.sin(phase),
     }
     for array, peaks in (("1", bases[0]), ("2", bases[1])):
         for index, peak in enumerate(peaks):
             # a base that peaks at `peak` a quarter period after the collectors do
             found[f"v(xdut.xcore.b{array}_{index})"] = peak - 0.1 + 0.1 * np.cos(phase)
+    for index, mean in enumerate(ic_q1):
+        # ten emitters, each device swinging 2 mA about its mean
+        found[f"i(@q.xdut.xcore.xq1_{index}.qnpn13g2[ic])"] = mean + 2e-3 * np.cos(phase)
+    # each Q2 device conducts as a clipped cosine, crossing ON_LEVEL of its peak on its
+    # way up at on_phase
+    rise = math.acos(ls.ON_LEVEL)
+    for index in range(2):
+        found[f"i(@q.xdut.xcore.xq2_{index}.qnpn13g2[ic])"] = \
+            5e-3 * np.maximum(0.0, np.cos(phase - on_phase - rise))
     for name in drop:
         del found[name]
     return found
@@ -59,7 +71,9 @@ def log_of(periods=100, idc=30e-3, ib1=0.5e-3, first=None, sources=("vcc", "vlv"
 
 
 BASES = {"q1": ["v(xdut.xcore.b1_0)", "v(xdut.xcore.b1_1)"],
-         "q2": ["v(xdut.xcore.b2_0)", "v(xdut.xcore.b2_1)"]}
+         "q2": ["v(xdut.xcore.b2_0)", "v(xdut.xcore.b2_1)"],
+         "ic_q1": [(f"i(@q.xdut.xcore.xq1_{index}.qnpn13g2[ic])", 10) for index in range(2)],
+         "ic_q2": [(f"i(@q.xdut.xcore.xq2_{index}.qnpn13g2[ic])", 10) for index in range(2)]}
 
 
 def measured(periods=100, log=None, **options):
@@ -103,6 +117,60 @@ def test_a_forward_vbc_of_q2_counts_too():
     # a Q2 base 0.4 V higher than before peaks 0.8 V over RFOUT's lowest, over Q1's 0.66
     item = measured(bases=((0.8, 0.7), (0.9, 0.4)))
     assert item.vbc_forward == pytest.approx(-0.7 + math.sqrt(2.26), abs=1e-3)
+
+
+# OWN FIGURES OF ONE POINT
+def test_the_most_loaded_q1_emitter_is_picked_in_either_order():
+    for order in (1, -1):
+        item = measured(ic_q1=(3e-3, 5e-3)[::order])
+        assert item.ic_avg_emitter == pytest.approx(0.5e-3, rel=1e-6)
+        assert item.ic_peak_emitter == pytest.approx(0.7e-3, rel=1e-4)
+
+
+def test_a_device_without_its_current_fails():
+    with pytest.raises(MeasureError, match="qnpn13g2"):
+        measured(drop=["i(@q.xdut.xcore.xq1_1.qnpn13g2[ic])"])
+    with pytest.raises(MeasureError, match="no device collector current"):
+        ls.point(synthetic(), log_of(), 5.0, 100, dict(BASES, ic_q2=[]))
+
+
+@pytest.mark.parametrize("on_phase", [-math.pi / 2, 0.0, math.pi / 4, math.pi / 2])
+def test_zvs_is_rfout_where_q2_turns_on_over_its_peak(on_phase):
+    # RFOUT = 1.5 + 1.5 sin, so Q2 turning on at phase p reads (1 + sin p) / 2 of the 3 V peak
+    item = measured(on_phase=on_phase)
+    assert 100 * item.zvs == pytest.approx(50 * (1 + math.sin(on_phase)), abs=0.1)
+
+
+def test_a_q2_current_that_never_swings_fails():
+    run = synthetic()
+    for index in range(2):
+        run[f"i(@q.xdut.xcore.xq2_{index}.qnpn13g2[ic])"][:] = 1e-3
+    with pytest.raises(MeasureError, match="never turns on"):
+        ls.point(run, log_of(), 5.0, 100, BASES)
+
+
+@pytest.mark.parametrize("half, dbc", [(0.01, -40.0), (0.0316, -30.0), (0.1, -20.0)])
+def test_the_sub_harmonic_is_read_from_a_known_half_rate_tone(half, dbc):
+    item = measured(half=half)
+    assert item.sub_harmonic_dbc == pytest.approx(dbc, abs=0.01)
+    # the fundamental is read as before, so the tone is not mistaken for it
+    assert item.pout == pytest.approx(1.0 / 100, rel=1e-4)
+
+
+def test_the_choke_drop_and_drain_efficiency_by_hand():
+    item = measured(out_dc=1.47)
+    assert item.choke_drop == pytest.approx(0.03, abs=1e-6)
+    assert 100 * item.choke_drop / item.vcc == pytest.approx(2.0, abs=1e-4)
+    # Pout 10 mW from VCC's 45 mW
+    assert item.p_vcc == pytest.approx(45e-3, rel=1e-4)
+    assert item.pout / item.p_vcc == pytest.approx(10 / 45, rel=1e-4)
+
+
+def test_the_trace_holds_the_last_periods():
+    item = measured()
+    assert set(item.trace) == set(picture.TRACES)
+    assert item.trace["periods"][0] == pytest.approx(100 - ls.TRACE)
+    assert len(item.trace["v(rfout)"]) == ls.TRACE * ls.PER_PERIOD
 
 
 # DC POWER CROSS-CHECK
@@ -199,13 +267,18 @@ def test_a_steady_drift_reads_as_unsettled():
 
 
 # THE SWEEP
+TRACE = measured().trace
+
+
 def point_at(drive, pae, pin_dbm=None, pout_dbm=30.0, **fields):
     pin_dbm = drive - 5 if pin_dbm is None else pin_dbm
     pin = 1e-3 * 10 ** (pin_dbm / 10)
     pout = 1e-3 * 10 ** (pout_dbm / 10)
     base = ls.Point(pav_dbm=drive, periods=400, pin=pin, pout=pout, pdc=(pout - pin) / pae,
                     pdc_ngspice=(pout - pin) / pae, vcb_q1=1.0, vcb_q2=1.0, vce_q1=1.0,
-                    vce_q2=1.0, vbc_forward=0.5, pout_to_come_db=0.0, mid_to_come_v=0.0)
+                    vce_q2=1.0, vbc_forward=0.5, pout_to_come_db=0.0, mid_to_come_v=0.0,
+                    p_vcc=(pout - pin) / pae, vcc=1.5, choke_drop=0.01, ic_avg_emitter=1e-3,
+                    ic_peak_emitter=2e-3, zvs=0.5, sub_harmonic=1e-6, trace=TRACE)
     return replace(base, **fields)
 
 
@@ -239,6 +312,24 @@ def test_saturated_power_vcb_and_ratio_take_the_right_points(order):
     assert found["vbc_fwd_max_v"] == pytest.approx(0.8)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_own_figures_are_picked_in_either_order(order):
+    points = [point_at(1.0, 0.20, sub_harmonic=1e-5, choke_drop=0.02, ic_avg_emitter=1.2e-3,
+                       ic_peak_emitter=4e-3, zvs=0.9),
+              point_at(3.0, 0.30, pout_dbm=12.0, sub_harmonic=1e-7, choke_drop=0.01,
+                       ic_avg_emitter=1.0e-3, ic_peak_emitter=3e-3, zvs=0.4, p_vcc=40e-3),
+              point_at(5.0, 0.25, sub_harmonic=1e-6, choke_drop=0.03, ic_avg_emitter=1.1e-3,
+                       ic_peak_emitter=5e-3, zvs=0.1)][::order]
+    found = ls.figures(points, 3.8)
+    assert found["sub_harmonic_dbc"] == pytest.approx(-50.0)
+    assert found["choke_drop_pct"] == pytest.approx(2.0)
+    assert found["ic_avg_per_emitter_ma"] == pytest.approx(1.2)
+    assert found["ic_peak_per_emitter_ma"] == pytest.approx(5.0)
+    # ZVS and drain efficiency are taken at the peak PAE, not at their best or worst
+    assert found["zvs_pct"] == pytest.approx(40.0)
+    assert found["drain_eff_pct"] == pytest.approx(100 * 15.849e-3 / 40e-3, rel=1e-4)
+
+
 def test_sat_slope_between_the_two_highest_drives():
     points = [point_at(1.0, 0.2, pin_dbm=-4, pout_dbm=9.0),
               point_at(5.0, 0.2, pin_dbm=0.0, pout_dbm=12.0),
@@ -261,6 +352,7 @@ def test_a_peak_at_either_end_is_a_figure_not_a_failure(peak, monkeypatch, tmp_p
     assert status == 0
     assert "peak_at_end = 1" in printed
     assert f"pav_at_peak_pae_dbm = {peak:.4f}" in printed
+    assert (tmp_path / "run" / "waves_unnamed.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
 def test_a_sweep_of_one_drive_or_two_of_the_same_fails():
@@ -402,8 +494,40 @@ def test_without_pdftotext_the_reader_fails(monkeypatch):
         kit.process_spec_text()
 
 
+# PROBES OF THE CORE
+def probes_of(tmp_path, cells):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(cells)
+    return bench.Bench(str(tmp_path / "run"), str(tmp_path / "header.spice"),
+                       str(tmp_path / "cells.spice"), "tt").probes()
+
+
+def test_the_emitted_core_gives_every_base_device_and_thermal_node(built, tmp_path):
+    found = probes_of(tmp_path, (built / "spice" / "hbt_stack.spice").read_text())
+    assert found["q1"] == [f"v(xdut.xcore.b1_{index})" for index in range(4)]
+    assert found["ic_q2"] == [(f"i(@q.xdut.xcore.xq2_{index}.qnpn13g2[ic])", 10)
+                              for index in range(4)]
+    assert len(found["thermal"]) == 8
+    assert "v(xdut.xcore.xq2_3.t)" in found["thermal"]
+
+
+@pytest.mark.parametrize("cells, message", [
+    ("* nothing\n", "holds no hbt_stack"),
+    (".subckt hbt_stack a\nXQ1_0 m b1_0 0 0 npn13G2 Nx=10\n.ends\n", "labels no base b2_N"),
+    (".subckt hbt_stack a\nXQ1_0 m b1_0 0 0 npn13G2 Nx=10\nR1 b2_0 a 1\n.ends\n",
+     "no device XQ2_N"),
+    (".subckt hbt_stack a\nXQ1_0 m b1_0 0 0 npn13G2 Nx=10\nXQ2_0 a b2_0 m 0 npn13G2\n"
+     ".ends\n", "no device XQ2_N"),
+    (".subckt hbt_stack a\nXQ1_0 m b1_0 0 0 npn13G2 Nx=0\nXQ2_0 a b2_0 m 0 npn13G2 Nx=1\n"
+     ".ends\n", "has no emitter"),
+])
+def test_a_core_without_its_probes_fails(tmp_path, cells, message):
+    with pytest.raises(MeasureError, match=message):
+        probes_of(tmp_path, cells)
+
+
 # THE REAL BENCH, BY HAND
-def test_pout_of_one_run_agrees_with_the_load_voltage_by_hand(built, tmp_path, capsys):
+def test_pout_and_own_figures_of_one_run_agree_with_a_hand_reading(built, tmp_path, capsys):
     models = os.path.join(kit.pdk_root(), "libs.tech", "ngspice", "models")
     header = tmp_path / "header.spice"
     header.write_text("\n".join([
@@ -421,8 +545,10 @@ def test_pout_of_one_run_agrees_with_the_load_voltage_by_hand(built, tmp_path, c
 
     # fundamental of V(load) by the trapezoid rule on ngspice's own time points
     time, load = found["time"], found["v(load)"]
-    inside = time >= (ls.PERIODS - ls.WINDOW) / F0
-    span = ls.WINDOW / F0
+    # the run stops two steps past its window, so the window is cut out at both ends
+    inside = (time >= (ls.PERIODS - ls.WINDOW) / F0) & (time <= ls.PERIODS / F0)
+    span = time[inside][-1] - time[inside][0]
+    assert span == pytest.approx(ls.WINDOW / F0, rel=1e-3)
     real = np.trapezoid(load[inside] * np.cos(OMEGA * time[inside]), time[inside]) * 2 / span
     imaginary = np.trapezoid(load[inside] * np.sin(OMEGA * time[inside]), time[inside]) * 2 / span
     by_hand = (real ** 2 + imaginary ** 2) / (2 * 50)
@@ -431,6 +557,47 @@ def test_pout_of_one_run_agrees_with_the_load_voltage_by_hand(built, tmp_path, c
               f"{by_hand * 1e3:.4f} mW from V1^2/(2 x 50)")
     assert item.pout == pytest.approx(by_hand, rel=0.005)
     assert 5e-3 < item.pout < 50e-3
+
+    # own figures, read by hand from ngspice's own time points of the same run, with the
+    # window's ends interpolated
+    def mean(name):
+        ends = np.array([ls.PERIODS - ls.WINDOW, ls.PERIODS]) / F0
+        points = np.concatenate([ends[:1], time[inside], ends[1:]])
+        values = np.interp(points, time, found[name])
+        return np.trapezoid(values, points) / (ends[1] - ends[0])
+
+    emitters = 10
+    q1 = [name for name in found if name.startswith("i(@q.xdut.xcore.xq1_")]
+    q2 = [name for name in found if name.startswith("i(@q.xdut.xcore.xq2_")]
+    assert len(q1) == len(q2) == 4
+    ic_avg = max(mean(name) for name in q1) / emitters
+    drop = mean("v(vcc)") - mean("v(rfout)")
+    # the choke's DC resistance, as models/inductor_q15.lib sets it, carries Q2's current
+    choke = 104.6e-12 * 1.5e9 * sum(mean(name) for name in q2)
+    drain = item.pout / (mean("v(vcc)") * -mean("i(vcc)"))
+
+    # ZVS from the last period alone: where Q2's current first rises through a tenth of
+    # its swing before its peak, RFOUT over its peak
+    last = time >= (ls.PERIODS - 1) / F0
+    t, out = time[last], found["v(rfout)"][last]
+    current = sum(found[name][last] for name in q2)
+    level = current.min() + 0.1 * (current.max() - current.min())
+    index = int(np.argmax(current))
+    while current[index - 1] >= level:
+        index -= 1
+    crossing = np.interp(level, current[index - 1:index + 1], t[index - 1:index + 1])
+    zvs = np.interp(crossing, t, out) / out.max()
+    with capsys.disabled():
+        print(f"most loaded Q1 emitter: {item.ic_avg_emitter * 1e3:.4f} mA from the bench, "
+              f"{ic_avg * 1e3:.4f} mA by hand; ZVS {100 * item.zvs:.2f} % and "
+              f"{100 * zvs:.2f} %; choke drop {item.choke_drop * 1e3:.3f} mV, "
+              f"{drop * 1e3:.3f} mV and {choke * 1e3:.3f} mV from RDC x IC(Q2); drain "
+              f"efficiency {100 * item.pout / item.p_vcc:.3f} % and {100 * drain:.3f} %")
+    assert item.ic_avg_emitter == pytest.approx(ic_avg, rel=0.005)
+    assert item.zvs == pytest.approx(zvs, abs=0.01)
+    assert item.choke_drop == pytest.approx(drop, rel=0.005)
+    assert item.choke_drop == pytest.approx(choke, rel=0.02)
+    assert item.pout / item.p_vcc == pytest.approx(drain, rel=0.005)
 
 
 # STAGED RUNS
@@ -512,7 +679,8 @@ def test_a_stop_ends_the_ngspice_runs_too(tmp_path):
     fake.write_text("#!/bin/sh\nexec sleep 61.4321\n")
     fake.chmod(0o755)
     (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text(".subckt hbt_stack a\n* b1_0 b2_0\n.ends\n")
+    (tmp_path / "cells.spice").write_text(".subckt hbt_stack a\nXQ1_0 m b1_0 0 0 npn13G2 Nx=10\n"
+                                          "XQ2_0 a b2_0 m 0 npn13G2 Nx=10\n.ends\n")
     env = dict(os.environ, PATH=f"{fake.parent}:{os.environ['PATH']}", PYTHONPATH=ROOT)
     env.pop("SIGNOFF_DIR", None)
     run = subprocess.Popen([sys.executable, "-m", "shale_stack.measure", "large_signal",

@@ -62,8 +62,12 @@ class Bench:
         self.seconds = 0.0
         self.processes = spice.Runs()
 
-    def bases(self):
-        """Labelled bases of Q1 and Q2 in the block, as ngspice vector names."""
+    def probes(self):
+        """Labelled bases and device collector currents of Q1 and Q2, as ngspice vectors.
+
+        {"q1": [base], "q2": [base], "ic_q1": [(current, emitters)], "ic_q2": [...],
+         "thermal": [node]}, where a thermal node's voltage is the device's rise in K.
+        """
         with open(self.netlist, encoding="utf-8", errors="replace") as handle:
             text = handle.read()
         core = re.search(r"^\.subckt\s+hbt_stack\b(.*?)^\.ends", text, re.M | re.S | re.I)
@@ -76,6 +80,19 @@ class Bench:
             if not indices:
                 raise MeasureError(f"{self.netlist}: hbt_stack labels no base b{array}_N")
             found[f"q{array}"] = [f"v(xdut.xcore.b{array}_{index})" for index in indices]
+            devices = re.findall(rf"^(xq{array}_\d+)\s[^\n]*\bnpn13g2\b[^\n]*\bnx\s*=\s*(\d+)",
+                                 core.group(1).lower(), re.M)
+            if not devices:
+                raise MeasureError(f"{self.netlist}: hbt_stack holds no device XQ{array}_N "
+                                   "of npn13G2 with its Nx")
+            if any(int(emitters) < 1 for _, emitters in devices):
+                raise MeasureError(f"{self.netlist}: a device XQ{array}_N has no emitter")
+            # the kit's npn13G2 is a subcircuit around one VBIC device named Qnpn13G2, and
+            # ngspice writes a saved @device[ic] as i(@device[ic])
+            found[f"ic_q{array}"] = [(f"i(@q.xdut.xcore.{name}.qnpn13g2[ic])", int(emitters))
+                                     for name, emitters in devices]
+            found.setdefault("thermal", []).extend(f"v(xdut.xcore.{name}.t)"
+                                                   for name, _ in devices)
         return found
 
     def run(self, deck, name, lines, judge, stages=1):

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 import math
 import os
 import re
@@ -18,6 +18,8 @@ MID_TO_COME_V = 5e-3
 PDC_AGREEMENT = 0.01              # of the total DC power
 WINDOW_SLACK = 0.01               # periods, two steps of T/200
 TAUS = np.geomspace(2.0, 2000.0, 120)   # periods, the settling fits tried
+ON_LEVEL = 0.1                    # of the Q2 current's swing, where Q2 turns on
+TRACE = 2                         # last periods kept for the waveform picture
 
 # source: the node that it holds up
 SOURCES = {"vcc": "vcc", "vlv": "vdd_lv", "vb1": "vb1"}
@@ -47,6 +49,15 @@ class Point:
     vbc_forward: float            # V, largest of any device
     pout_to_come_db: float
     mid_to_come_v: float
+    p_vcc: float                  # W, VCC's share of pdc
+    vcc: float                    # V, mean
+    choke_drop: float             # V, mean from VCC to RFOUT
+    ic_avg_emitter: float         # A, mean collector current of the most loaded Q1 emitter
+    ic_peak_emitter: float        # A
+    zvs: float                    # V(RFOUT) where Q2 turns on, over its peak
+    sub_harmonic: float           # power at f0/2 over the fundamental, in the load
+    thermal: dict = field(default_factory=dict, compare=False)   # node: mean rise in K
+    trace: dict = field(default_factory=dict, compare=False, repr=False)
 
     @property
     def pae(self):
@@ -63,6 +74,10 @@ class Point:
     @property
     def gain_db(self):
         return self.pout_dbm - self.pin_dbm
+
+    @property
+    def sub_harmonic_dbc(self):
+        return 10 * math.log10(self.sub_harmonic)
 
 
 # NGSPICE AVERAGES
@@ -106,7 +121,7 @@ def fundamental_power(waves, voltage, current, first, last):
 
 
 def dc_power(waves, sources, means, first, last):
-    """Power of every source from the FFT's DC bin, and from ngspice's averages.
+    """Power of every source from the FFT's DC bin, from ngspice's averages, and by source.
 
     A source that the waveforms and the averages do not both hold, or an average
     over another window, voids the run.
@@ -140,7 +155,7 @@ def dc_power(waves, sources, means, first, last):
     if abs(pdc - total) > PDC_AGREEMENT * total:
         raise Void(f"DC power {pdc * 1e3:.4g} mW from the FFT, {total * 1e3:.4g} mW from "
                    "ngspice's averages")
-    return pdc, total
+    return pdc, total, from_fft
 
 
 def to_come(waves, periods):
@@ -163,26 +178,95 @@ def peak_in(waves, expression, first, last):
     return float(np.max(expression[inside]))
 
 
-def point(waves, log, pav_dbm, periods, bases):
-    """Figures of one drive level; bases is {"q1": [vector names], "q2": [...]}."""
+def one_period(samples):
+    """Mean of a resampled window, period by period, as one period."""
+    return samples.reshape(-1, PER_PERIOD).mean(axis=0)
+
+
+def turn_on(current, voltage):
+    """Voltage where current rises through ON_LEVEL of its swing, over the voltage's peak.
+
+    Both are one period. The edge taken is the last crossing before the current's peak.
+    """
+    low, high = float(current.min()), float(current.max())
+    if not high > low:
+        raise MeasureError("the Q2 collector current does not swing, so Q2 never turns on")
+    peak = float(voltage.max())
+    if not peak > 0:
+        raise MeasureError(f"V(RFOUT) peaks at {peak:g} V")
+    level = low + ON_LEVEL * (high - low)
+    count = len(current)
+    index = int(np.argmax(current))
+    for _ in range(count):
+        below = (index - 1) % count
+        if current[below] < level:
+            break
+        index = below
+    fraction = (level - current[below]) / (current[index] - current[below])
+    at_on = voltage[below] + fraction * (voltage[index] - voltage[below])
+    return float(at_on) / peak
+
+
+def sub_harmonic(waves, first, last, pout):
+    """Power at f0/2 in the load over the fundamental's."""
+    periods = last - first
+    voltage = harmonic(window_of(waves, "v(load)", first, last), periods, 0.5)
+    current = harmonic(window_of(waves, "i(vout)", first, last), periods, 0.5)
+    # the load is a resistor, so |V||I|/2 is its power, and it stays positive at the
+    # numerical floor
+    ratio = 0.5 * abs(voltage) * abs(current) / pout
+    if not ratio > 0 or not math.isfinite(ratio):
+        raise MeasureError(f"the load holds {ratio:g} of the fundamental at f0/2")
+    return ratio
+
+
+def collector_currents(waves, devices, first, last):
+    """Each device's current over the window, and its emitters."""
+    if not devices:
+        raise MeasureError("no device collector current was given")
+    return [(window_of(waves, name, first, last), emitters) for name, emitters in devices]
+
+
+def point(waves, log, pav_dbm, periods, probes):
+    """Figures of one drive level; probes is what Bench.probes gives."""
     first, last = periods - WINDOW, periods
     pout_to_come, mid_to_come = to_come(waves, periods)
     if pout_to_come > POUT_TO_COME_DB or mid_to_come > MID_TO_COME_V:
         raise Unsettled(f"not settled after {periods} periods: {pout_to_come:.3f} dB of Pout "
                         f"and {mid_to_come * 1e3:.1f} mV at MID still to come")
-    pdc, pdc_ngspice = dc_power(waves, SOURCES, averages(log), first, last)
+    pdc, pdc_ngspice, shares = dc_power(waves, SOURCES, averages(log), first, last)
+    if "vcc" not in shares:
+        raise MeasureError("the waveforms hold no VCC current")
 
     out = vector(waves, "v(rfout)")
     mid = vector(waves, "v(mid)")
-    if not bases.get("q1") or not bases.get("q2"):
+    if not probes.get("q1") or not probes.get("q2"):
         raise MeasureError("no labelled base of Q1 or Q2 was given")
-    q1 = [vector(waves, name) for name in bases["q1"]]
-    q2 = [vector(waves, name) for name in bases["q2"]]
+    q1 = [vector(waves, name) for name in probes["q1"]]
+    q2 = [vector(waves, name) for name in probes["q2"]]
+    ic_q1 = collector_currents(waves, probes.get("ic_q1"), first, last)
+    ic_q2 = collector_currents(waves, probes.get("ic_q2"), first, last)
+    pout = fundamental_power(waves, "v(load)", "i(vout)", first, last)
+    vcc = harmonic(window_of(waves, "v(vcc)", first, last), WINDOW, 0)
+    out_window = window_of(waves, "v(rfout)", first, last)
+    q2_total = sum(current for current, _ in ic_q2)
+    q1_total = sum(current for current, _ in ic_q1)
+
+    shown = slice(-TRACE * PER_PERIOD, None)
+    trace = {
+        "periods": first + np.arange(WINDOW * PER_PERIOD)[shown] / PER_PERIOD,
+        "v(rfout)": out_window[shown],
+        "v(mid)": window_of(waves, "v(mid)", first, last)[shown],
+        "q2 base": window_of(waves, probes["q2"][0], first, last)[shown],
+        "q1 base": window_of(waves, probes["q1"][0], first, last)[shown],
+        "ic q2": q2_total[shown],
+        "ic q1": q1_total[shown],
+    }
     return Point(
         pav_dbm=pav_dbm,
         periods=periods,
         pin=fundamental_power(waves, "v(ns)", "i(vin)", first, last),
-        pout=fundamental_power(waves, "v(load)", "i(vout)", first, last),
+        pout=pout,
         pdc=pdc,
         pdc_ngspice=pdc_ngspice,
         vcb_q1=max(peak_in(waves, mid - base, first, last) for base in q1),
@@ -193,6 +277,18 @@ def point(waves, log, pav_dbm, periods, bases):
                         + [peak_in(waves, base - out, first, last) for base in q2]),
         pout_to_come_db=pout_to_come,
         mid_to_come_v=mid_to_come,
+        p_vcc=shares["vcc"],
+        vcc=vcc,
+        choke_drop=vcc - harmonic(out_window, WINDOW, 0),
+        ic_avg_emitter=max(harmonic(current, WINDOW, 0) / emitters
+                           for current, emitters in ic_q1),
+        ic_peak_emitter=max(peak_in(waves, vector(waves, name), first, last) / emitters
+                            for name, emitters in probes["ic_q1"]),
+        zvs=turn_on(one_period(q2_total), one_period(out_window)),
+        sub_harmonic=sub_harmonic(waves, first, last, pout),
+        thermal={node: float(harmonic(window_of(waves, node, first, last), WINDOW, 0))
+                 for node in probes.get("thermal", [])},
+        trace=trace,
     )
 
 
@@ -230,6 +326,12 @@ def figures(points, bvcbo):
         "vbc_fwd_max_v": max(item.vbc_forward for item in ordered),
         "sat_slope": (top.pout_dbm - below.pout_dbm) / (top.pin_dbm - below.pin_dbm),
         "peak_at_end": int(peak is ordered[0] or peak is ordered[-1]),
+        "zvs_pct": 100 * peak.zvs,
+        "drain_eff_pct": 100 * peak.pout / peak.p_vcc,
+        "sub_harmonic_dbc": max(item.sub_harmonic_dbc for item in ordered),
+        "choke_drop_pct": max(100 * item.choke_drop / item.vcc for item in ordered),
+        "ic_avg_per_emitter_ma": 1e3 * max(item.ic_avg_emitter for item in ordered),
+        "ic_peak_per_emitter_ma": 1e3 * max(item.ic_peak_emitter for item in ordered),
         "pav_at_peak_pae_dbm": peak.pav_dbm,
         "pin_at_peak_pae_dbm": peak.pin_dbm,
         "drives": len(ordered),
@@ -293,42 +395,48 @@ def checkpoints(periods):
     return [periods * 2 ** index for index in range(STAGES)]
 
 
-def point_lines(drive, periods, steps, bases):
-    probes = SAVES + bases["q1"] + bases["q2"]
+def point_lines(drive, periods, steps, probes, start=None):
+    """point.spice of one run; start holds node voltages that the run begins from."""
+    # a device's current is saved as @device[ic] and read back as i(@device[ic])
+    saved = SAVES + probes["q1"] + probes["q2"] + probes.get("thermal", []) \
+        + [name[2:-1] for name, _ in probes["ic_q1"] + probes["ic_q2"]]
     lines = [f".param pav_dbm={drive:g}", f".csparam t_max={1 / F0 / steps!r}"]
     # A stop can come one time step early, so each is set two steps past its window.
     for stage, length in enumerate(checkpoints(periods), 1):
         lines.append(f".csparam t_first{stage}={(length - WINDOW) / F0!r} "
                      f"t_last{stage}={length / F0!r} "
                      f"t_stop{stage}={(length + 2 / steps) / F0!r}")
-    return lines + [f".save {' '.join(probes[index:index + 8])}"
-                    for index in range(0, len(probes), 8)]
+    # without uic, ngspice holds these nodes during the operating point and lets go at
+    # the start
+    lines += [f".ic {node}={value!r}" for node, value in sorted((start or {}).items())]
+    return lines + [f".save {' '.join(saved[index:index + 8])}"
+                    for index in range(0, len(saved), 8)]
 
 
 def run_name(drive):
     return f"pav{drive:+05.1f}"
 
 
-def measure(bench, drives, periods=PERIODS, steps=STEPS, keep=False):
+def measure(bench, drives, periods=PERIODS, steps=STEPS, keep=False, starts=None):
     """One Point for each drive, run side by side; keep leaves the waveforms.
 
     A run that has not settled goes on to the next checkpoint, up to eight times the
-    periods.
+    periods. starts maps a drive to node voltages that its run begins from.
     """
     deck = os.path.join(ROOT, DECK)
-    bases = bench.bases()
+    probes = bench.probes()
     lengths = checkpoints(periods)
 
     def one(drive):
         def judge(folder, stage, log):
             length = lengths[stage - 1]
             try:
-                return point(waves_of(folder, stage, keep), log, drive, length, bases)
+                return point(waves_of(folder, stage, keep), log, drive, length, probes)
             except MeasureError as error:
                 raise type(error)(f"{run_name(drive)} at {length} periods: {error}") from None
 
-        return bench.run(deck, run_name(drive), point_lines(drive, periods, steps, bases),
-                         judge, STAGES)
+        lines = point_lines(drive, periods, steps, probes, (starts or {}).get(drive))
+        return bench.run(deck, run_name(drive), lines, judge, STAGES)
 
     return bench.side_by_side(one, list(drives))
 

@@ -1,0 +1,47 @@
+from .waves import MeasureError
+
+TRACES = ("periods", "v(rfout)", "v(mid)", "q2 base", "q1 base", "ic q2", "ic q1")
+
+
+def draw(point, corner, steps):
+    """Voltages above and the two arrays' collector currents below, over the last periods."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    missing = [name for name in TRACES if name not in point.trace]
+    if missing:
+        raise MeasureError(f"the point at {point.pav_dbm:+.1f} dBm keeps no trace of "
+                           f"{', '.join(missing)}")
+    trace = point.trace
+    periods = trace["periods"]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8.0, 6.0), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": [3, 2]})
+    top.plot(periods, trace["v(rfout)"], color="tab:blue", label="V(RFOUT), Q2 collector")
+    top.plot(periods, trace["v(mid)"], color="tab:orange", label="V(MID)")
+    top.plot(periods, trace["q2 base"], color="tab:green", label="a Q2 base")
+    top.plot(periods, trace["q1 base"], color="tab:red", label="a Q1 base")
+    top.axhline(point.vcc, color="gray", linewidth=0.8, linestyle=":", label="VCC")
+    top.set_ylabel("voltage (V)")
+    top.grid(True, linewidth=0.3)
+    top.legend(fontsize=7, loc="upper right")
+    top.set_title(f"stack_pa at {corner}, {point.pav_dbm:+.1f} dBm available (peak PAE), "
+                  f"T/{steps} steps: {point.pout_dbm:.2f} dBm out, "
+                  f"{100 * point.pae:.1f} % PAE, {point.gain_db:.2f} dB", fontsize=9)
+
+    bottom.plot(periods, 1e3 * trace["ic q2"], color="tab:blue", label="Q2 array")
+    bottom.plot(periods, 1e3 * trace["ic q1"], color="tab:red", label="Q1 array")
+    bottom.set_ylabel("collector current (mA)")
+    bottom.set_xlabel("time (periods of f0)")
+    bottom.grid(True, linewidth=0.3)
+    bottom.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    return figure
+
+
+def plot(point, corner, steps, path):
+    import matplotlib.pyplot as plt
+
+    figure = draw(point, corner, steps)
+    figure.savefig(path, format="png", metadata={"Software": None})
+    plt.close(figure)

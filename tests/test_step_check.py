@@ -1,0 +1,262 @@
+import fcntl
+import json
+import os
+import threading
+
+import pytest
+
+from shale_stack.measure import __main__ as command, bench, step_check
+from shale_stack.measure.waves import MeasureError
+
+from test_measure import point_at
+
+
+def figures(pout, gain, pae):
+    return {"pout_dbm": pout, "gain_db": gain, "pae_pct": pae}
+
+
+# THE SHIFTS
+def test_a_fall_of_one_and_a_half_db_counts_as_one_and_a_half():
+    level, pae = step_check.shifts({6.0: figures(12.0, 10.0, 27.0)},
+                                   {6.0: figures(10.5, 10.0, 27.0)})
+    assert level == pytest.approx(1.5)
+    assert pae == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_largest_shift_of_either_drive_is_taken_in_either_order(order):
+    before = {6.0: figures(12.0, 10.0, 27.0), 11.0: figures(12.5, 4.0, 20.0)}
+    # at +6 the gain moves most (+0.8), at +11 Pout (-1.2); PAE falls 2.0 at +6
+    after = {6.0: figures(11.7, 10.8, 25.0), 11.0: figures(11.3, 3.9, 20.5)}
+    drives = list(before)[::order]
+    level, pae = step_check.shifts({drive: before[drive] for drive in drives},
+                                   {drive: after[drive] for drive in drives[::-1]})
+    assert level == pytest.approx(1.2)
+    assert pae == pytest.approx(2.0)
+
+
+def test_a_gain_shift_larger_than_the_pout_shift_is_taken():
+    level, _ = step_check.shifts({6.0: figures(12.0, 10.0, 27.0)},
+                                 {6.0: figures(11.95, 10.3, 27.0)})
+    assert level == pytest.approx(0.3)
+
+
+def test_drives_that_do_not_match_fail():
+    with pytest.raises(MeasureError, match="do not match"):
+        step_check.shifts({6.0: figures(12.0, 10.0, 27.0)}, {6.5: figures(12.0, 10.0, 27.0)})
+    with pytest.raises(MeasureError, match="do not match"):
+        step_check.shifts({}, {})
+
+
+@pytest.mark.parametrize("shift, printed", [(0.101, "0.1010"), (0.099, "0.0990"),
+                                            (1.01, "1.0100"), (0.99, "0.9900")])
+def test_a_shift_just_past_or_inside_a_goal_is_printed_unrounded(shift, printed, tmp_path,
+                                                                  monkeypatch, capsys):
+    sweep = folder_with_result(tmp_path)
+    point = point_at(6.0, 0.27, pin_dbm=2.0, pout_dbm=12.0)
+    monkeypatch.setattr(step_check, "check",
+                        lambda *arguments: ([point, point_at(11.0, 0.2, pout_dbm=12.5)],
+                                            (shift, shift)))
+    status = command.main(["step_check", "--out", str(tmp_path / "run"), "--sweep", sweep,
+                           "--header", str(tmp_path / "header.spice"),
+                           "--netlist", str(tmp_path / "cells.spice"), "--corner", "tt"])
+    printed_lines = capsys.readouterr().out.splitlines()
+    assert status == 0
+    assert f"step_shift_db = {printed}" in printed_lines
+    assert f"step_shift_pae_pts = {printed}" in printed_lines
+
+
+# WHAT LARGE_SIGNAL LEFT
+def result_of(tmp_path, **changes):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    result = {
+        "corner": "tt", "steps": 200,
+        "header": step_check.digest(str(tmp_path / "header.spice")),
+        "netlist": step_check.digest(str(tmp_path / "cells.spice")),
+        "drives": {"peak_pae": 6.0, "pout_sat": 11.0},
+        "points": [{"pav_dbm": drive, "periods": 200, "pout_dbm": pout, "gain_db": gain,
+                    "pae_pct": pae, "thermal": {"v(xdut.xcore.xq1_0.t)": 4.0}}
+                   for drive, pout, gain, pae in ((6.0, 12.0, 10.0, 27.5),
+                                                  (11.0, 12.6, 3.9, 20.3))],
+    }
+    result.update(changes)
+    return result
+
+
+def folder_with_result(tmp_path, **changes):
+    folder = tmp_path / "large_signal" / "tt"
+    folder.mkdir(parents=True)
+    step_check.write(str(folder), result_of(tmp_path, **changes))
+    return str(folder)
+
+
+def test_a_result_is_read_back_as_written(tmp_path):
+    found = step_check.read(os.path.join(folder_with_result(tmp_path), step_check.RESULT))
+    assert found["drives"] == {"peak_pae": 6.0, "pout_sat": 11.0}
+    assert found["points"][11.0]["pout_dbm"] == 12.6
+    assert found["points"][6.0]["thermal"] == {"v(xdut.xcore.xq1_0.t)": 4.0}
+
+
+@pytest.mark.parametrize("garble, message", [
+    ("missing", "cannot read"),
+    ("text", "garbled"),
+    ("no drives", "lacks 'drives'"),
+    ("word", "'high', not a number"),
+    ("nan", "nan, not a number"),
+    ("bool", "True, not a number"),
+    ("unrun", "has no run"),
+])
+def test_a_missing_or_garbled_result_fails(tmp_path, garble, message):
+    folder = tmp_path / "large_signal" / "tt"
+    folder.mkdir(parents=True)
+    path = folder / step_check.RESULT
+    result = result_of(tmp_path)
+    if garble == "text":
+        path.write_text('{"corner": "tt", ')
+    elif garble != "missing":
+        if garble == "no drives":
+            del result["drives"]
+        elif garble == "word":
+            result["points"][0]["pout_dbm"] = "high"
+        elif garble == "nan":
+            result["points"][0]["gain_db"] = float("nan")
+        elif garble == "bool":
+            result["drives"]["peak_pae"] = True
+        elif garble == "unrun":
+            result["drives"]["pout_sat"] = 15.0
+        path.write_text(json.dumps(result))
+    with pytest.raises(MeasureError, match=message):
+        step_check.read(str(path))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_saturation_drive_is_that_of_the_most_pout_in_either_order(order, tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    run = bench.Bench(str(tmp_path / "run"), str(tmp_path / "header.spice"),
+                      str(tmp_path / "cells.spice"), "tt")
+    points = [point_at(3.0, 0.2, pout_dbm=11.0), point_at(6.0, 0.3, pout_dbm=12.0),
+              point_at(9.0, 0.25, pout_dbm=12.4), point_at(11.0, 0.2, pout_dbm=12.3)][::order]
+    found = step_check.found(run, points, 200)
+    assert found["drives"] == {"peak_pae": 6.0, "pout_sat": 9.0}
+
+
+def test_step_check_reads_the_folder_beside_its_own():
+    assert step_check.sweep_folder("/b/signoff/x/spec/step_check/tt") \
+        == "/b/signoff/x/spec/large_signal/tt"
+
+
+# WAITING FOR LARGE_SIGNAL
+class Clock:
+    def __init__(self):
+        self.now = 0.0
+
+    def __call__(self):
+        return self.now
+
+    def sleep(self, seconds):
+        self.now += seconds
+
+
+def test_a_finished_result_is_taken_at_once(tmp_path):
+    clock = Clock()
+    found = step_check.wait_for(folder_with_result(tmp_path), clock=clock, sleep=clock.sleep)
+    assert found["corner"] == "tt"
+    assert clock.now == 0.0
+
+
+def test_no_run_and_no_result_fails_after_the_grace(tmp_path):
+    clock = Clock()
+    with pytest.raises(MeasureError, match="left no result"):
+        step_check.wait_for(str(tmp_path / "nothing"), grace=10, poll=1, clock=clock,
+                            sleep=clock.sleep)
+    assert 10 < clock.now <= 12
+
+
+def test_a_result_is_not_read_while_its_run_holds_the_lock(tmp_path):
+    folder = folder_with_result(tmp_path)
+    held = open(os.path.join(folder, step_check.RUNNING), "a")
+    fcntl.flock(held, fcntl.LOCK_EX)
+    polls = []
+
+    def sleep(seconds):
+        polls.append(seconds)
+        if len(polls) == 3:
+            fcntl.flock(held, fcntl.LOCK_UN)
+
+    # a clock that would end the grace at once, were the lock not held
+    found = step_check.wait_for(folder, grace=0, clock=lambda: 1e9 * len(polls), sleep=sleep)
+    held.close()
+    assert len(polls) == 3
+    assert found["drives"]["peak_pae"] == 6.0
+
+
+def test_a_new_run_removes_an_old_result(tmp_path):
+    folder = folder_with_result(tmp_path)
+    with step_check.Running(folder):
+        assert not os.path.exists(os.path.join(folder, step_check.RESULT))
+        assert step_check.running(folder) is True
+    assert step_check.running(folder) is False
+
+
+def test_a_result_is_waited_for_across_threads(tmp_path):
+    folder = tmp_path / "large_signal" / "tt"
+    folder.mkdir(parents=True)
+    started = threading.Event()
+
+    def sweep():
+        with step_check.Running(str(folder)):
+            started.set()
+            step_check.write(str(folder), result_of(tmp_path))
+
+    worker = threading.Thread(target=sweep)
+    worker.start()
+    started.wait(5)
+    found = step_check.wait_for(str(folder), grace=5, poll=0.05)
+    worker.join()
+    assert found["corner"] == "tt"
+
+
+# WHAT IS CHECKED BEFORE A RUN
+def test_netlists_that_differ_only_in_comments_are_the_same(tmp_path):
+    (tmp_path / "a.spice").write_text("* The cells of bench large_signal\nR1 a b 1\n")
+    (tmp_path / "b.spice").write_text("* The cells of bench step_check\nR1 a b 1\n")
+    (tmp_path / "c.spice").write_text("* The cells of bench step_check\nR1 a b 2\n")
+    assert step_check.digest(str(tmp_path / "a.spice")) == step_check.digest(str(tmp_path / "b.spice"))
+    assert step_check.digest(str(tmp_path / "a.spice")) != step_check.digest(str(tmp_path / "c.spice"))
+
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"header": "0" * 64}, "another header"),
+    ({"netlist": "0" * 64}, "another netlist"),
+    ({"corner": "slow_hot"}, "ran corner slow_hot, not tt"),
+    ({"steps": 1600}, "no finer"),
+])
+def test_a_result_of_other_runs_fails(tmp_path, change, message):
+    folder = folder_with_result(tmp_path, **change)
+    run = bench.Bench(str(tmp_path / "run"), str(tmp_path / "header.spice"),
+                      str(tmp_path / "cells.spice"), "tt")
+    with pytest.raises(MeasureError, match=message):
+        step_check.check(run, step_check.read(os.path.join(folder, step_check.RESULT)))
+
+
+def test_step_check_alone_fails_with_its_reason(tmp_path, monkeypatch, capsys):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setattr(step_check, "GRACE", 0.0)
+    monkeypatch.setattr(step_check, "POLL", 0.01)
+    status = command.main(["step_check", "--out", str(tmp_path / "spec" / "step_check" / "tt"),
+                           "--header", str(tmp_path / "header.spice"),
+                           "--netlist", str(tmp_path / "cells.spice")])
+    assert status == 1
+    assert "must run together" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("steps", ["0", "-1600", "fine"])
+def test_a_bad_step_is_refused(steps, tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        command.main(["step_check", "--out", str(tmp_path / "run"), "--steps", steps])
+    assert stop.value.code == 2
+    assert not (tmp_path / "run").exists()
