@@ -23,6 +23,51 @@ The card's thermal network at Nx = 10 (rth = 1.43 kK/W, cth = 3.82 pF) has a tim
 - IC and IB are the means, over the last 10 whole periods, of minus the currents of VC and VB. The waveforms are resampled to 3200 points a period on a uniform grid before averaging.
 - The run table also compares the last window with the one that ends halfway through the run, and gives the mean of the card's thermal node (`xq.t`), which is the self-heating rise in K.
 
+## Results
+
+The tables come from one `./run.sh` on commit c45429c, with `PYTHON` set to the project's `.venv`, and `./run.sh table` prints them again from its run folders. The change is taken against the T/200 run of the same swing and corner.
+
+| VCE min (V) | corner | max step | IC (mA) | IC vs T/200 (%) | IB (uA) | IB vs T/200 (%) |
+| --- | --- | --- | --- | --- | --- | --- |
+| 0.1 | typ, 27 C | T/200 | 12.145 | +0.00 | 165.41 | +0.00 |
+| 0.1 | typ, 27 C | T/800 | 11.836 | -2.54 | 332.93 | +101.27 |
+| 0.1 | typ, 27 C | T/3200 | 10.467 | -13.82 | 1006.56 | +508.51 |
+| 0.1 | wcs, 75 C | T/200 | 13.815 | +0.00 | 333.42 | +0.00 |
+| 0.1 | wcs, 75 C | T/800 | 13.176 | -4.62 | 635.09 | +90.48 |
+| 0.1 | wcs, 75 C | T/3200 | 11.302 | -18.19 | 1521.11 | +356.21 |
+| 0.3 | typ, 27 C | T/200 | 13.910 | +0.00 | 28.74 | +0.00 |
+| 0.3 | typ, 27 C | T/800 | 13.926 | +0.11 | 28.89 | +0.50 |
+| 0.3 | typ, 27 C | T/3200 | 13.710 | -1.44 | 127.04 | +341.99 |
+| 0.3 | wcs, 75 C | T/200 | 15.647 | +0.00 | 122.70 | +0.00 |
+| 0.3 | wcs, 75 C | T/800 | 15.484 | -1.04 | 193.19 | +57.46 |
+| 0.3 | wcs, 75 C | T/3200 | 14.853 | -5.07 | 468.80 | +282.08 |
+
+- In swing a the mean collector current falls as the step is made finer, at both corners. It loses 2.5 % (typ) and 4.6 % (wcs) at T/800 and 13.8 % and 18.2 % at T/3200.
+- In swing b it barely moves at T/800 (+0.1 % at typ, -1.0 % at wcs) and falls by 1.4 % at typ and 5.1 % at wcs at T/3200.
+- The mean base current rises with finer steps in every case, from +57 % to +509 %, except swing b at typ and T/800 (+0.5 %).
+- In every case the collector current moves more from T/800 to T/3200 than from T/200 to T/800, so the runs show no value that it approaches as the step shrinks.
+
+The project's plan puts the effect down to the card's epi-charge term (QCO) and to the VBIC code of ngspice. These runs do not test either.
+
+Every run passed the settling check at its first 1600 periods, and none had to be run again.
+
+| VCE min (V) | corner | max step | periods | IC, last two windows (%) | IC, half run to end (%) | rise (K) | run (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.1 | typ, 27 C | T/200 | 1600 | -0.0004 | -0.1537 | 12.31 | 9.4 |
+| 0.1 | typ, 27 C | T/800 | 1600 | -0.0003 | -0.1448 | 12.10 | 30.1 |
+| 0.1 | typ, 27 C | T/3200 | 1600 | -0.0004 | -0.1894 | 10.85 | 126.6 |
+| 0.1 | wcs, 75 C | T/200 | 1600 | -0.0003 | -0.1360 | 17.36 | 10.2 |
+| 0.1 | wcs, 75 C | T/800 | 1600 | -0.0004 | -0.2193 | 16.31 | 29.5 |
+| 0.1 | wcs, 75 C | T/3200 | 1600 | -0.0005 | -0.2215 | 14.36 | 125.6 |
+| 0.3 | typ, 27 C | T/200 | 1600 | -0.0005 | -0.1457 | 14.16 | 11.6 |
+| 0.3 | typ, 27 C | T/800 | 1600 | -0.0003 | -0.1505 | 14.11 | 21.0 |
+| 0.3 | typ, 27 C | T/3200 | 1600 | -0.0004 | -0.1552 | 13.93 | 103.7 |
+| 0.3 | wcs, 75 C | T/200 | 1600 | -0.0004 | -0.1681 | 18.93 | 10.9 |
+| 0.3 | wcs, 75 C | T/800 | 1600 | -0.0004 | -0.1737 | 18.44 | 27.1 |
+| 0.3 | wcs, 75 C | T/3200 | 1600 | -0.0004 | -0.1816 | 17.82 | 73.6 |
+
+The last two windows agree within 0.0005 %, which at the card's thermal time constant leaves about 0.01 % to come. The current still falls by 0.14 % to 0.22 % from the window that ends at period 800 to the last one, and this drift differs by at most 0.09 points between the three steps of one case. The self-heating rise is lower at the finer steps in every case. The 12 runs took 3 minutes of wall time, four at a time.
+
 ## Running
 
 The runs need ngspice 45, the kit under `PDK_ROOT` and a Python with NumPy (`PYTHON`, by default the project's `.venv`). `./run.sh` writes a deck from `card.cir.in` for each run into its own folder under `run/`, with a copy of the kit's `.spiceinit` (ngspice reads it from the folder it runs in), `PDK=ihp-sg13g2` and a `TMPDIR` of its own, because the kit writes files of fixed names there. Each deck sets `num_threads=1`, and at most four runs go at once. `./run.sh one a_typ_800` runs one case, and `./run.sh table` prints the tables again from the run folders through `table.py`. The binary raw files take about 250 MB each at T/3200.
