@@ -4,7 +4,8 @@ Design review
 Two design reviews of the plan came before the first cell was drawn. The first hunted ordinary
 operation, limits and mode changes, and budgets, and gave the findings DR1 to DR10. The second
 review read the plan and the specification and gave the cases S1 to S6. A third read the bench
-plan and gave BR1 to BR5. Each row below says what
+plan and gave BR1 to BR5, and a fourth, on the step sensitivity of the large-signal figures,
+gave BR6 to BR10. Each row below says what
 was found, what was done, and which test or run covers it. Where that test or run does not exist
 yet, the row says so, and the part stays on ``signoff/pending``.
 
@@ -256,3 +257,63 @@ Bench review
        not the FFT's.
      - ``tests/test_measure.py``: a dropped supply on either side, an average over another
        window, and the VCC average moved by 1.1 % and 0.9 % either way.
+
+Step-sensitivity review
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - BR6
+     - A bench at T/200 alone reports a figure of the kit's npn13G2 card that is not converged
+       in the step (12.14 dBm at T/200 and T/400, 11.42 dBm at T/800 and 9.70 dBm at T/3200 on
+       the landed core at +7 dBm and typ), with no sign that anything is wrong.
+     - high
+     - ``step_check`` reruns each corner's peak-PAE and saturation drives at T/1600 and prints
+       the shifts, held by goals of 0.1 dB and 1 point of PAE.
+     - ``step_check`` at three corners in ``signoff run`` (CI). The card alone, driven from
+       sources at two collector swings, is ``studies/kit_card``. The bench's route against full
+       T/1600 runs from the operating point is ``studies/step_route``.
+   * - BR7
+     - A goal of 0.7 V on the forward VBC was drawn from one probe at typ and 27 C with
+       self-heating off, with VBC read at the source. At wcs and 75 C with self-heating on, a
+       device at 0.69 V at its own base moved by 2.8 % at T/1600.
+     - high
+     - ``vbc_fwd_max_v`` is printed as a design aid with no goal, and the step shifts gate.
+     - ``large_signal`` prints ``vbc_fwd_max_v`` at every corner, and ``step_check`` prints the
+       forward VBC of each T/1600 run in its table.
+   * - BR8
+     - A hard bound near 0.7 V on VBC keeps RFOUT above about 0.55 V, which was estimated to
+       cost about 2 dB of Pout and leave PAE near 9 to 16 % at slow_hot, so rows 1 to 3 could
+       become unreachable together.
+     - high
+     - No goal on VBC. The sizing issue must show a slow_hot point that meets rows 1 to 3 with
+       both step shifts inside their goals, or record three attempts.
+     - Not run yet. The step goals stay pending with their figures
+       (``stack_pa:goals:spec.step_shift.schematic`` and
+       ``stack_pa:goals:spec.step_shift_pae.schematic``) until the core is re-sized.
+   * - BR9
+     - A signed shift passes the landed core (10.60 - 12.14 = -1.54 dB is under 0.1), and a
+       check at the peak-PAE drive alone misses the larger shift at saturation.
+     - high
+     - The shifts are absolute, taken at both the peak-PAE and the saturation drive, and the
+       larger of Pout's and the gain's. Both figures are stretch rows with goals.
+     - ``tests/test_step_check.py``: a fall of 1.5 dB counts as 1.5, the largest of unequal
+       shifts at two drives in both orders, a gain shift larger than the Pout shift, and shifts
+       just past and inside each goal printed unrounded.
+   * - BR10
+     - Five T/1600 runs cost about eight T/200 runs each. Inside ``large_signal``, and rerun
+       by both specification faults, they were estimated to take CI to about 73 minutes.
+     - medium-high
+     - ``step_check`` is a bench of its own, which a fault entry that names a
+       ``large_signal`` row does not run. Its runs start from the device temperatures of the
+       settled T/200 runs and are first judged at 100 periods. ``.ci/run`` prints its times.
+     - The times of ``step_check`` in ``.ci/run``. The two-core run is in the note *Step
+       check*, section *Cost*.
+

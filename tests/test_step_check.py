@@ -223,8 +223,10 @@ def test_netlists_that_differ_only_in_comments_are_the_same(tmp_path):
     (tmp_path / "a.spice").write_text("* The cells of bench large_signal\nR1 a b 1\n")
     (tmp_path / "b.spice").write_text("* The cells of bench step_check\nR1 a b 1\n")
     (tmp_path / "c.spice").write_text("* The cells of bench step_check\nR1 a b 2\n")
-    assert step_check.digest(str(tmp_path / "a.spice")) == step_check.digest(str(tmp_path / "b.spice"))
-    assert step_check.digest(str(tmp_path / "a.spice")) != step_check.digest(str(tmp_path / "c.spice"))
+    first, second, third = (step_check.digest(str(tmp_path / f"{name}.spice"))
+                            for name in "abc")
+    assert first == second
+    assert first != third
 
 
 

@@ -166,12 +166,12 @@ def step_check_command(options):
     print(f"step_shift_pae_pts = {pae:.4f}")
 
 
-def bench_options(parser):
+def bench_options(parser, periods):
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--header", help="models and corner (default $SIGNOFF_HEADER)")
     parser.add_argument("--netlist", help="the cells (default $SIGNOFF_NETLIST)")
     parser.add_argument("--corner", help="corner name for the report (default $SIGNOFF_CORNER)")
-    parser.add_argument("--periods", type=count, default=large_signal.PERIODS,
+    parser.add_argument("--periods", type=count, default=periods,
                         help="periods to the first checkpoint")
 
 
@@ -179,7 +179,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m shale_stack.measure")
     commands = parser.add_subparsers(dest="bench", required=True)
     ls = commands.add_parser("large_signal", help="transient power sweep at f0")
-    bench_options(ls)
+    bench_options(ls, large_signal.PERIODS)
     ls.add_argument("--steps", type=steps_of, default=large_signal.STEPS,
                     help="largest time step, as a fraction of the period")
     ls.add_argument("--drives", type=drive_list,
@@ -187,9 +187,9 @@ def main(arguments=None):
                     "(--drives=-5,3 where the first is negative)")
     ls.add_argument("--keep", action="store_true",
                     help="with --drives, keep the waveforms of each checkpoint (waveN.raw)")
-    steps = commands.add_parser("step_check",
-                                help="large_signal's peak-PAE and saturation drives at a finer step")
-    bench_options(steps)
+    steps = commands.add_parser(
+        "step_check", help="large_signal's peak-PAE and saturation drives at a finer step")
+    bench_options(steps, step_check.PERIODS)
     steps.add_argument("--steps", type=steps_of, default=step_check.STEPS,
                        help="largest time step, as a fraction of the period")
     steps.add_argument("--sweep", help="large_signal's run folder at the same corner "

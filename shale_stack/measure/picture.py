@@ -15,7 +15,7 @@ def draw(point, corner, steps):
                            f"{', '.join(missing)}")
     trace = point.trace
     periods = trace["periods"]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8.0, 6.0), dpi=100, sharex=True,
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(9.6, 6.0), dpi=100, sharex=True,
                                          gridspec_kw={"height_ratios": [3, 2]})
     top.plot(periods, trace["v(rfout)"], color="tab:blue", label="V(RFOUT), Q2 collector")
     top.plot(periods, trace["v(mid)"], color="tab:orange", label="V(MID)")
@@ -24,7 +24,8 @@ def draw(point, corner, steps):
     top.axhline(point.vcc, color="gray", linewidth=0.8, linestyle=":", label="VCC")
     top.set_ylabel("voltage (V)")
     top.grid(True, linewidth=0.3)
-    top.legend(fontsize=7, loc="upper right")
+    # legends beside the axes, because the traces fill the plot area
+    top.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     top.set_title(f"stack_pa at {corner}, {point.pav_dbm:+.1f} dBm available (peak PAE), "
                   f"T/{steps} steps: {point.pout_dbm:.2f} dBm out, "
                   f"{100 * point.pae:.1f} % PAE, {point.gain_db:.2f} dB", fontsize=9)
@@ -34,7 +35,7 @@ def draw(point, corner, steps):
     bottom.set_ylabel("collector current (mA)")
     bottom.set_xlabel("time (periods of f0)")
     bottom.grid(True, linewidth=0.3)
-    bottom.legend(fontsize=7, loc="upper right")
+    bottom.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()
     return figure
 

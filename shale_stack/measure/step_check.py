@@ -10,6 +10,7 @@ from . import large_signal
 from .waves import MeasureError
 
 STEPS = 1600
+PERIODS = 100                     # to the first checkpoint; the runs start near their state
 RESULT = "result.json"
 RUNNING = "running.lock"
 GRACE = 60.0                      # s that large_signal may take to start
@@ -171,7 +172,7 @@ def figures_of(point):
     return {"pout_dbm": point.pout_dbm, "gain_db": point.gain_db, "pae_pct": 100 * point.pae}
 
 
-def check(bench, result, periods=large_signal.PERIODS, steps=STEPS):
+def check(bench, result, periods=PERIODS, steps=STEPS):
     """The found drives again at steps; the points and the two shifts.
 
     Each run starts with its devices at the temperatures of the settled run that it

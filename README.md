@@ -82,9 +82,14 @@ Both commands give one line on stderr and exit status 2, and write nothing, for 
 python3 -m shale_stack.measure large_signal        # as signoff runs it, from its variables
 python3 -m shale_stack.measure large_signal --out DIR --header FILE --netlist FILE \
     --corner tt --drives 5,7 --periods 1000 --keep
+python3 -m shale_stack.measure step_check         # as signoff runs it
+python3 -m shale_stack.measure step_check --out DIR --sweep LARGE_SIGNAL_DIR \
+    --header FILE --netlist FILE --corner tt
 ```
 
-`large_signal` runs `benches/large_signal.cir` once for each input power, side by side, with one thread and one folder each, and prints its figures as `name = number`. It finds each corner's peak PAE in two passes and judges every run for settling and for its DC power, as `doc/large_signal.md` says. Under signoff it takes the run folder, the corner's models and the cells from signoff's variables. Given `--out`, `--header` and `--netlist` it runs on its own, and `--drives` replaces the sweep with the listed powers. The runs of all corners share the cores through one lock file a core. A run that fails, does not settle by 1600 periods or disagrees on its DC power ends the command with status 1.
+`large_signal` runs `benches/large_signal.cir` once for each input power, side by side, with one thread and one folder each, and prints its figures as `name = number`. It finds each corner's peak PAE in two passes and judges every run for settling and for its DC power, as `doc/large_signal.md` says. Under signoff it takes the run folder, the corner's models and the cells from signoff's variables. Given `--out`, `--header` and `--netlist` it runs on its own, and `--drives` replaces the sweep with the listed powers. The runs of all corners share the cores through one lock file a core. A run that fails, does not settle by 1600 periods or disagrees on its DC power ends the command with status 1. It also writes `waves_CORNER.png`, the waveforms of its run of peak PAE, into its run folder.
+
+`step_check` reruns the drive of peak PAE and the drive of the largest Pout that `large_signal` found at its corner with a largest time step of T/1600, and prints how far Pout, gain and PAE move (`doc/step_check.md`). It waits for `large_signal` at its corner in the same signoff run, and fails when none has run there, so `signoff sim` needs both benches: `signoff sim signoff/stack_pa.toml large_signal step_check --corner tt --schematic`.
 
 To see what a bench prints while tuning:
 

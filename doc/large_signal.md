@@ -1,6 +1,6 @@
 # Large-signal bench
 
-The `large_signal` bench drives `stack_pa` at 45 GHz from a 50 ohm source into a 50 ohm load and sweeps the available input power. It gives the six large-signal rows of the specification (pout_sat, pae_peak, gain_at_peak_pae, vcb_q1, vcb_q2, vce_ratio) at every corner, and our own figures `sat_slope`, `peak_at_end` and `vbc_fwd_max_v`. signoff runs it as a command, `python3 -m shale_stack.measure large_signal`, once for each corner. The deck is `benches/large_signal.cir`.
+The `large_signal` bench drives `stack_pa` at 45 GHz from a 50 ohm source into a 50 ohm load and sweeps the available input power. It gives the six large-signal rows of the specification (pout_sat, pae_peak, gain_at_peak_pae, vcb_q1, vcb_q2, vce_ratio) at every corner, and our own figures `sat_slope`, `peak_at_end`, `vbc_fwd_max_v`, `zvs_pct`, `drain_eff_pct`, `sub_harmonic_dbc`, `choke_drop_pct`, `ic_avg_per_emitter_ma` and `ic_peak_per_emitter_ma`. signoff runs it as a command, `python3 -m shale_stack.measure large_signal`, once for each corner. The deck is `benches/large_signal.cir`.
 
 ## Circuit
 
@@ -45,6 +45,14 @@ Every figure of a run is taken over its last 20 periods, resampled to 200 points
 | vbc_fwd_max_v | largest base-collector voltage of any device over the sweep, printed with no goal |
 | sat_slope | Pout over Pin between the two highest drives, in dB/dB |
 | peak_at_end | 1 where the peak PAE is at the lowest or the highest drive |
+| zvs_pct | V(RFOUT) at the instant Q2 turns on, over the peak of V(RFOUT), at the drive of peak PAE. Both are folded into one mean period first. Q2 turns on where the summed collector current of the Q2 devices rises through 10 % of its swing, on the last rising edge before its peak |
+| drain_eff_pct | Pout over the DC power of VCC alone, at the drive of peak PAE |
+| sub_harmonic_dbc | power at f0/2 in the load over Pout, the most over the sweep. The 20-period window holds a whole number of f0/2 periods |
+| choke_drop_pct | mean of V(VCC) - V(RFOUT), the DC drop across the DC-feed inductor, over VCC, the most over the sweep |
+| ic_avg_per_emitter_ma | mean collector current of each Q1 device over its emitters (Nx), the most loaded device over the sweep |
+| ic_peak_per_emitter_ma | the same for the peak, printed only |
+
+The device currents are the kit model's own collector current of each VBIC device (`@q.xdut.xcore.xq1_N.qnpn13g2[ic]`), which ngspice saves by name. The waveforms of the run of peak PAE are drawn into `waves_CORNER.png` in the corner's run folder. The upper panel shows V(RFOUT), V(MID), the first Q2 base and the first Q1 base over the last two periods, and the lower one the summed collector currents of the Q1 and Q2 arrays.
 
 BVCBO is read on every run from the kit's process specification (section 3.1, NPN13G2_BVCBO, minimum column, 3.8 V) with `pdftotext`. A missing, garbled or unreadable value ends the command with status 1.
 
@@ -54,7 +62,7 @@ A run is void, and the command ends with status 1, only where its figures would 
 - DC power. Each source's DC power from the FFT must lie within 1 % of the total of its value from ngspice's own average (`meas tran avg` on ngspice's time points over the same 20 periods), and so must the totals. The waveforms and the averages must hold the same sources, and the averages' window must be the FFT's.
 - A missing or garbled waveform file or log line, or an ngspice error.
 
-`peak_at_end` and `sat_slope` never void a run, so that a planted fault which moves the peak is still judged on its rows. Each is a stretch row with a goal in `signoff/stack_pa.toml`.
+`peak_at_end` and `sat_slope` never void a run, so that a planted fault which moves the peak is still judged on its rows. Each is a stretch row with a goal in `signoff/stack_pa.toml`, and so are `sub_harmonic_dbc` (at most -40 dBc), `choke_drop_pct` (at most 2 %) and `ic_avg_per_emitter_ma` (at most ICMAX, 3.5 mA). No bound is written yet for `zvs_pct` or `drain_eff_pct`, so their stretch rows print them and gate nothing.
 
 ## Results on the committed design
 
@@ -69,10 +77,20 @@ A run is void, and the command ends with status 1, only where its figures would 
 | vbc_fwd_max_v | 0.876 | 0.838 | 0.876 | |
 | sat_slope | 0.080 | 0.086 | 0.063 | goal at most 0.2 |
 | peak_at_end | 0 | 0 | 0 | goal 0 |
+| zvs_pct | 57.0 | 63.8 | 49.8 | printed |
+| drain_eff_pct | 30.73 | 25.06 | 37.42 | printed |
+| sub_harmonic_dbc | -84.8 | -81.6 | -104.9 | goal at most -40 |
+| choke_drop_pct | 0.438 | 0.389 | 0.578 | goal at most 2 |
+| ic_avg_per_emitter_ma | 1.049 | 0.932 | 1.384 | goal at most 3.5 |
+| ic_peak_per_emitter_ma | 2.46 | 1.88 | 2.97 | |
 | drive of peak PAE (dBm) | +6.0 | +5.0 | +7.5 | |
 | drive levels run | 8 | 8 | 8 | |
 
-The table comes from `signoff run signoff/stack_pa.toml` in `.ci/run` on a new clone of commit f0c4e6b (eight cores, 54 s for the spec check). `signoff run --only spec,goals` on the same commit with its cores held to two (`taskset -c 0,1`, beside that CI run on the other cores) printed the same figures and took 164 s for the spec check, against the 6 minutes allowed on a two-core machine. Pout and the VCE ratio miss at slow_hot and tt, so both rows are pending as ROW/schematic items too. Every figure is at T/200 only. The core rests with the base-collector junction of Q1 forward and reaches 0.84 to 0.88 V forward under drive, where the kit's npn13G2 card gives figures that fall as the step is made finer, so none of them is step-checked yet.
+The table comes from `signoff run signoff/stack_pa.toml` in `.ci/run` on a new clone of commit 6bb2126 with its cores held to two (`taskset -c 0,1`). The large-signal rows and `sat_slope` are the figures of the earlier CI runs of f0c4e6b to 1bbd481. The spec check took 468 s, of which `large_signal` alone took 164 s on two cores before `step_check` was added (on f0c4e6b). Pout and the VCE ratio miss at slow_hot and tt, so both rows are pending as ROW/schematic items too. Every figure here is at T/200. The core rests with the base-collector junction of Q1 forward and reaches 0.84 to 0.88 V forward under drive, where the kit's npn13G2 card gives figures that fall as the step is made finer. `step_check` finds Pout 1.2 to 1.9 dB lower, gain 2.4 to 4.0 dB lower and PAE 2.5 to 14.8 points lower at T/1600 (the note *Step check*), so none of these figures is trustworthy on this core.
+
+The largest sub-harmonic and the most loaded emitter are both at the lowest drive, -5 dBm, where the stage still draws its quiescent current. The ZVS figure shows that the stage is far from Class-E: Q2 turns on with RFOUT at half to two thirds of its peak.
+
+The waveforms at each corner's drive of peak PAE are in `waves_CORNER.png` in the corner's run folder (`build/signoff/stack_pa/spec/large_signal/CORNER/`). Copies from the same CI run are `doc/waves_tt.png`, `doc/waves_slow_hot.png` and `doc/waves_fast_cold.png`.
 
 A 1000-period run at each corner's drive of peak PAE (`studies/settling`) agrees with the bench within 0.01 dB of Pout at slow_hot and fast_cold, but gives 0.07 dB less Pout, 0.25 points less PAE and 0.11 dB less gain at tt. The plan asks for agreement within 0.05 dB, so tt misses it. The tt run steps down by 0.01 to 0.03 dB at a few places long after it has settled, at an unchanged time step, which the settling fit cannot foresee.
 
@@ -80,8 +98,18 @@ The per-drive tables are in each corner's `sweep.csv` in signoff's run folder (`
 
 ## Checks
 
-- `tests/test_measure.py` compares Pout of one run of the real bench (+5 dBm, typ) with V1^2/(2 x 50), where V1 is the fundamental of V(load) by the trapezoid rule on ngspice's own time points, and holds them to 0.5 %. In the pytest run of that CI run they were 15.4917 mW and 15.4980 mW.
-- The same file holds PAE, gain and peak voltages on synthetic waveforms with answers by hand, the peak-PAE pick and the largest VCB and forward VBC in both orders, the settling fit, the DC-power check, the drive plan, missing and garbled inputs, and the checkpoints.
+- `tests/test_measure.py` compares Pout of one run of the real bench (+5 dBm, typ) with V1^2/(2 x 50), where V1 is the fundamental of V(load) by the trapezoid rule on ngspice's own time points over the window, and holds them to 0.5 %. The same run is read by hand for the own figures, from ngspice's time points and not the resampled window:
+
+  | figure | bench | by hand | how | tolerance |
+  | --- | --- | --- | --- | --- |
+  | Pout | 15.4917 mW | 15.5008 mW | V1^2/(2 x 50) | 0.5 % |
+  | most loaded Q1 emitter, mean | 0.8617 mA | 0.8617 mA | trapezoid mean of each device's current over 10 emitters | 0.5 % |
+  | zvs | 59.62 % | 59.61 % | the last period alone, unfolded: the crossing interpolated on ngspice's points | 1 point |
+  | choke drop | 5.376 mV | 5.376 mV, 5.373 mV | trapezoid mean of V(VCC) - V(RFOUT), and the choke's DC resistance (104.6 pH x 1.5 mohm/pH) times the mean Q2 current | 0.5 %, 2 % |
+  | drain efficiency | 29.790 % | 29.790 % | Pout over VCC times the trapezoid mean of its current | 0.5 % |
+
+  The figures are from the pytest run of `.ci/run` on a new clone of commit 6bb2126 with two cores. The choke drop is a difference of two means near 1.5 V, so the hand reading cuts the window at its exact ends. A window that runs on to the run's last point, two steps past its end, reads the drop 8 % low.
+- The same file holds PAE, gain and peak voltages on synthetic waveforms with answers by hand, the peak-PAE pick and the largest VCB and forward VBC in both orders, the settling fit, the DC-power check, the drive plan, missing and garbled inputs, and the checkpoints. For the own figures it holds a sub-harmonic read from a known f0/2 tone at -40, -30 and -20 dBc, ZVS at four known turn-on phases, the choke drop and drain efficiency by hand, the most loaded emitter and the worst of each figure over a sweep in both orders, and a Q2 current that never swings or a device current that is missing (both fail).
 - `tests/test_inductor.py` compares the inductor model in an ngspice ac run with its hand formula.
 
 ## Against the prediction

@@ -25,7 +25,7 @@ The card's thermal network at Nx = 10 (rth = 1.43 kK/W, cth = 3.82 pF) has a tim
 
 ## Results
 
-The tables come from one `./run.sh` on commit c45429c, with `PYTHON` set to the project's `.venv`, and `./run.sh table` prints them again from its run folders. The change is taken against the T/200 run of the same swing and corner.
+The tables come from one `./run.sh` of the study files that c55e76a commits (run from an identical commit on a side branch), with `PYTHON` set to the project's `.venv`, and `./run.sh table` prints them again from its run folders. The change is taken against the T/200 run of the same swing and corner.
 
 | VCE min (V) | corner | max step | IC (mA) | IC vs T/200 (%) | IB (uA) | IB vs T/200 (%) |
 | --- | --- | --- | --- | --- | --- | --- |

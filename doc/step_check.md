@@ -1,0 +1,54 @@
+# Step check
+
+The kit's npn13G2 card gives large-signal figures that fall as the time step is made finer once a base-collector junction is deep in forward bias. The card alone shows it (`studies/kit_card`): one Nx = 10 device driven down to VCE = 0.1 V lost 2.5 % of its mean collector current at T/800 and 13.8 % at T/3200 at typ, against 0.1 % and 1.4 % when driven down to 0.3 V. A figure of `large_signal`, which runs at T/200, therefore counts only where a finer step leaves it where it was.
+
+The `step_check` bench reruns, at every corner, the two drives that `large_signal` found there, the drive of peak PAE and the drive of the largest Pout, with a largest time step of T/1600. It prints how far they moved:
+
+| figure | definition | goal |
+| --- | --- | --- |
+| step_shift_db | the largest absolute change of Pout or of gain at either drive, in dB | at most 0.1 |
+| step_shift_pae_pts | the largest absolute change of PAE at either drive, in points | at most 1 |
+
+Both are stretch rows in `signoff/stack_pa.toml` with a goal each. A fall counts as much as a rise. The command is `python3 -m shale_stack.measure step_check`, and the deck is the one of `large_signal`.
+
+## Runs
+
+signoff starts `step_check` beside `large_signal`. At its corner the command waits until `large_signal` has ended there. `large_signal` holds a lock file in its run folder while it runs, and writes `result.json` with its two drives, their figures and the mean device temperatures of their runs when it has finished. Where no run holds the lock and no result has appeared after 60 s, `step_check` fails, so it cannot run alone. `signoff sim` needs both benches:
+
+```
+signoff sim signoff/stack_pa.toml large_signal step_check --corner tt --schematic
+```
+
+The result must come from the same corner, models and cells (comments aside) and from a coarser step, or the command fails.
+
+Each drive is one ngspice run at T/1600 with one thread and a folder of its own. The thermal node of every device (its self-heating rise in K) is held during the operating point at the mean rise of the settled T/200 run that it checks (an `.ic` line without `uic`), and is free from the first time step. The card's thermal time constant at Nx = 10 is about 250 periods, and a run that starts cold spends most of its time waiting for it. The settling rule of `large_signal` is unchanged (0.05 dB of Pout and 5 mV at MID still to come, from the fit over the second half), with checkpoints at 100, 200, 400 and 800 periods. A run that is void, or has not settled at 800 periods, ends the command with status 1.
+
+`studies/step_route` compares this route with full T/1600 runs from the operating point at all six drives. The two agree within 0.01 dB of Pout and of gain and 0.04 points of PAE. The settling rule watches Pout and MID only, and the device temperatures are still moving when a run is taken, in `large_signal` as here. That study shows it makes no difference at the 0.01 dB level on this core.
+
+The table of each corner is in `steps.csv` in the run folder (`build/signoff/stack_pa/spec/step_check/CORNER/`), beside `time.txt`. The planted-fault entries name the rows of `large_signal` alone, so no fault reruns `step_check`.
+
+## Results on the committed design
+
+At each drive the first figure is `large_signal`'s at T/200 and the second this bench's at T/1600.
+
+| corner | role | drive (dBm) | periods | Pout (dBm) | gain (dB) | PAE (%) | forward VBC at T/1600 (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | peak PAE | +6.0 | 100 | 12.027, 10.540 | 10.080, 6.935 | 27.54, 24.19 | 0.769 |
+| tt | saturation | +11.0 | 400 | 12.569, 10.892 | 3.890, 1.023 | 20.28, 7.25 | 0.814 |
+| slow_hot | peak PAE | +5.0 | 100 | 9.828, 8.606 | 8.765, 6.326 | 21.53, 19.00 | 0.697 |
+| slow_hot | saturation | +11.0 | 100 | 10.759, 9.314 | 1.756, -0.588 | 10.35, -4.49 | 0.758 |
+| fast_cold | peak PAE | +7.5 | 200 | 14.089, 12.397 | 10.722, 6.701 | 34.09, 28.49 | 0.798 |
+| fast_cold | saturation | +11.0 | 400 | 14.371, 12.464 | 6.170, 2.515 | 29.36, 16.94 | 0.829 |
+
+| figure | tt | slow_hot | fast_cold | goal |
+| --- | --- | --- | --- | --- |
+| step_shift_db | 3.145 | 2.439 | 4.021 | at most 0.1 |
+| step_shift_pae_pts | 13.02 | 14.84 | 12.41 | at most 1 |
+
+The tables come from `signoff run` in `.ci/run` on a new clone of commit 6bb2126 with two cores, and `signoff run --only spec,goals` on eight cores on the same tree printed the same figures. Both goals miss at every corner: `step_shift_db` is 24 to 40 times its goal and `step_shift_pae_pts` 12 to 15 times, and the gain moves most. The landed core runs its base-collector junctions 0.70 to 0.83 V forward even at T/1600 and 0.84 to 0.88 V at T/200. The goals stay pending with their figures (`stack_pa:goals:spec.step_shift.schematic` and `stack_pa:goals:spec.step_shift_pae.schematic`) until the core is re-sized out of deep saturation.
+
+## Cost
+
+In the two-core CI run of 6bb2126, `step_check` took 162 s at tt, 103 s at slow_hot and 172 s at fast_cold of wall time, sharing the two cores with `large_signal` and each other, and 478 s of ngspice time in all (187 s, 81 s and 210 s), or 239 s of both cores. It lengthened the spec check from 164 s to 468 s, by 304 s. That is just over 5 minutes, the budget for the bench on a two-core machine, so the budget is met per corner and in core time but not by the whole check's wall time.
+
+Two of the six runs, the saturation drives at tt and fast_cold, needed 400 periods. A kept copy of the tt run shows why: at T/1600 the stage dissipates less than at T/200, and the rise of a Q2 device fell from 10.4 K (the T/200 figure it started from) to 5.4 K over 400 periods and was still falling. MID followed it down by 2 mV, and the settling fit waited for that. On a core out of deep saturation the two steps should give nearly the same dissipation, and the runs should then settle at their first checkpoint. Without the thermal start, the same six runs took 875 s of ngspice (`studies/step_route`).
