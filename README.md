@@ -23,14 +23,14 @@ make sweep      # renew the committed sweep plot doc/sweep.png and its data doc/
 
 | target | time on this machine (8 cores) |
 | --- | --- |
-| `make block` | 24 s in a new clone, packages downloaded included, most of it pip |
-| `make test` | 4.1 min, of which pytest takes 3.2 min and signoff 1 min (54 s of it the large_signal bench) |
+| `make block` | 26 s in a new clone, packages downloaded included, most of it pip |
+| `make test` | 7.1 min, of which pytest takes 3.5 min and signoff 3.6 min (the spec check, 209 s, is the large_signal and step_check benches) |
 | `make switch` | 24 s |
 | `make size` | 1.4 s |
 | `make sweep` | 3 s |
 | `make emit`, `make lef` | 1.5 s |
 
-The times of `make block` and `make test` come from one run of `.ci/run` in a new clone of commit f0c4e6b, and the others from single runs at commit deec21b. On two cores the large_signal bench took 164 s (`doc/large_signal.md`).
+The times of `make block` and `make test` come from one run of `.ci/run` in a new clone of commit 3a47239, and the others from single runs at commit deec21b. On two cores (`taskset -c 0,1`, commit 6bb2126) `make test` took 12.3 min and the spec check 468 s, against 164 s before step_check was added (`doc/large_signal.md`, `doc/step_check.md`).
 
 `make block` only emits. It never re-sizes, so it leaves `design/stack_pa.toml` as committed. pip is given a copy of the sources to build from, so it leaves no setuptools output (`build/lib`, `build/bdist.*`) beside the views and no `*.egg-info` folder in the tree. `make lef` copies a fresh abstract over the committed `lef/hbt_stack.lef`, which signoff compares with the built one. The last line that `make test` prints is signoff's verdict.
 

@@ -90,7 +90,7 @@ The table comes from `signoff run signoff/stack_pa.toml` in `.ci/run` on a new c
 
 The largest sub-harmonic and the most loaded emitter are both at the lowest drive, -5 dBm, where the stage still draws its quiescent current. The ZVS figure shows that the stage is far from Class-E: Q2 turns on with RFOUT at half to two thirds of its peak.
 
-The waveforms at each corner's drive of peak PAE are in `waves_CORNER.png` in the corner's run folder (`build/signoff/stack_pa/spec/large_signal/CORNER/`). Copies from the same CI run are `doc/waves_tt.png`, `doc/waves_slow_hot.png` and `doc/waves_fast_cold.png`.
+The waveforms at each corner's drive of peak PAE are in `waves_CORNER.png` in the corner's run folder (`build/signoff/stack_pa/spec/large_signal/CORNER/`). Copies of them are committed as `doc/waves_tt.png`, `doc/waves_slow_hot.png` and `doc/waves_fast_cold.png`. `large_signal` drew them (`shale_stack/measure/picture.py`) in `.ci/run` on a new clone of commit 3a47239 with eight cores, which printed the same figures as the table.
 
 A 1000-period run at each corner's drive of peak PAE (`studies/settling`) agrees with the bench within 0.01 dB of Pout at slow_hot and fast_cold, but gives 0.07 dB less Pout, 0.25 points less PAE and 0.11 dB less gain at tt. The plan asks for agreement within 0.05 dB, so tt misses it. The tt run steps down by 0.01 to 0.03 dB at a few places long after it has settled, at an unchanged time step, which the settling fit cannot foresee.
 

@@ -25,7 +25,7 @@ Each drive is one ngspice run at T/1600 with one thread and a folder of its own.
 
 `studies/step_route` compares this route with full T/1600 runs from the operating point at all six drives. The two agree within 0.01 dB of Pout and of gain and 0.04 points of PAE. The settling rule watches Pout and MID only, and the device temperatures are still moving when a run is taken, in `large_signal` as here. That study shows it makes no difference at the 0.01 dB level on this core.
 
-The table of each corner is in `steps.csv` in the run folder (`build/signoff/stack_pa/spec/step_check/CORNER/`), beside `time.txt`. The planted-fault entries name the rows of `large_signal` alone, so no fault reruns `step_check`.
+The table of each corner is in `steps.csv` in the run folder (`build/signoff/stack_pa/spec/step_check/CORNER/`), beside `time.txt`. signoff simulates for a planted fault only the row that its entry names, and no entry names a step row, so no fault reruns `step_check`.
 
 ## Results on the committed design
 
