@@ -697,3 +697,14 @@ def test_a_stop_ends_the_ngspice_runs_too(tmp_path):
     assert "stopped by signal 15" in run.stderr.read()
     time.sleep(0.5)
     assert not subprocess.run(["pgrep", "-f", "sleep 61.4321"], capture_output=True).stdout
+
+
+# COMMAND LINE
+@pytest.mark.parametrize("arguments", [["--periods", "85"], ["--periods", "70"],
+                                       ["--periods", "many"], ["--drives=3,high"],
+                                       ["--drives=,"], ["--steps", "0"]])
+def test_bad_arguments_are_refused_and_nothing_is_written(arguments, tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        command.main(["large_signal", "--out", str(tmp_path / "run"), *arguments])
+    assert stop.value.code == 2
+    assert not (tmp_path / "run").exists()

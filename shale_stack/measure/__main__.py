@@ -43,11 +43,15 @@ def drive_list(text):
     return drives
 
 
-def count(text):
+def whole(text):
     try:
-        value = int(text)
+        return int(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+
+
+def count(text):
+    value = whole(text)
     # the settling fit needs four groups in the second half
     least = 8 * large_signal.GROUP
     if value < least or value % large_signal.GROUP:
@@ -57,10 +61,7 @@ def count(text):
 
 
 def steps_of(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    value = whole(text)
     if value < 1:
         raise argparse.ArgumentTypeError(f"{value} steps a period")
     return value
