@@ -99,7 +99,7 @@ def test_a_result_is_read_back_as_written(tmp_path):
 
 
 @pytest.mark.parametrize("garble, message", [
-    ("missing", "cannot read"),
+    ("missing", "no such file"),
     ("text", "garbled"),
     ("no drives", "lacks 'drives'"),
     ("word", "'high', not a number"),

@@ -5,7 +5,7 @@ import signal
 import sys
 import time
 
-from .. import kit, spice
+from .. import files, kit, spice
 from . import bench as benches, large_signal, picture, step_check
 from .waves import MeasureError
 
@@ -199,7 +199,7 @@ def main(arguments=None):
     command = {"large_signal": large_signal_command, "step_check": step_check_command}
     try:
         command[options.bench](options)
-    except (MeasureError, kit.KitError, spice.SpiceError, OSError) as error:
+    except (MeasureError, kit.KitError, spice.SpiceError, files.OutputError, OSError) as error:
         print(f"{options.bench}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,6 +6,7 @@ import math
 import os
 import time
 
+from ..files import read_text, text_writer, write_all
 from . import large_signal
 from .waves import MeasureError
 
@@ -21,11 +22,8 @@ ROLES = ("peak_pae", "pout_sat")
 # WHAT LARGE_SIGNAL FOUND
 def digest(path):
     """Of a SPICE file's lines, comments aside; signoff heads each bench's copy with its name."""
-    try:
-        with open(path, encoding="utf-8", errors="replace") as handle:
-            lines = [line.rstrip() for line in handle if not line.lstrip().startswith("*")]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line.rstrip() for line in read_text(path, MeasureError).splitlines()
+             if not line.lstrip().startswith("*")]
     return hashlib.sha256("\n".join(lines).encode()).hexdigest()
 
 
@@ -83,10 +81,7 @@ def running(folder):
 
 
 def write(folder, result):
-    path = os.path.join(folder, RESULT)
-    with open(path + ".part", "w") as handle:
-        json.dump(result, handle, indent=1)
-    os.replace(path + ".part", path)
+    write_all([(os.path.join(folder, RESULT), text_writer(json.dumps(result, indent=1)))])
 
 
 def number(value, where):
@@ -97,10 +92,7 @@ def number(value, where):
 
 def read(path):
     try:
-        with open(path) as handle:
-            result = json.load(handle)
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+        result = json.loads(read_text(path, MeasureError))
     except ValueError as error:
         raise MeasureError(f"{path} is garbled: {error}") from None
     try:
