@@ -8,7 +8,7 @@ import pytest
 
 from conftest import ROOT
 from shale_stack import kit
-from shale_stack.measure import __main__ as command, bench, large_signal as ls, picture, waves
+from shale_stack.measure import bench, command, large_signal as ls, picture, waves
 from shale_stack.measure.waves import MeasureError, Unsettled, Void
 
 F0 = ls.F0

@@ -5,7 +5,7 @@ import threading
 
 import pytest
 
-from shale_stack.measure import __main__ as command, bench, step_check
+from shale_stack.measure import bench, command, step_check
 from shale_stack.measure.waves import MeasureError
 
 from test_measure import point_at
