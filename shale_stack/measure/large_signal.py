@@ -28,6 +28,7 @@ SOURCES = {"vcc": "vcc", "vlv": "vdd_lv", "vb1": "vb1"}
 COARSE = (-5.0, -1.0, 3.0, 7.0, 11.0)
 COARSE_STEP = 4.0
 PAST_PEAK = 3.0
+LOWEST = COARSE[0]
 HIGHEST = 23.0
 FINE_STEP = 0.5
 FINE_ROUNDS = 3                   # runs of FINE_STEP after the first, to surround the peak
@@ -386,6 +387,12 @@ def fine(points):
 # THE BENCH
 STEPS = 200                       # largest time step, a period over this
 PERIODS = 200
+# Bounds of a run by count. The plan runs 200 periods at T/200 and step_check 100 at
+# T/1600, each up to eight times as long, and a study at T/3200; a run of the most
+# points holds about 1 GB in ngspice.
+MOST_PERIODS = 1000
+MOST_STEPS = 3200
+MOST_POINTS = 8 * 400_000         # time points of the last checkpoint
 DECK = "benches/large_signal.cir"
 SAVES = ["v(ns)", "i(vin)", "v(load)", "i(vout)", "v(rfout)", "v(mid)"] \
     + [f"v({node})" for node in SOURCES.values()] + [f"i({name})" for name in SOURCES]
