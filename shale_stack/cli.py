@@ -10,7 +10,7 @@ import tomllib
 from . import __version__
 from .design import DesignError, load
 from .emit import VIEWS, EmitError, emit, parse_views
-from .files import OutputError, check_outputs, text_writer, write_all
+from .files import OutputError, check_outputs, line_by_line, text_writer, write_all
 from .kit import KitError
 from .layout.hbt_stack import FloorplanError
 from .lef import LefError
@@ -388,7 +388,11 @@ def run():
     # Once the command is done, a late stop would only make the exit status untrue.
     # argparse ends --help, --version and a usage error with SystemExit of its own.
     try:
+        # Each line leaves as it is printed, whether PYTHONUNBUFFERED is set or not, so a
+        # reader that has gone is found before any output file is written.
+        line_by_line()
         code = main()
+        sys.stdout.flush()
     except SystemExit as end:
         code = end.code
     except BrokenPipeError:

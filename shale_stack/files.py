@@ -1,5 +1,6 @@
 import os
 import stat
+import sys
 import tempfile
 
 
@@ -131,3 +132,9 @@ def restore(placed):
 
 def reason(error):
     return getattr(error, "strerror", None) or str(error)
+
+
+def line_by_line():
+    """stdout flushed at every line, as it is with PYTHONUNBUFFERED set."""
+    if hasattr(sys.stdout, "reconfigure"):
+        sys.stdout.reconfigure(line_buffering=True)

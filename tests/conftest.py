@@ -17,6 +17,38 @@ def run_cli(*arguments, cwd=ROOT, env=None):
                           capture_output=True, text=True, env=env)
 
 
+# A core of one device a switch, enough for the probes, and the block around it
+CELLS = """.subckt hbt_stack OUT MID IN B1 B2 VCC VSS
+XQ1_0 MID b1_0 VSS VSS npn13G2 Nx=10
+XQ2_0 OUT b2_0 MID VSS npn13G2 Nx=10
+.ends
+.subckt stack_pa RFIN RFOUT VCC VDD_LV TRAP B1 MID B2 VSS
+XCORE RFOUT MID RFIN B1 B2 VCC VSS hbt_stack
+.ends
+"""
+
+
+def bench_files(folder, corner="tt"):
+    """A header for a corner of the specification, as signoff writes it, and the cells."""
+    from shale_stack import kit
+    from shale_stack.measure import inputs
+
+    wanted = inputs.corners()[corner]
+    models = os.path.join(kit.pdk_root(), "libs.tech", "ngspice", "models")
+    lines = [f"* {corner}"]
+    lines += [f".lib {models}/corner{library.upper()}.lib {library}_{wanted[library]}"
+              for library in inputs.LIBRARIES]
+    lines += [f".temp {wanted['temp']:g}", f".param vdd={wanted['vdd']:g}",
+              f".param vdd_lv={wanted['vdd_lv']:g}",
+              f'.include "{ROOT}/models/inductor_q15.lib"']
+    header, cells = os.path.join(folder, "header.spice"), os.path.join(folder, "cells.spice")
+    with open(header, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with open(cells, "w") as handle:
+        handle.write(CELLS)
+    return header, cells
+
+
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
     """One emit of the committed design, shared by the view tests."""

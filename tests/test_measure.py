@@ -6,7 +6,7 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, bench_files
 from shale_stack import kit
 from shale_stack.measure import bench, command, large_signal as ls, picture, waves
 from shale_stack.measure.waves import MeasureError, Unsettled, Void
@@ -343,16 +343,14 @@ def test_a_peak_at_either_end_is_a_figure_not_a_failure(peak, monkeypatch, tmp_p
               for drive in (1.0, 5.0, 9.0)]
     monkeypatch.setattr(ls, "sweep", lambda *arguments, **options: points)
     monkeypatch.setattr(kit, "bvcbo", lambda: 3.8)
-    (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
+    header, cells = bench_files(tmp_path)
     status = command.main(["large_signal", "--out", str(tmp_path / "run"),
-                           "--header", str(tmp_path / "header.spice"),
-                           "--netlist", str(tmp_path / "cells.spice")])
+                           "--header", header, "--netlist", cells])
     printed = capsys.readouterr().out.splitlines()
     assert status == 0
     assert "peak_at_end = 1" in printed
     assert f"pav_at_peak_pae_dbm = {peak:.4f}" in printed
-    assert (tmp_path / "run" / "waves_unnamed.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert (tmp_path / "run" / "waves_tt.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
 def test_a_sweep_of_one_drive_or_two_of_the_same_fails():
@@ -678,9 +676,7 @@ def test_a_stop_ends_the_ngspice_runs_too(tmp_path):
     fake.parent.mkdir()
     fake.write_text("#!/bin/sh\nexec sleep 61.4321\n")
     fake.chmod(0o755)
-    (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text(".subckt hbt_stack a\nXQ1_0 m b1_0 0 0 npn13G2 Nx=10\n"
-                                          "XQ2_0 a b2_0 m 0 npn13G2 Nx=10\n.ends\n")
+    bench_files(tmp_path)
     env = dict(os.environ, PATH=f"{fake.parent}:{os.environ['PATH']}", PYTHONPATH=ROOT)
     env.pop("SIGNOFF_DIR", None)
     run = subprocess.Popen([sys.executable, "-m", "shale_stack.measure", "large_signal",

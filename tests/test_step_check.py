@@ -8,6 +8,7 @@ import pytest
 from shale_stack.measure import bench, command, step_check
 from shale_stack.measure.waves import MeasureError
 
+from conftest import bench_files
 from test_measure import point_at
 
 
@@ -68,8 +69,7 @@ def test_a_shift_just_past_or_inside_a_goal_is_printed_unrounded(shift, printed,
 
 # WHAT LARGE_SIGNAL LEFT
 def result_of(tmp_path, **changes):
-    (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
+    bench_files(tmp_path)
     result = {
         "corner": "tt", "steps": 200,
         "header": step_check.digest(str(tmp_path / "header.spice")),
@@ -245,8 +245,7 @@ def test_a_result_of_other_runs_fails(tmp_path, change, message):
 
 
 def test_step_check_alone_fails_with_its_reason(tmp_path, monkeypatch, capsys):
-    (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
+    bench_files(tmp_path)
     monkeypatch.setattr(step_check, "GRACE", 0.0)
     monkeypatch.setattr(step_check, "POLL", 0.01)
     status = command.main(["step_check", "--out", str(tmp_path / "spec" / "step_check" / "tt"),

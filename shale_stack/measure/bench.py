@@ -1,4 +1,4 @@
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 import fcntl
 import os
 import re
@@ -150,9 +150,9 @@ class Bench:
             with open(log_path, encoding="utf-8", errors="replace") as handle:
                 text = handle.read()
             lines = text.splitlines()
-            for number, line in enumerate(lines, 1):
-                if line.strip() != spice.SETUP_NOTICE and spice.ERROR_LINE.search(line):
-                    raise MeasureError(f"{log_path} line {number}: {line.strip()}")
+            trouble = first_trouble(lines)
+            if trouble is not None:
+                raise MeasureError(f"ngspice in {folder}: {trouble}")
             marks = [index for index, line in enumerate(lines)
                      if line.strip().startswith("checkpoint ")]
             if len(marks) > done:
@@ -174,11 +174,43 @@ class Bench:
             time.sleep(0.2)
 
     def side_by_side(self, work, items):
-        """work(item) for each item, as many at once as there are slots."""
+        """work(item) for each item, as many at once as there are slots.
+
+        The first failure ends the other runs and is raised; the failures that the
+        ending causes say nothing new.
+        """
         if not items:
             return []
         with ThreadPoolExecutor(max_workers=min(len(items), self.slots.count)) as pool:
-            return list(pool.map(work, items))
+            futures = [pool.submit(work, item) for item in items]
+            done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+            failed = [future for future in futures if future in done and future.exception()]
+            if failed:
+                self.stop()
+                raise failed[0].exception()
+            return [future.result() for future in futures]
+
+
+# NGSPICE TROUBLE
+# ngspice goes on after an aborted analysis, writes what it has and reaches every
+# checkpoint, so its own reason is looked for before the waveforms are judged.
+ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
+CONTEXT = 2                       # lines after an error line that give its reason
+
+
+def first_trouble(lines):
+    """ngspice's first error line with the lines that explain it, or None."""
+    for number, line in enumerate(lines):
+        text = line.strip()
+        if text == spice.SETUP_NOTICE:
+            continue
+        if ABORTED.search(text):
+            return f"log line {number + 1}: {text}"
+        if spice.ERROR_LINE.search(text):
+            reason = [item.strip() for item in lines[number + 1:number + 1 + CONTEXT]
+                      if item.strip()]
+            return f"log line {number + 1}: " + " / ".join([text] + reason)
+    return None
 
 
 def from_environment(folder=None, header=None, netlist=None, corner=None):

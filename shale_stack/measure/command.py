@@ -1,12 +1,17 @@
 import argparse
 import csv
+import glob
+import importlib.util
 import os
+import re
+import shutil
 import signal
 import sys
 import time
 
 from .. import files, kit, spice
-from . import bench as benches, large_signal, picture, step_check
+from ..signals import STOPS
+from . import bench as benches, inputs, large_signal, picture, step_check
 from .waves import MeasureError
 
 FIGURE_FORMATS = {"peak_at_end": "{:d}", "drives": "{:d}"}
@@ -33,6 +38,11 @@ COLUMNS = [
 ]
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
 def drive_list(text):
     try:
         drives = [float(field) for field in text.split(",") if field.strip()]
@@ -40,6 +50,19 @@ def drive_list(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not a list of dBm values") from None
     if not drives:
         raise argparse.ArgumentTypeError("no drive given")
+    for drive in drives:
+        if not large_signal.LOWEST <= drive <= large_signal.HIGHEST:
+            raise argparse.ArgumentTypeError(
+                f"{drive:g} dBm is outside the drive plan's {large_signal.LOWEST:g} to "
+                f"{large_signal.HIGHEST:g} dBm")
+        # each run's folder is named by its drive to 0.1 dB
+        if abs(round(drive, 1) - drive) > 1e-9:
+            raise argparse.ArgumentTypeError(f"{drive:g} dBm is finer than 0.1 dB")
+    names = [large_signal.run_name(drive) for drive in drives]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise argparse.ArgumentTypeError(f"{text!r} gives a drive twice "
+                                         f"({', '.join(twice)})")
     return drives
 
 
@@ -54,17 +77,24 @@ def count(text):
     value = whole(text)
     # the settling fit needs four groups in the second half
     least = 8 * large_signal.GROUP
-    if value < least or value % large_signal.GROUP:
-        raise argparse.ArgumentTypeError(f"{value} periods: at least {least}, in whole groups "
-                                         f"of {large_signal.GROUP}")
+    most = large_signal.MOST_PERIODS
+    if not least <= value <= most or value % large_signal.GROUP:
+        raise argparse.ArgumentTypeError(
+            f"{shorten(text)} periods: from {least} to {most}, in whole groups of "
+            f"{large_signal.GROUP}")
     return value
 
 
 def steps_of(text):
     value = whole(text)
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{value} steps a period")
+    if not 1 <= value <= large_signal.MOST_STEPS:
+        raise argparse.ArgumentTypeError(f"{shorten(text)} steps a period: from 1 to "
+                                         f"{large_signal.MOST_STEPS}")
     return value
+
+
+def shorten(text, length=24):
+    return text if len(text) <= length else text[:length] + "..."
 
 
 def table(points):
@@ -74,30 +104,137 @@ def table(points):
     return lines
 
 
-def write_csv(path, points):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow([name for name, _, _ in COLUMNS])
-        for item in points:
-            writer.writerow([form.format(value(item)) for _, form, value in COLUMNS])
+def csv_writer(rows):
+    def save(path):
+        with open(path, "w", newline="") as handle:
+            csv.writer(handle).writerows(rows)
+    return save
 
 
-def end_on_signals(bench, name):
-    # A stop ends the ngspice runs too, which would otherwise go on alone.
-    def stop(number, frame):
-        bench.stop()
-        print(f"{name}: stopped by signal {number}", file=sys.stderr)
+def sweep_rows(points):
+    return [[name for name, _, _ in COLUMNS]] + [
+        [form.format(value(item)) for _, form, value in COLUMNS] for item in points]
+
+
+# STOPS
+class Stops:
+    """A stop ends the ngspice runs and the command at once, with one line.
+
+    While the outputs are written it is held, and the command ends once they are all
+    in place, so a run leaves all of its outputs or none.
+    """
+
+    def __init__(self, name):
+        self.name = name
+        self.bench = None
+        self.holding = False
+        self.pending = []
+        self.previous = {}
+
+    def __enter__(self):
+        for number in STOPS:
+            # a stop that the caller ignores (nohup, a background job) stays ignored
+            if signal.getsignal(number) is not signal.SIG_IGN:
+                self.previous[number] = signal.signal(number, self.stop)
+        return self
+
+    def __exit__(self, *exception):
+        for number, handler in self.previous.items():
+            signal.signal(number, handler)
+
+    def stop(self, number, frame):
+        if self.holding:
+            self.pending.append(number)
+            return
+        if self.bench is not None:
+            self.bench.stop()
+        print(f"{self.name}: stopped by signal {number}; no output was written",
+              file=sys.stderr)
         os._exit(128 + number)
 
-    for number in (signal.SIGINT, signal.SIGTERM, signal.SIGHUP):
-        signal.signal(number, stop)
+    def write(self, outputs):
+        self.holding = True
+        try:
+            files.write_all(outputs)
+        finally:
+            self.holding = False
+        if self.pending:
+            print(f"{self.name}: stopped by signal {self.pending[0]}; every output was written",
+                  file=sys.stderr)
+            os._exit(128 + self.pending[0])
 
 
-def large_signal_command(options):
+# RUN FOLDERS
+OUTPUTS = {"large_signal": ("sweep.csv", "time.txt", step_check.RESULT, "waves_*.png"),
+           "step_check": ("steps.csv", "time.txt")}
+RUN_FOLDER = re.compile(r"pav[+-]\d+\.\d$")
+
+
+def clear(folder, name):
+    """Remove an earlier run's outputs and ngspice folders, so none passes for this run's."""
+    for pattern in OUTPUTS[name]:
+        for path in glob.glob(os.path.join(glob.escape(folder), pattern)):
+            os.remove(path)
+    for entry in os.listdir(folder):
+        path = os.path.join(folder, entry)
+        if RUN_FOLDER.match(entry) and os.path.isdir(path) and not os.path.islink(path):
+            shutil.rmtree(path)
+
+
+def prepare(options, name):
+    """Check everything that a run needs before anything is made or run.
+
+    Returns the run folder, header, netlist and corner.
+    """
+    folder = options.out or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise inputs.Refused("no run folder: give --out FOLDER, or run under signoff, "
+                             "which sets SIGNOFF_DIR")
+    if os.path.lexists(folder) and not os.path.isdir(folder):
+        raise inputs.Refused(f"--out {folder} is not a folder")
+    parent = os.path.abspath(folder)
+    while not os.path.exists(parent):
+        parent = os.path.dirname(parent)
+    if not os.path.isdir(parent) or not os.access(parent, os.W_OK | os.X_OK):
+        raise inputs.Refused(f"--out {folder} cannot be made or written in {parent}")
+
+    paths = {}
+    for option, variable in (("header", "SIGNOFF_HEADER"), ("netlist", "SIGNOFF_NETLIST")):
+        path = getattr(options, option) or os.environ.get(variable)
+        if not path:
+            raise inputs.Refused(f"no --{option} file: give --{option} FILE, or run under "
+                                 f"signoff, which sets {variable}")
+        if not os.path.isfile(path):
+            raise inputs.Refused(f"--{option} {path} is not a file")
+        paths[option] = path
+    corner = inputs.corner_of(paths["header"], options.corner or os.environ.get("SIGNOFF_CORNER"))
+    inputs.check_netlist(paths["netlist"])
+
+    points = large_signal.STAGES_SPAN * options.periods * options.steps
+    if points > large_signal.MOST_POINTS:
+        raise inputs.Refused(f"--periods {options.periods} at T/{options.steps} run to "
+                             f"{points} time points, over the {large_signal.MOST_POINTS} "
+                             "that a run may hold")
+
+    # what the run needs on this machine, so that it does not fail after the sweep
+    if name == "large_signal" and importlib.util.find_spec("matplotlib") is None:
+        raise inputs.Refused(f"matplotlib is not installed for {sys.executable}; run the "
+                             "benches in the project's environment (source "
+                             ".venv/bin/activate, or make sim BENCH=... CORNER=...)")
+    for program in ("ngspice", "stdbuf"):
+        if shutil.which(program) is None:
+            raise inputs.Refused(f"{program} is not on PATH")
+    return folder, paths["header"], paths["netlist"], corner
+
+
+# THE COMMANDS
+def large_signal_command(options, stops):
+    folder, header, netlist, corner = prepare(options, "large_signal")
     bvcbo = kit.bvcbo()
-    bench = benches.from_environment(options.out, options.header, options.netlist, options.corner)
-    end_on_signals(bench, "large_signal")
+    bench = benches.Bench(folder, header, netlist, corner)
+    stops.bench = bench
     with step_check.Running(bench.folder):
+        clear(bench.folder, "large_signal")
         start = time.monotonic()
         if options.drives:
             points = sorted(large_signal.measure(bench, options.drives, options.periods,
@@ -109,20 +246,25 @@ def large_signal_command(options):
         figures = large_signal.figures(points, bvcbo) if len(points) > 1 else {}
         wall = time.monotonic() - start
 
-        write_csv(os.path.join(bench.folder, "sweep.csv"), points)
         summary = (f"large_signal {bench.corner}: {bench.runs} runs at T/{options.steps}, "
                    f"{wall:.0f} s, {bench.seconds:.0f} s of ngspice")
-        with open(os.path.join(bench.folder, "time.txt"), "w") as handle:
-            handle.write(summary + "\n")
+        outputs = [(os.path.join(bench.folder, "sweep.csv"), csv_writer(sweep_rows(points))),
+                   (os.path.join(bench.folder, "time.txt"), files.text_writer(summary + "\n"))]
         if figures:
             peak = large_signal.peak_pae(points)
-            picture.plot(peak, bench.corner, options.steps,
-                         os.path.join(bench.folder, f"waves_{bench.corner}.png"))
-            step_check.write(bench.folder, step_check.found(bench, points, options.steps))
-    print(f"# {summary}; BVCBO {bvcbo:g} V from the kit's process specification")
-    print("\n".join(table(points)))
-    for name, value in figures.items():
-        print(f"{name} = " + FIGURE_FORMATS.get(name, "{:.4f}").format(value))
+            outputs += [
+                (os.path.join(bench.folder, f"waves_{bench.corner}.png"),
+                 lambda path: picture.plot(peak, bench.corner, options.steps, path)),
+                (os.path.join(bench.folder, step_check.RESULT),
+                 step_check.writer(step_check.found(bench, points, options.steps)))]
+
+        # Printed before the writes, so that a reader that has gone leaves nothing written.
+        print(f"# {summary}; BVCBO {bvcbo:g} V from the kit's process specification")
+        print("\n".join(table(points)))
+        for name, value in figures.items():
+            print(f"{name} = " + FIGURE_FORMATS.get(name, "{:.4f}").format(value))
+        sys.stdout.flush()
+        stops.write(outputs)
 
 
 STEP_COLUMNS = ["role", "pav_dbm", "periods", "pout_dbm", "pout_fine_dbm", "gain_db",
@@ -143,42 +285,58 @@ def step_table(result, points):
     return rows
 
 
-def step_check_command(options):
-    bench = benches.from_environment(options.out, options.header, options.netlist, options.corner)
-    end_on_signals(bench, "step_check")
-    folder = options.sweep or step_check.sweep_folder(bench.folder)
+def sweep_of(options, folder):
+    """large_signal's run folder: --sweep, which must exist, or the one beside folder."""
+    if options.sweep is None:
+        return step_check.sweep_folder(folder)
+    if not os.path.isdir(options.sweep):
+        raise inputs.Refused(f"--sweep {options.sweep} is not a folder; give large_signal's "
+                             "run folder at the same corner")
+    if os.path.realpath(options.sweep) == os.path.realpath(folder):
+        raise inputs.Refused(f"--sweep {options.sweep} is the run folder itself; step_check "
+                             "needs a folder of its own beside large_signal's")
+    return options.sweep
+
+
+def step_check_command(options, stops):
+    folder, header, netlist, corner = prepare(options, "step_check")
+    sweep = sweep_of(options, folder)
+    bench = benches.Bench(folder, header, netlist, corner)
+    stops.bench = bench
+    clear(bench.folder, "step_check")
     start = time.monotonic()
-    result = step_check.wait_for(folder)
+    result = step_check.wait_for(sweep)
     waited = time.monotonic() - start
     points, (level, pae) = step_check.check(bench, result, options.periods, options.steps)
     wall = time.monotonic() - start - waited
 
     rows = step_table(result, points)
-    with open(os.path.join(bench.folder, "steps.csv"), "w", newline="") as handle:
-        csv.writer(handle).writerows(rows)
     summary = (f"step_check {bench.corner}: {bench.runs} runs at T/{options.steps}, "
                f"{wall:.0f} s, {bench.seconds:.0f} s of ngspice, after {waited:.0f} s "
                "waiting for large_signal")
-    with open(os.path.join(bench.folder, "time.txt"), "w") as handle:
-        handle.write(summary + "\n")
-    print(f"# {summary}; T/{result['steps']} figures from {folder}")
+    print(f"# {summary}; T/{result['steps']} figures from {sweep}")
     print("\n".join("# " + " ".join(row) for row in rows))
     print(f"step_shift_db = {level:.4f}")
     print(f"step_shift_pae_pts = {pae:.4f}")
+    sys.stdout.flush()
+    stops.write([(os.path.join(bench.folder, "steps.csv"), csv_writer(rows)),
+                 (os.path.join(bench.folder, "time.txt"), files.text_writer(summary + "\n"))])
 
 
 def bench_options(parser, periods):
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--header", help="models and corner (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="the cells (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--corner", help="corner name for the report (default $SIGNOFF_CORNER)")
+    parser.add_argument("--header", help="models, corner, supplies and the inductor model "
+                        "(default $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", help="hbt_stack and stack_pa (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--corner", help="corner of the specification that the header sets "
+                        "up (default $SIGNOFF_CORNER, or the one that the header sets up)")
     parser.add_argument("--periods", type=count, default=periods,
                         help="periods to the first checkpoint")
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m shale_stack.measure")
-    commands = parser.add_subparsers(dest="bench", required=True)
+def parser():
+    top = Parser(prog="python -m shale_stack.measure")
+    commands = top.add_subparsers(dest="bench", required=True, parser_class=Parser)
     ls = commands.add_parser("large_signal", help="transient power sweep at f0")
     bench_options(ls, large_signal.PERIODS)
     ls.add_argument("--steps", type=steps_of, default=large_signal.STEPS,
@@ -195,12 +353,35 @@ def main(arguments=None):
                        help="largest time step, as a fraction of the period")
     steps.add_argument("--sweep", help="large_signal's run folder at the same corner "
                        "(default: beside the run folder, as signoff lays them out)")
-    options = parser.parse_args(arguments)
+    return top
+
+
+def main(arguments=None):
     command = {"large_signal": large_signal_command, "step_check": step_check_command}
-    try:
-        command[options.bench](options)
-    except (MeasureError, kit.KitError, spice.SpiceError, files.OutputError, OSError) as error:
-        print(f"{options.bench}: {error}", file=sys.stderr)
-        return 1
+    with Stops("python -m shale_stack.measure") as stops:
+        options = parser().parse_args(arguments)
+        stops.name = options.bench
+        try:
+            files.line_by_line()
+            command[options.bench](options, stops)
+            sys.stdout.flush()
+        except BrokenPipeError:
+            # The reader has gone (as with | head), so the run ends as a tool killed by
+            # SIGPIPE would, and the exit flush goes to /dev/null.
+            os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+            return 128 + signal.SIGPIPE
+        except inputs.Refused as error:
+            say(options.bench, error)
+            return 2
+        except (MeasureError, kit.KitError, spice.SpiceError, files.OutputError) as error:
+            say(options.bench, error)
+            return 1
+        except OSError as error:
+            say(options.bench, f"{error.filename or 'a file'}: {error.strerror or error}")
+            return 1
     return 0
 
+
+def say(bench, message):
+    # a path may hold a newline, and the message must stay one line
+    print(f"{bench}: " + str(message).replace("\n", "\\n"), file=sys.stderr)

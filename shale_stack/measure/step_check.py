@@ -80,8 +80,12 @@ def running(folder):
         return False
 
 
+def writer(result):
+    return text_writer(json.dumps(result, indent=1))
+
+
 def write(folder, result):
-    write_all([(os.path.join(folder, RESULT), text_writer(json.dumps(result, indent=1)))])
+    write_all([(os.path.join(folder, RESULT), writer(result))])
 
 
 def number(value, where):
