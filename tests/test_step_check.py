@@ -106,6 +106,9 @@ def test_a_result_is_read_back_as_written(tmp_path):
     ("nan", "nan, not a number"),
     ("bool", "True, not a number"),
     ("unrun", "has no run"),
+    ("twice", "'steps' is given twice"),
+    ("deep", "nests too deep"),
+    ("long number", "number too long"),
 ])
 def test_a_missing_or_garbled_result_fails(tmp_path, garble, message):
     folder = tmp_path / "large_signal" / "tt"
@@ -114,6 +117,12 @@ def test_a_missing_or_garbled_result_fails(tmp_path, garble, message):
     result = result_of(tmp_path)
     if garble == "text":
         path.write_text('{"corner": "tt", ')
+    elif garble == "twice":
+        path.write_text(json.dumps(result)[:-1] + ', "steps": 0}')
+    elif garble == "deep":
+        path.write_text("[" * 100_000 + "]" * 100_000)
+    elif garble == "long number":
+        path.write_text(json.dumps(result)[:-1] + ', "extra": ' + "9" * 5000 + "}")
     elif garble != "missing":
         if garble == "no drives":
             del result["drives"]
@@ -128,6 +137,170 @@ def test_a_missing_or_garbled_result_fails(tmp_path, garble, message):
         path.write_text(json.dumps(result))
     with pytest.raises(MeasureError, match=message):
         step_check.read(str(path))
+
+
+NODE = "v(xdut.xcore.xq1_0.t)"
+GONE = object()
+
+
+def edited(tmp_path, changes):
+    """result_of with each change (keys..., value) made; a lone value replaces it all."""
+    result = result_of(tmp_path)
+    for *keys, value in changes:
+        if not keys:
+            result = value
+            continue
+        holder = result
+        for key in keys[:-1]:
+            holder = holder[key]
+        if value is GONE:
+            del holder[keys[-1]]
+        else:
+            holder[keys[-1]] = value
+    return result
+
+
+def written(tmp_path, result):
+    folder = tmp_path / "large_signal" / "tt"
+    folder.mkdir(parents=True)
+    path = folder / step_check.RESULT
+    path.write_text(json.dumps(result))
+    return str(path)
+
+
+def both_points(*keys_and_value):
+    return [("points", index) + keys_and_value for index in (0, 1)]
+
+
+@pytest.mark.parametrize("changes, message", [
+    # shape of the file
+    ([([],)], "holds [], not an object"),
+    ([("result",)], "holds 'result', not an object"),
+    ([(None,)], "holds None, not an object"),
+    # run
+    ([("steps", GONE)], "lacks 'steps'"),
+    ([("steps", 0)], "steps is 0, not a whole number from 1 to 3200"),
+    ([("steps", -5)], "steps is -5, not a whole number"),
+    ([("steps", 3201)], "steps is 3201, not a whole number"),
+    ([("steps", 200.5)], "steps is 200.5, not a whole number"),
+    ([("steps", True)], "steps is True, not a whole number"),
+    ([("steps", "200")], "steps is '200', not a whole number"),
+    ([("corner", 7)], "corner is 7, not a corner name"),
+    ([("corner", "")], "corner is '', not a corner name"),
+    ([("corner", "tt\nslow_hot")], "not a corner name"),
+    ([("header", "0" * 63)], "header is '000"),
+    ([("header", "A" * 64)], "header is 'AAA"),
+    ([("netlist", "g" * 64)], "netlist is 'ggg"),
+    ([("netlist", None)], "netlist is None, not a sha256 digest"),
+    # drives
+    ([("drives", GONE)], "lacks 'drives'"),
+    ([("drives", [6.0, 11.0])], "drives is [6.0, 11.0], not an object"),
+    ([("drives", {})], "drives is empty"),
+    ([("drives", "pout_sat", GONE)], "drives lacks 'pout_sat'"),
+    ([("drives", "peak_pae", -5.1)], "drives.peak_pae is -5.1 dBm, outside -5 to 23 dBm"),
+    ([("drives", "pout_sat", 23.1)], "drives.pout_sat is 23.1 dBm, outside -5 to 23 dBm"),
+    ([("drives", "pout_sat", 1e300)], "drives.pout_sat is 1e+300 dBm, outside"),
+    ([("drives", "pout_sat", float("inf"))], "drives.pout_sat is inf, not a number"),
+    ([("drives", "pout_sat", 10 ** 400)], "drives.pout_sat is 1000000"),
+    ([("drives", "peak_pae", "6.0")], "drives.peak_pae is '6.0', not a number"),
+    # shape of the points
+    ([("points", GONE)], "lacks 'points'"),
+    ([("points", {})], "points is {}, not a list"),
+    ([("points", "runs")], "points is 'runs', not a list"),
+    ([("points", [])], "points is empty"),
+    ([("points", 0, [6.0, 12.0])], "points[0] is [6.0, 12.0], not an object"),
+    ([("points", 1, "run")], "points[1] is 'run', not an object"),
+    ([("points", 0, "periods", GONE)], "points[0] lacks 'periods'"),
+    ([("points", 1, "thermal", GONE)], "points[1] lacks 'thermal'"),
+    # drives of the points
+    ([("points", 0, "pav_dbm", -5.1)], "points[0].pav_dbm is -5.1 dBm, outside -5 to 23 dBm"),
+    ([("points", 1, "pav_dbm", 23.1)], "points[1].pav_dbm is 23.1 dBm, outside"),
+    ([("points", 1, "pav_dbm", 1e300)], "points[1].pav_dbm is 1e+300 dBm, outside"),
+    ([("points", 1, "pav_dbm", 6.0)], "points[1].pav_dbm is 6.0 dBm, a drive run twice"),
+    # periods
+    ([("points", 0, "periods", 79)],
+     "points[0].periods is 79, not a whole number from 80 to 8000"),
+    ([("points", 0, "periods", 70)], "points[0].periods is 70, not a whole number"),
+    ([("points", 1, "periods", 8001)], "points[1].periods is 8001, not a whole number"),
+    ([("points", 1, "periods", 8010)], "points[1].periods is 8010, not a whole number"),
+    ([("points", 0, "periods", 205)], "points[0].periods is 205, not a whole number of 10-period"),
+    ([("points", 0, "periods", 200.5)], "points[0].periods is 200.5, not a whole number"),
+    ([("points", 0, "periods", False)], "points[0].periods is False, not a whole number"),
+    # figures
+    ([("points", 0, "pout_dbm", -50.1)], "points[0].pout_dbm is -50.1 dBm, outside -50 to 30 dBm"),
+    ([("points", 1, "pout_dbm", 30.1)], "points[1].pout_dbm is 30.1 dBm, outside"),
+    ([("points", 0, "gain_db", -40.1)], "points[0].gain_db is -40.1 dB, outside -40 to 40 dB"),
+    ([("points", 1, "gain_db", 40.1)], "points[1].gain_db is 40.1 dB, outside"),
+    ([("points", 0, "pae_pct", -1000.1)],
+     "points[0].pae_pct is -1000.1 %, outside -1000 to 100 %"),
+    ([("points", 1, "pae_pct", 100.1)], "points[1].pae_pct is 100.1 %, outside"),
+    ([("points", 0, "pae_pct", None)], "points[0].pae_pct is None, not a number"),
+    # thermal nodes
+    (both_points("thermal", {}), "points[0].thermal is empty"),
+    ([("points", 1, "thermal", {})], "points[1].thermal is empty"),
+    ([("points", 0, "thermal", [4.0])], "points[0].thermal is [4.0], not an object"),
+    ([("points", 0, "thermal", NODE, -1.01)],
+     f"points[0].thermal['{NODE}'] is -1.01 K, outside -1 to 200 K"),
+    ([("points", 1, "thermal", NODE, 200.01)],
+     f"points[1].thermal['{NODE}'] is 200.01 K, outside -1 to 200 K"),
+    ([("points", 0, "thermal", NODE, 1e30)], f"points[0].thermal['{NODE}'] is 1e+30 K"),
+    ([("points", 0, "thermal", NODE, "warm")], f"points[0].thermal['{NODE}'] is 'warm'"),
+    (both_points("thermal", {"v(vcc)": 4.0}), "points[0].thermal names 'v(vcc)'"),
+    (both_points("thermal", {"v(xdut.xcore.xq3_0.t)": 4.0}), "points[0].thermal names"),
+    (both_points("thermal", {"V(XDUT.XCORE.XQ1_0.T)": 4.0}), "points[0].thermal names"),
+    (both_points("thermal", {NODE + "\n.control": 4.0}), "points[0].thermal names"),
+    ([("points", 1, "thermal", {"v(xdut.xcore.xq2_0.t)": 4.0})],
+     "points[1].thermal holds other nodes than points[0].thermal"),
+    ([("points", 1, "thermal", "v(xdut.xcore.xq2_0.t)", 4.0)],
+     "points[1].thermal holds other nodes"),
+])
+def test_a_result_that_large_signal_cannot_write_fails(tmp_path, changes, message):
+    path = written(tmp_path, edited(tmp_path, changes))
+    with pytest.raises(MeasureError) as failure:
+        step_check.read(path)
+    said = str(failure.value)
+    assert message in said
+    assert said.startswith(path)
+    assert "\n" not in said
+
+
+@pytest.mark.parametrize("changes", [
+    [("steps", 1)],
+    [("steps", 3200)],
+    [("drives", "peak_pae", -5.0), ("points", 0, "pav_dbm", -5.0)],
+    [("drives", "pout_sat", 23.0), ("points", 1, "pav_dbm", 23.0)],
+    [("drives", "peak_pae", 6), ("points", 0, "pav_dbm", 6)],
+    [("points", 0, "periods", 80), ("points", 1, "periods", 8000)],
+    [("points", 0, "pout_dbm", -50.0), ("points", 1, "pout_dbm", 30.0)],
+    [("points", 0, "gain_db", -40.0), ("points", 1, "gain_db", 40.0)],
+    [("points", 0, "pae_pct", -1000.0), ("points", 1, "pae_pct", 100.0)],
+    [("points", 0, "thermal", NODE, -1.0), ("points", 1, "thermal", NODE, 200.0)],
+    both_points("thermal", {NODE: 4.0, "v(xdut.xcore.xq2_13.t)": 9.5}),
+    [("points", 1, "thermal", {NODE: 0})],
+    [("drives", "pout_sat", 6.0)],
+    [("corner", "slow_hot"), ("extra", "kept out")],
+])
+def test_a_result_at_its_bounds_is_read(tmp_path, changes):
+    result = edited(tmp_path, changes)
+    found = step_check.read(written(tmp_path, result))
+    assert found["steps"] == result["steps"]
+    assert found["drives"] == result["drives"]
+    assert found["points"] == {item["pav_dbm"]: {name: item[name] for name in
+                                                 ("pout_dbm", "gain_db", "pae_pct", "thermal")}
+                               for item in result["points"]}
+
+
+def test_a_drive_out_of_range_ends_step_check_before_any_run(tmp_path, monkeypatch, capsys):
+    sweep = folder_with_result(tmp_path, drives={"peak_pae": 6.0, "pout_sat": 1e300})
+    runs = []
+    monkeypatch.setattr(step_check.large_signal, "measure",
+                        lambda *arguments, **options: runs.append(arguments))
+    status = command.main(["step_check", "--out", str(tmp_path / "run"), "--sweep", sweep,
+                           "--header", str(tmp_path / "header.spice"),
+                           "--netlist", str(tmp_path / "cells.spice"), "--corner", "tt"])
+    assert status == 1
+    assert "drives.pout_sat is 1e+300 dBm, outside -5 to 23 dBm" in capsys.readouterr().err
+    assert runs == []
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -4,6 +4,7 @@ import hashlib
 import json
 import math
 import os
+import re
 import time
 
 from ..files import read_text, text_writer, write_all
@@ -84,31 +85,152 @@ def write(folder, result):
     write_all([(os.path.join(folder, RESULT), text_writer(json.dumps(result, indent=1)))])
 
 
+# WHAT A RESULT MAY HOLD
+# The bounds of the figures are loose, so that only what no run of this bench can give
+# is refused.
+DRIVES_DBM = (large_signal.LOWEST, large_signal.HIGHEST)
+POUT_DBM = (-50.0, 30.0)          # 1 W needs over 0.5 A at 1.5 V, past ICMAX in every emitter
+GAIN_DB = (-40.0, 40.0)           # two npn13G2 at 45 GHz, fmax near 450 GHz, give at most 40 dB
+# PAE cannot pass 100 %, because the power added comes from the supplies. It falls below zero
+# where less comes out than goes in, but 200 mW at the top drive against the tens of mW
+# that the stage draws under drive stays far above -1000 %.
+PAE_PCT = (-1000.0, 100.0)
+# A mean self-heating rise can dip only just below zero, and 200 K over the 75 C corner
+# is far past any junction temperature that the card describes.
+RISE_K = (-1.0, 200.0)
+FIRST_PERIODS = 8 * large_signal.GROUP            # the least that --periods takes
+LAST_PERIODS = 8 * large_signal.MOST_PERIODS      # its last checkpoint
+NODE = re.compile(r"v\(xdut\.xcore\.xq[12]_\d+\.t\)")    # as Bench.probes names them
+DIGEST = re.compile(r"[0-9a-f]{64}")
+
+
+def shown(value):
+    text = repr(value)
+    return text if len(text) <= 40 else text[:36] + " ..."
+
+
+class Repeated(ValueError):
+    pass
+
+
+def unique(pairs):
+    seen = set()
+    for key, _ in pairs:
+        if key in seen:
+            raise Repeated(f"{shown(key)} is given twice in one object")
+        seen.add(key)
+    return dict(pairs)
+
+
 def number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise MeasureError(f"{where} is {value!r}, not a number")
-    return float(value)
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        try:
+            if math.isfinite(value):
+                return float(value)
+        except OverflowError:
+            pass
+    raise MeasureError(f"{where} is {shown(value)}, not a number")
+
+
+def within(value, bounds, unit, where):
+    value = number(value, where)
+    low, high = bounds
+    if not low <= value <= high:
+        raise MeasureError(f"{where} is {value!r} {unit}, outside {low:g} to {high:g} {unit}")
+    return value
+
+
+def whole(value, low, high, where):
+    if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+        raise MeasureError(f"{where} is {shown(value)}, not a whole number from {low} to {high}")
+    return value
+
+
+def shaped(value, kind, where):
+    if not isinstance(value, kind):
+        name = "a list" if kind is list else "an object"
+        raise MeasureError(f"{where} is {shown(value)}, not {name}")
+    if not value:
+        raise MeasureError(f"{where} is empty")
+    return value
+
+
+def entry(mapping, key, where):
+    if key not in mapping:
+        raise MeasureError(f"{where} lacks {key!r}")
+    return mapping[key]
+
+
+def run_of(item, where):
+    drive = within(entry(item, "pav_dbm", where), DRIVES_DBM, "dBm", f"{where}.pav_dbm")
+    periods = entry(item, "periods", where)
+    whole(periods, FIRST_PERIODS, LAST_PERIODS, f"{where}.periods")
+    if periods % large_signal.GROUP:
+        raise MeasureError(f"{where}.periods is {periods}, not a whole number of "
+                           f"{large_signal.GROUP}-period groups")
+    figures = {name: within(entry(item, name, where), bounds, unit, f"{where}.{name}")
+               for name, bounds, unit in (("pout_dbm", POUT_DBM, "dBm"),
+                                          ("gain_db", GAIN_DB, "dB"),
+                                          ("pae_pct", PAE_PCT, "%"))}
+    thermal = shaped(entry(item, "thermal", where), dict, f"{where}.thermal")
+    for node in thermal:
+        if not NODE.fullmatch(node):
+            raise MeasureError(f"{where}.thermal names {shown(node)}, not a device's thermal "
+                               "node v(xdut.xcore.xqN_M.t)")
+    figures["thermal"] = {node: within(rise, RISE_K, "K", f"{where}.thermal[{node!r}]")
+                          for node, rise in thermal.items()}
+    return drive, figures
 
 
 def read(path):
+    """large_signal's result file, refused as a whole where any field is not one it writes."""
     try:
-        result = json.loads(read_text(path, MeasureError))
-    except ValueError as error:
+        result = json.loads(read_text(path, MeasureError), object_pairs_hook=unique)
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path} is garbled: {error.msg} at line {error.lineno} "
+                           f"column {error.colno}") from None
+    except Repeated as error:
         raise MeasureError(f"{path} is garbled: {error}") from None
-    try:
-        drives = {role: number(result["drives"][role], f"the {role} drive") for role in ROLES}
-        points = {}
-        for item in result["points"]:
-            drive = number(item["pav_dbm"], "a drive")
-            points[drive] = {name: number(item[name], f"{name} at {drive:+.1f} dBm")
-                             for name in ("pout_dbm", "gain_db", "pae_pct")}
-            points[drive]["thermal"] = {
-                str(node): number(rise, f"the rise of {node} at {drive:+.1f} dBm")
-                for node, rise in item["thermal"].items()}
-        facts = {name: str(result[name]) for name in ("corner", "header", "netlist")}
-        steps = int(number(result["steps"], "the step"))
-    except (KeyError, TypeError, AttributeError) as error:
-        raise MeasureError(f"{path} lacks {error}") from None
+    except ValueError:
+        raise MeasureError(f"{path} is garbled: it holds a number too long to read") from None
+    except RecursionError:
+        raise MeasureError(f"{path} is garbled: it nests too deep to read") from None
+    if not isinstance(result, dict):
+        raise MeasureError(f"{path} holds {shown(result)}, not an object")
+
+    # run
+    steps = whole(entry(result, "steps", path), 1, large_signal.MOST_STEPS, f"{path}: steps")
+    corner = entry(result, "corner", path)
+    if not isinstance(corner, str) or not corner or not corner.isprintable():
+        raise MeasureError(f"{path}: corner is {shown(corner)}, not a corner name")
+    facts = {"corner": corner}
+    for name in ("header", "netlist"):
+        value = entry(result, name, path)
+        if not isinstance(value, str) or not DIGEST.fullmatch(value):
+            raise MeasureError(f"{path}: {name} is {shown(value)}, not a sha256 digest "
+                               "(64 lower-case hex digits)")
+        facts[name] = value
+
+    # drives
+    named = shaped(entry(result, "drives", path), dict, f"{path}: drives")
+    drives = {role: within(entry(named, role, f"{path}: drives"), DRIVES_DBM, "dBm",
+                           f"{path}: drives.{role}") for role in ROLES}
+
+    # points
+    points = {}
+    nodes = None
+    for index, item in enumerate(shaped(entry(result, "points", path), list,
+                                        f"{path}: points")):
+        where = f"{path}: points[{index}]"
+        shaped(item, dict, where)
+        drive, figures = run_of(item, where)
+        if drive in points:
+            raise MeasureError(f"{where}.pav_dbm is {drive!r} dBm, a drive run twice")
+        if nodes is None:
+            nodes = set(figures["thermal"])
+        elif set(figures["thermal"]) != nodes:
+            raise MeasureError(f"{where}.thermal holds other nodes than points[0].thermal")
+        points[drive] = figures
     for role, drive in drives.items():
         if drive not in points:
             raise MeasureError(f"{path}: the {role} drive {drive:+.1f} dBm has no run")
