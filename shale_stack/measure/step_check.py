@@ -94,7 +94,7 @@ def write(folder, result):
 # is refused.
 DRIVES_DBM = (large_signal.LOWEST, large_signal.HIGHEST)
 POUT_DBM = (-50.0, 30.0)          # 1 W needs over 0.5 A at 1.5 V, past ICMAX in every emitter
-GAIN_DB = (-40.0, 40.0)           # two npn13G2 at 45 GHz, fmax near 450 GHz, give at most 40 dB
+GAIN_DB = (-40.0, 40.0)
 # PAE cannot pass 100 %, because the power added comes from the supplies. It falls below zero
 # where less comes out than goes in, but 200 mW at the top drive against the tens of mW
 # that the stage draws under drive stays far above -1000 %.
