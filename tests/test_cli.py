@@ -141,16 +141,21 @@ def test_a_stop_during_the_writes_of_size_and_sweep_ends_the_run_after_them(
     assert (tmp_path / written).read_text().startswith(f"# made by shale-stack {arguments[0]}")
 
 
+@pytest.mark.parametrize("unbuffered", [None, "1"])
 @pytest.mark.parametrize("arguments", [["size"], ["sweep", "--rload", "10:12:1"]])
-def test_a_reader_that_goes_away_ends_the_run_quietly(tmp_path, arguments):
+def test_a_reader_that_goes_away_ends_the_run_quietly(tmp_path, arguments, unbuffered):
     # The pipe's read end is closed before the command prints, as `| head -0` would.
+    # Python holds stdout back in a buffer unless PYTHONUNBUFFERED is set, so both are run.
     read, write = os.pipe()
     os.close(read)
     out = tmp_path / "out"
     place = ["--out", str(out / "p.toml")] if arguments[0] == "size" else ["--out", str(out)]
+    env = {key: value for key, value in os.environ.items() if key != "PYTHONUNBUFFERED"}
+    if unbuffered:
+        env["PYTHONUNBUFFERED"] = unbuffered
     result = subprocess.run([sys.executable, "-m", "shale_stack", *arguments, *place],
                             cwd=ROOT, stdout=write, stderr=subprocess.PIPE, text=True,
-                            env=dict(os.environ, PYTHONPATH=ROOT))
+                            env=dict(env, PYTHONPATH=ROOT))
     os.close(write)
     assert result.returncode == 128 + signal.SIGPIPE
     assert result.stderr == ""
