@@ -6,7 +6,7 @@ import sys
 import pytest
 
 import shale_stack
-from conftest import ROOT, run_cli
+from conftest import CASES, ROOT, run_cli
 
 
 def test_help_says_what_the_tool_does_and_lists_its_commands():
@@ -39,6 +39,30 @@ def test_bad_top_level_arguments_exit_2_with_one_line(arguments):
     assert result.returncode == 2
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_a_garbled_design_exits_2_with_one_line_and_writes_nothing(tmp_path):
+    design = os.path.join(CASES, "design_garbled_toml.toml")
+    out = tmp_path / "build"
+    out.mkdir()
+    result = run_cli("emit", "--design", design, "--out", str(out))
+    assert result.returncode == 2
+    assert result.stdout == ""
+    # the parser's own words follow, and they differ between Python releases
+    [line] = result.stderr.splitlines()
+    assert line.startswith(f"shale-stack emit: {design}: not valid TOML (")
+    assert os.listdir(tmp_path) == ["build"]
+    assert os.listdir(out) == []
+
+
+def test_a_dangling_link_as_the_sweep_folder_is_refused_before_the_sweep(tmp_path):
+    link = tmp_path / "sweep"
+    link.symlink_to(tmp_path / "nowhere")
+    result = run_cli("sweep", "--rload", "10:12:1", "--out", str(link))
+    assert result.returncode == 2
+    assert result.stderr == f"shale-stack sweep: --out {link} is not a folder\n"
+    assert result.stdout == ""
+    assert os.listdir(tmp_path) == ["sweep"]
 
 
 INTERRUPTED_IMPORT = """

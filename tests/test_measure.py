@@ -1,6 +1,8 @@
+import argparse
 from dataclasses import replace
 import math
 import os
+import re
 import shutil
 
 import numpy as np
@@ -188,6 +190,16 @@ def test_an_average_over_another_window_voids_the_run():
         measured(log=log_of(first=80 - 2 * ls.WINDOW_SLACK))
 
 
+@pytest.mark.parametrize("periods, first, span", [(100, 70, "from 70.000 to 100.000"),
+                                                  (90, 80, "from 80.000 to 90.000")])
+def test_the_void_message_gives_the_averaged_window_in_periods(periods, first, span):
+    # vb1 comes first of the sources in order of name
+    with pytest.raises(Void) as voided:
+        measured(log=log_of(periods, first=first))
+    assert str(voided.value) == \
+        f"ngspice averaged vb1 {span} periods, not over the window 80..100"
+
+
 def test_an_average_that_ends_a_step_late_is_the_same_window():
     log = log_of().replace(f"to=  {100 / F0:e}", f"to=  {(100 + 0.005) / F0:e}")
     assert "100.005" not in log and log != log_of()
@@ -260,6 +272,17 @@ def test_the_fit_of_a_long_run_holds_no_overflow():
     assert abs(step) == pytest.approx(0.2 * math.exp(-995 / 150), rel=0.2)
 
 
+@pytest.mark.parametrize("periods, fits", [(80, True), (70, False)])
+def test_the_fit_takes_the_fewest_periods_that_the_command_takes(periods, fits):
+    # groups of ten over the second half, so 80 periods give four and 70 give three
+    if fits:
+        assert command.count(str(periods)) == periods
+        assert measured(periods).pout_to_come_db == pytest.approx(0.0, abs=1e-3)
+    else:
+        with pytest.raises(MeasureError, match="3 groups are too few"):
+            measured(periods)
+
+
 def test_a_steady_drift_reads_as_unsettled():
     level = lambda periods: 0.55 + 2e-5 * periods
     with pytest.raises(Unsettled):
@@ -267,7 +290,9 @@ def test_a_steady_drift_reads_as_unsettled():
 
 
 # THE SWEEP
-TRACE = measured().trace
+@pytest.fixture(scope="module")
+def trace():
+    return measured().trace
 
 
 def point_at(drive, pae, pin_dbm=None, pout_dbm=30.0, **fields):
@@ -278,7 +303,7 @@ def point_at(drive, pae, pin_dbm=None, pout_dbm=30.0, **fields):
                     pdc_ngspice=(pout - pin) / pae, vcb_q1=1.0, vcb_q2=1.0, vce_q1=1.0,
                     vce_q2=1.0, vbc_forward=0.5, pout_to_come_db=0.0, mid_to_come_v=0.0,
                     p_vcc=(pout - pin) / pae, vcc=1.5, choke_drop=0.01, ic_avg_emitter=1e-3,
-                    ic_peak_emitter=2e-3, zvs=0.5, sub_harmonic=1e-6, trace=TRACE)
+                    ic_peak_emitter=2e-3, zvs=0.5, sub_harmonic=1e-6)
     return replace(base, **fields)
 
 
@@ -338,9 +363,10 @@ def test_sat_slope_between_the_two_highest_drives():
 
 
 @pytest.mark.parametrize("peak", [1.0, 9.0])
-def test_a_peak_at_either_end_is_a_figure_not_a_failure(peak, monkeypatch, tmp_path, capsys):
-    points = [point_at(drive, 0.3 if drive == peak else 0.2, pout_dbm=10 + drive / 10)
-              for drive in (1.0, 5.0, 9.0)]
+def test_a_peak_at_either_end_is_a_figure_not_a_failure(peak, trace, monkeypatch, tmp_path,
+                                                       capsys):
+    points = [point_at(drive, 0.3 if drive == peak else 0.2, pout_dbm=10 + drive / 10,
+                       trace=trace) for drive in (1.0, 5.0, 9.0)]
     monkeypatch.setattr(ls, "sweep", lambda *arguments, **options: points)
     monkeypatch.setattr(kit, "bvcbo", lambda: 3.8)
     (tmp_path / "header.spice").write_text("* header\n")
@@ -353,6 +379,24 @@ def test_a_peak_at_either_end_is_a_figure_not_a_failure(peak, monkeypatch, tmp_p
     assert "peak_at_end = 1" in printed
     assert f"pav_at_peak_pae_dbm = {peak:.4f}" in printed
     assert (tmp_path / "run" / "waves_unnamed.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_every_legend_of_the_picture_lies_inside_it(trace):
+    import matplotlib.pyplot as plt
+
+    figure = picture.draw(point_at(5.0, 0.27, pin_dbm=2.0, pout_dbm=12.0, trace=trace), "tt",
+                          200)
+    try:
+        figure.canvas.draw()
+        renderer = figure.canvas.get_renderer()
+        legends = [axes.get_legend() for axes in figure.axes]
+        assert len(legends) == 2 and None not in legends
+        for legend in legends:
+            box = legend.get_window_extent(renderer)
+            assert figure.bbox.x0 <= box.x0 and box.x1 <= figure.bbox.x1
+            assert figure.bbox.y0 <= box.y0 and box.y1 <= figure.bbox.y1
+    finally:
+        plt.close(figure)
 
 
 def test_a_sweep_of_one_drive_or_two_of_the_same_fails():
@@ -598,6 +642,19 @@ def test_pout_and_own_figures_of_one_run_agree_with_a_hand_reading(built, tmp_pa
     assert item.choke_drop == pytest.approx(drop, rel=0.005)
     assert item.choke_drop == pytest.approx(choke, rel=0.02)
     assert item.pout / item.p_vcc == pytest.approx(drain, rel=0.005)
+
+
+# THE RUN DECK
+# two steps of T/200 and of T/1600, in periods
+@pytest.mark.parametrize("periods, steps, past", [(200, 200, 0.01), (100, 1600, 0.00125)])
+def test_each_checkpoint_stops_two_steps_past_its_window(periods, steps, past):
+    lines = ls.point_lines(5.0, periods, steps, BASES)
+    # each time in periods of f0
+    found = {(name, int(stage)): float(value) * F0 for line in lines
+             for name, stage, value in re.findall(r"(t_[a-z]+)(\d)=(\S+)", line)}
+    for stage in range(1, ls.STAGES + 1):
+        assert found["t_last", stage] == pytest.approx(periods * 2 ** (stage - 1))
+        assert found["t_stop", stage] - found["t_last", stage] == pytest.approx(past)
 
 
 # STAGED RUNS

@@ -244,6 +244,31 @@ def test_a_result_of_other_runs_fails(tmp_path, change, message):
         step_check.check(run, step_check.read(os.path.join(folder, step_check.RESULT)))
 
 
+def test_fine_runs_of_the_same_figures_shift_nothing(tmp_path, monkeypatch):
+    folder = folder_with_result(tmp_path)
+    result = step_check.read(os.path.join(folder, step_check.RESULT))
+    run = bench.Bench(str(tmp_path / "run"), str(tmp_path / "header.spice"),
+                      str(tmp_path / "cells.spice"), "tt")
+    calls = []
+
+    # each drive again, with the T/200 figures that the result holds for it
+    def measure(used, drives, periods, steps, starts):
+        calls.append((used, drives, periods, steps, starts))
+        stored = result["points"]
+        return [point_at(drive, stored[drive]["pae_pct"] / 100,
+                         pout_dbm=stored[drive]["pout_dbm"],
+                         pin_dbm=stored[drive]["pout_dbm"] - stored[drive]["gain_db"])
+                for drive in drives]
+
+    monkeypatch.setattr(step_check.large_signal, "measure", measure)
+    points, (level, pae) = step_check.check(run, result)
+    assert calls == [(run, [6.0, 11.0], step_check.PERIODS, step_check.STEPS,
+                      {drive: {"v(xdut.xcore.xq1_0.t)": 4.0} for drive in (6.0, 11.0)})]
+    assert [item.pav_dbm for item in points] == [6.0, 11.0]
+    assert level == pytest.approx(0.0, abs=1e-9)
+    assert pae == pytest.approx(0.0, abs=1e-9)
+
+
 def test_step_check_alone_fails_with_its_reason(tmp_path, monkeypatch, capsys):
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
