@@ -86,7 +86,7 @@ A run is void, and the command ends with status 1, only where its figures would 
 | drive of peak PAE (dBm) | +6.0 | +5.0 | +7.5 | |
 | drive levels run | 8 | 8 | 8 | |
 
-The table comes from `signoff run signoff/stack_pa.toml` in `.ci/run` on a new clone of commit 6bb2126 with its cores held to two (`taskset -c 0,1`). The large-signal rows and `sat_slope` are the figures of the earlier CI runs of f0c4e6b to 1bbd481. The spec check took 468 s, of which `large_signal` alone took 164 s on two cores before `step_check` was added (on f0c4e6b). Pout and the VCE ratio miss at slow_hot and tt, so both rows are pending as ROW/schematic items too. Every figure here is at T/200. The core rests with the base-collector junction of Q1 forward and reaches 0.84 to 0.88 V forward under drive, where the kit's npn13G2 card gives figures that fall as the step is made finer. `step_check` finds Pout 1.2 to 1.9 dB lower, gain 2.4 to 4.0 dB lower and PAE 2.5 to 14.8 points lower at T/1600 (the note *Step check*), so none of these figures is trustworthy on this core.
+The table comes from `signoff run signoff/stack_pa.toml` in `.ci/run` on a new clone of commit 6bb2126 with its cores held to two (`taskset -c 0,1`). The large-signal rows and `sat_slope` are the figures of the earlier CI runs of f0c4e6b to 1bbd481. The spec check took 468 s, of which `large_signal` alone took 164 s on two cores before `step_check` was added (on f0c4e6b). Pout and the VCE ratio miss at slow_hot and tt, so both rows are pending as ROW/schematic items too. Every figure here is at T/200. The core rests with the base-collector junction of Q1 forward and reaches 0.84 to 0.88 V forward under drive, where the kit's npn13G2 card gives figures that fall as the step is made finer. In the two-core CI run of 6bb2126 `step_check` finds Pout 1.2 to 1.9 dB lower, gain 2.3 to 4.0 dB lower and PAE 2.5 to 14.8 points lower at T/1600 (the note *Step check*), so none of these figures is trustworthy on this core. The T/1600 figures are a check of the step error and not converged figures either.
 
 The largest sub-harmonic and the most loaded emitter are both at the lowest drive, -5 dBm, where the stage still draws its quiescent current. The ZVS figure shows that the stage is far from Class-E: Q2 turns on with RFOUT at half to two thirds of its peak.
 
@@ -114,7 +114,7 @@ The per-drive tables are in each corner's `sweep.csv` in signoff's run folder (`
 
 ## Against the prediction
 
-`size` predicts the committed design at tt only. At tt the bench gives 1.9 dB less Pout and 5.8 points less PAE than predicted, and 1.4 dB more gain than the 8.7 dB that `size` takes from the size study.
+`size` predicts the committed design at tt only (`make size` at commit f697e11, the note *Sizing the stack*). At tt the bench gives 1.9 dB less Pout and 5.8 points less PAE than predicted, and 1.4 dB more gain than the 8.7 dB that `size` takes from the size study. The bench figures are the T/200 ones of the two-core CI run of 6bb2126 above, and they cannot be trusted. The landed core runs in deep saturation, where the kit's npn13G2 card gives figures that fall as the time step is made finer, and in the same run `step_check` moved the gain at tt by up to 3.145 dB and PAE by up to 13.02 points at T/1600.
 
 | row | `size` at tt | bench at tt |
 | --- | --- | --- |
@@ -125,4 +125,4 @@ The per-drive tables are in each corner's `sweep.csv` in signoff's run folder (`
 | vcb_q2 | 0.807 of BVCBO | 0.270 |
 | vce_ratio | 1.000 in the off-state split, 1.256 with MID at its rest level | 1.552 |
 
-The predicted peak VCB assumes a Class-E swing of 3.56 VCC at RFOUT, which the stage does not reach, because it runs as an overdriven class-AB stage. The size study's probe gave 12.14 dBm at +7 dBm and T/200, the same as this bench at +7 dBm at tt.
+The predicted peak VCB assumes a Class-E swing of 3.56 VCC at RFOUT, which the stage does not reach, because it runs as an overdriven class-AB stage. The size study's probe (`./run.sh all` on the design file of commit 8453f74) gave 12.14 dBm at +7 dBm and T/200, the same as this bench at +7 dBm at tt.

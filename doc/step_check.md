@@ -1,6 +1,8 @@
 # Step check
 
-The kit's npn13G2 card gives large-signal figures that fall as the time step is made finer once a base-collector junction is deep in forward bias. The card alone shows it (`studies/kit_card`): one Nx = 10 device driven down to VCE = 0.1 V lost 2.5 % of its mean collector current at T/800 and 13.8 % at T/3200 at typ, against 0.1 % and 1.4 % when driven down to 0.3 V. A figure of `large_signal`, which runs at T/200, therefore counts only where a finer step leaves it where it was.
+The kit's npn13G2 card gives large-signal figures that fall as the time step is made finer once a base-collector junction is deep in forward bias. The card alone shows it in the run of the study files of c55e76a (the note *The kit's npn13G2 card on its own*). One Nx = 10 device driven down to VCE = 0.1 V lost 2.5 % of its mean collector current at T/800 and 13.8 % at T/3200 at typ. Driven down to 0.3 V it gained 0.1 % at T/800 and lost 1.4 % at T/3200. A figure of `large_signal`, which runs at T/200, therefore counts only where a finer step leaves it where it was.
+
+In every case of that study the current moves more from T/800 to T/3200 than from T/200 to T/800, so the figures at T/1600 are a check of the step error and not converged figures. A large shift shows that the T/200 figure cannot be trusted, and says nothing of how close the T/1600 figure is.
 
 The `step_check` bench reruns, at every corner, the two drives that `large_signal` found there, the drive of peak PAE and the drive of the largest Pout, with a largest time step of T/1600. It prints how far they moved:
 
