@@ -3,7 +3,7 @@ PYTHON ?= $(VENV)/bin/python
 DESIGN ?= design/stack_pa.toml
 VIEWS ?= spice,gds,lef
 
-.PHONY: block install emit lef switch size sweep test pytest signoff pending clean
+.PHONY: block install emit lef switch size sweep sim test pytest signoff pending clean
 
 block: install emit
 
@@ -39,6 +39,14 @@ size:
 # Renew the committed sweep plot and its data.
 sweep:
 	$(PYTHON) -m shale_stack sweep --rload 5:40:0.5 --out doc
+
+# One or more benches at one corner on the schematic, with the environment's python
+# first on PATH as make test has it. step_check needs large_signal in the same run.
+BENCH ?= large_signal
+CORNER ?= tt
+sim:
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff sim signoff/stack_pa.toml $(BENCH) \
+		--corner $(CORNER) --schematic
 
 # signoff's verdict is the last line.
 test: pending pytest signoff

@@ -365,6 +365,30 @@ def test_a_stop_while_bvcbo_is_read_is_one_line(files, tmp_path):
     assert not (tmp_path / "run").exists()
 
 
+INTERRUPTED_IMPORT = """
+import os, runpy, signal, sys
+
+class Interrupt:
+    def find_spec(self, name, path=None, target=None):
+        if name == "shale_stack.measure.command":
+            os.kill(os.getpid(), signal.SIGINT)
+        return None
+
+signal.signal(signal.SIGINT, signal.default_int_handler)
+sys.meta_path.insert(0, Interrupt())
+sys.argv = ["shale_stack.measure", "large_signal"]
+runpy.run_module("shale_stack.measure", run_name="__main__")
+"""
+
+
+def test_a_stop_while_the_bench_loads_is_one_line():
+    result = subprocess.run([sys.executable, "-c", INTERRUPTED_IMPORT], cwd=ROOT,
+                            capture_output=True, text=True, env=dict(PLAIN, PYTHONPATH=ROOT))
+    assert result.returncode == 128 + signal.SIGINT
+    assert result.stderr == "python -m shale_stack.measure: stopped by SIGINT; nothing was run\n"
+    assert result.stdout == ""
+
+
 # The test modules give the sweep and the shifts, so no ngspice runs.
 GONE_READER = """
 import sys

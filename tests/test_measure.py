@@ -750,6 +750,9 @@ def test_a_stop_ends_the_ngspice_runs_too(tmp_path):
     assert "stopped by signal 15" in run.stderr.read()
     time.sleep(0.5)
     assert not subprocess.run(["pgrep", "-f", "sleep 61.4321"], capture_output=True).stdout
+    # a stopped run leaves no output, and no half of one
+    assert sorted(name for name in os.listdir(tmp_path / "run") if not name.startswith("pav")) \
+        == [".slots", "running.lock"]
 
 
 # COMMAND LINE

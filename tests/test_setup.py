@@ -41,3 +41,15 @@ def test_no_pending_view_row_names_a_view_that_emit_writes():
         named = set(re.findall(r"\b(stack_pa|hbt_stack|bias_ref)\b", reason))
         unbuilt = {cell for cell in named if view not in emit.CELLS.get(cell, ())}
         assert unbuilt, f"{view}: {reason.strip()}"
+
+
+def test_make_sim_runs_signoff_with_the_environment_first_on_path():
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    result = subprocess.run(["make", "-n", "--no-print-directory", "sim",
+                             "BENCH=large_signal step_check", "CORNER=slow_hot"], cwd=ROOT,
+                            capture_output=True, text=True, env=env)
+    assert result.returncode == 0, result.stderr
+    command = " ".join(result.stdout.replace("\\\n", " ").split())
+    assert re.fullmatch(r'PATH="\S+/\.venv/bin:\$PATH" signoff sim signoff/stack_pa\.toml '
+                        r"large_signal step_check --corner slow_hot --schematic", command), command

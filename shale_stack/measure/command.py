@@ -97,11 +97,13 @@ def shorten(text, length=24):
     return text if len(text) <= length else text[:length] + "..."
 
 
+def sweep_rows(points):
+    return [[name for name, _, _ in COLUMNS]] + [
+        [form.format(value(item)) for _, form, value in COLUMNS] for item in points]
+
+
 def table(points):
-    lines = ["# " + " ".join(name for name, _, _ in COLUMNS)]
-    for item in points:
-        lines.append("# " + " ".join(form.format(value(item)) for _, form, value in COLUMNS))
-    return lines
+    return ["# " + " ".join(row) for row in sweep_rows(points)]
 
 
 def csv_writer(rows):
@@ -109,11 +111,6 @@ def csv_writer(rows):
         with open(path, "w", newline="") as handle:
             csv.writer(handle).writerows(rows)
     return save
-
-
-def sweep_rows(points):
-    return [[name for name, _, _ in COLUMNS]] + [
-        [form.format(value(item)) for _, form, value in COLUMNS] for item in points]
 
 
 # STOPS

@@ -78,24 +78,41 @@ Both commands give one line on stderr and exit status 2, and write nothing, for 
 
 `emit` also writes `build/spice/stack_pa.spice`, the schematic of the block, which holds `hbt_stack` and the half-harmonic trap capacitor (`doc/stack_pa.md`). signoff simulates it in the benches that `signoff/stack_pa.toml` lists. The bench inductors are the project's own lumped model, `models/inductor_q15.lib` (Q = 15 at 45 GHz with its DC resistance inside), which signoff includes in every run.
 
+The benches need the project's environment, because they import numpy and matplotlib. signoff starts them as `python3 -m shale_stack.measure ...`, which must find the environment's python first on PATH, as `make test` and `make sim` arrange:
+
 ```
-python3 -m shale_stack.measure large_signal        # as signoff runs it, from its variables
+make sim BENCH=large_signal CORNER=tt                    # one bench at one corner
+make sim BENCH="large_signal step_check" CORNER=slow_hot # step_check needs large_signal
+```
+
+`make sim` runs `signoff sim signoff/stack_pa.toml BENCH --corner CORNER --schematic`, which prints what the benches print and writes each run into `build/signoff/stack_pa.sim.BENCHES/spec/BENCH/CORNER/` (`stack_pa.sim.large_signal+step_check` for the second line). signoff exits 1 while a row misses, as pout_sat and vce_ratio of the committed design do on the schematic, and make then reports an error. A bench command that is started from another shell must run inside the environment (`source .venv/bin/activate`). A python that lacks a package that the command needs stops it before any simulation, with one line that says so.
+
+The commands can also run on their own, from the project's root:
+
+```
 python3 -m shale_stack.measure large_signal --out DIR --header FILE --netlist FILE \
-    --corner tt --drives 5,7 --periods 1000 --keep
-python3 -m shale_stack.measure step_check         # as signoff runs it
+    --drives 5,7 --periods 1000 --keep
 python3 -m shale_stack.measure step_check --out DIR --sweep LARGE_SIGNAL_DIR \
-    --header FILE --netlist FILE --corner tt
+    --header FILE --netlist FILE
 ```
 
-`large_signal` runs `benches/large_signal.cir` once for each input power, side by side, with one thread and one folder each, and prints its figures as `name = number`. It finds each corner's peak PAE in two passes and judges every run for settling and for its DC power, as `doc/large_signal.md` says. Under signoff it takes the run folder, the corner's models and the cells from signoff's variables. Given `--out`, `--header` and `--netlist` it runs on its own, and `--drives` replaces the sweep with the listed powers. The runs of all corners share the cores through one lock file a core. A run that fails, does not settle by 1600 periods or disagrees on its DC power ends the command with status 1. It also writes `waves_CORNER.png`, the waveforms of its run of peak PAE, into its run folder.
+| option | what it must be |
+| --- | --- |
+| `--out` | the run folder, made if it does not exist. Runs started on their own share the cores only with runs in the same `--out`. |
+| `--header` | the corner's `.lib` lines of cornerHBT.lib, cornerCAP.lib and cornerRES.lib, one `.temp`, `.param vdd` and `.param vdd_lv`, and an `.include` of `models/inductor_q15.lib`. The `header.spice` of any signoff run folder holds all of them. |
+| `--netlist` | both cells, `hbt_stack` and `stack_pa`, such as the `cells.spice` of a signoff run folder, or `build/spice/hbt_stack.spice` and `build/spice/stack_pa.spice` joined. |
+| `--corner` | a corner of the specification (tt, slow_hot or fast_cold). It labels the figures and the picture, and it must be the corner that the header sets up. Left out, it is taken from the header. |
+| `--drives` | `large_signal` only: available powers from -5 to 23 dBm, the drive plan's range, at most to 0.1 dB, none twice, in place of the two-pass sweep (`--drives=-5,3` where the first is negative). |
+| `--periods` | periods to the first checkpoint, from 80 to 1000 in whole groups of 10 (default 200, and 100 for `step_check`). A run that has not settled by 8 x `--periods` fails. |
+| `--steps` | the largest time step as a fraction of the period, from 1 to 3200 (default 200, and 1600 for `step_check`). A run may hold at most 3,200,000 time points, 8 x `--periods` x `--steps`, which is about 1 GB in ngspice. |
+| `--keep` | `large_signal` with `--drives`: keeps the waveforms of every checkpoint (`waveN.raw`), which costs about 60 MB a drive at 1000 periods. |
+| `--sweep` | `step_check` only: the run folder of a finished `large_signal` at the same corner, which must exist and must not be the run folder itself. |
 
-`step_check` reruns the drive of peak PAE and the drive of the largest Pout that `large_signal` found at its corner with a largest time step of T/1600, and prints how far Pout, gain and PAE move (`doc/step_check.md`). It waits for `large_signal` at its corner in the same signoff run, and fails when none has run there, so `signoff sim` needs both benches: `signoff sim signoff/stack_pa.toml large_signal step_check --corner tt --schematic`.
+`large_signal` runs `benches/large_signal.cir` once for each input power, side by side, with one thread and one folder each, and prints its figures as `name = number`. It finds each corner's peak PAE in two passes and judges every run for settling and for its DC power, as `doc/large_signal.md` says. Under signoff it takes the run folder, the corner's models and the cells from signoff's variables, and the runs of all corners share the cores through one lock file a core. It also writes `waves_CORNER.png`, the waveforms of its run of peak PAE.
 
-To see what a bench prints while tuning:
+`step_check` reruns the drive of peak PAE and the drive of the largest Pout that `large_signal` found at its corner with a largest time step of T/1600, and prints how far Pout, gain and PAE move (`doc/step_check.md`). Under signoff it waits for `large_signal` in the folder beside its own and fails when none has run there within 60 s.
 
-```
-signoff sim signoff/stack_pa.toml large_signal --corner tt --schematic
-```
+A bad option or input file gives one line on stderr and exit status 2 before anything is made or run. A run that fails, ends early, does not settle or disagrees on its DC power ends the command with status 1, and the other runs of the command are ended with it. ngspice's own reason is given where a run ended early. Each command prints its table and figures first and then writes its outputs (`sweep.csv`, `time.txt`, `waves_CORNER.png` and `result.json`, or `steps.csv` and `time.txt`) all together, so a failed or stopped run leaves none of them. Before it starts, it removes the outputs and run folders of an earlier run in the same folder, so no earlier file passes for its own. Stops and a reader that goes away end the command as they end `shale-stack`.
 
 ## Sign-off
 
