@@ -728,10 +728,12 @@ def test_a_stop_ends_the_ngspice_runs_too(tmp_path):
     import sys
     import time
 
-    # a stand-in for ngspice that only waits, under a name that pgrep can find
+    # A stand-in for ngspice that only waits, under a name that pgrep can find. The
+    # name holds this process's id, because test runs side by side share the machine.
+    marker = f"sleep 61.{os.getpid()}"
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\nexec sleep 61.4321\n")
+    fake.write_text(f"#!/bin/sh\nexec {marker}\n")
     fake.chmod(0o755)
     bench_files(tmp_path)
     env = dict(os.environ, PATH=f"{fake.parent}:{os.environ['PATH']}", PYTHONPATH=ROOT)
@@ -742,14 +744,14 @@ def test_a_stop_ends_the_ngspice_runs_too(tmp_path):
                             str(tmp_path / "cells.spice"), "--drives=1,2"],
                            cwd=ROOT, env=env, stderr=subprocess.PIPE, text=True)
     deadline = time.monotonic() + 30
-    while not subprocess.run(["pgrep", "-f", "sleep 61.4321"], capture_output=True).stdout:
+    while not subprocess.run(["pgrep", "-fx", marker], capture_output=True).stdout:
         assert time.monotonic() < deadline, "the runs never started"
         time.sleep(0.1)
     run.send_signal(signal.SIGTERM)
     assert run.wait(timeout=30) == 128 + signal.SIGTERM
     assert "stopped by signal 15" in run.stderr.read()
     time.sleep(0.5)
-    assert not subprocess.run(["pgrep", "-f", "sleep 61.4321"], capture_output=True).stdout
+    assert not subprocess.run(["pgrep", "-fx", marker], capture_output=True).stdout
     # a stopped run leaves no output, and no half of one
     assert sorted(name for name in os.listdir(tmp_path / "run") if not name.startswith("pav")) \
         == [".slots", "running.lock"]
