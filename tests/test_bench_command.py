@@ -177,14 +177,18 @@ def test_a_sweep_folder_that_does_not_exist_fails_at_once(files, tmp_path, capsy
     assert not (tmp_path / "run").exists()
 
 
-def test_without_matplotlib_large_signal_says_where_to_run(files, tmp_path, capsys,
-                                                           monkeypatch):
+@pytest.mark.parametrize("bench_name", ["large_signal", "step_check"])
+def test_without_matplotlib_a_bench_says_where_to_run(bench_name, files, tmp_path, capsys,
+                                                      monkeypatch):
     import importlib.util
 
     find = importlib.util.find_spec
     monkeypatch.setattr(importlib.util, "find_spec",
                         lambda name, *more: None if name == "matplotlib" else find(name, *more))
-    status, lines = refused(large_signal(*files, tmp_path / "run"), capsys)
+    start = time.monotonic()
+    status, lines = refused([bench_name, "--out", str(tmp_path / "run"), "--header", files[0],
+                             "--netlist", files[1]], capsys)
+    assert time.monotonic() - start < 5
     assert status == 2
     assert len(lines) == 1 and "matplotlib is not installed" in lines[0]
     assert "source .venv/bin/activate" in lines[0]

@@ -178,7 +178,7 @@ def clear(folder, name):
             shutil.rmtree(path)
 
 
-def prepare(options, name):
+def prepare(options):
     """Check everything that a run needs before anything is made or run.
 
     Returns the run folder, header, netlist and corner.
@@ -213,8 +213,9 @@ def prepare(options, name):
                              f"{points} time points, over the {large_signal.MOST_POINTS} "
                              "that a run may hold")
 
-    # what the run needs on this machine, so that it does not fail after the sweep
-    if name == "large_signal" and importlib.util.find_spec("matplotlib") is None:
+    # What the run needs on this machine, so that it does not fail after the sweep.
+    # step_check draws nothing, but it waits for large_signal, which does.
+    if importlib.util.find_spec("matplotlib") is None:
         raise inputs.Refused(f"matplotlib is not installed for {sys.executable}; run the "
                              "benches in the project's environment (source "
                              ".venv/bin/activate, or make sim BENCH=... CORNER=...)")
@@ -226,7 +227,7 @@ def prepare(options, name):
 
 # THE COMMANDS
 def large_signal_command(options, stops):
-    folder, header, netlist, corner = prepare(options, "large_signal")
+    folder, header, netlist, corner = prepare(options)
     bvcbo = kit.bvcbo()
     bench = benches.Bench(folder, header, netlist, corner)
     stops.bench = bench
@@ -296,7 +297,7 @@ def sweep_of(options, folder):
 
 
 def step_check_command(options, stops):
-    folder, header, netlist, corner = prepare(options, "step_check")
+    folder, header, netlist, corner = prepare(options)
     sweep = sweep_of(options, folder)
     bench = benches.Bench(folder, header, netlist, corner)
     stops.bench = bench

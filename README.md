@@ -85,7 +85,7 @@ make sim BENCH=large_signal CORNER=tt                    # one bench at one corn
 make sim BENCH="large_signal step_check" CORNER=slow_hot # step_check needs large_signal
 ```
 
-`make sim` runs `signoff sim signoff/stack_pa.toml BENCH --corner CORNER --schematic`, which prints what the benches print and writes each run into `build/signoff/stack_pa.sim.BENCHES/spec/BENCH/CORNER/` (`stack_pa.sim.large_signal+step_check` for the second line). signoff exits 1 while a row misses, as pout_sat and vce_ratio of the committed design do on the schematic, and make then reports an error. A bench command that is started from another shell must run inside the environment (`source .venv/bin/activate`). A python that lacks a package that the command needs stops it before any simulation, with one line that says so.
+`make sim` runs `signoff sim signoff/stack_pa.toml BENCH --corner CORNER --schematic`, which prints what the benches print and writes each run into `build/signoff/stack_pa.sim.BENCHES/spec/BENCH/CORNER/` (`stack_pa.sim.large_signal+step_check` for the second line). signoff exits 1 while a row misses, as pout_sat and vce_ratio of the committed design do on the schematic, and make then reports an error. A bench command that is started from another shell must run inside the environment (`source .venv/bin/activate`). A python without numpy or matplotlib stops either command before any simulation, with one line that says so (step_check draws nothing, but it waits for large_signal, which does).
 
 The commands can also run on their own, from the project's root:
 
