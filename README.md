@@ -105,7 +105,7 @@ python3 -m shale_stack.measure step_check --out DIR --sweep LARGE_SIGNAL_DIR \
 | `--drives` | `large_signal` only: available powers from -5 to 23 dBm, the drive plan's range, at most to 0.1 dB, none twice, in place of the two-pass sweep (`--drives=-5,3` where the first is negative). |
 | `--periods` | periods to the first checkpoint, from 80 to 1000 in whole groups of 10 (default 200, and 100 for `step_check`). A run that has not settled by 8 x `--periods` fails. |
 | `--steps` | the largest time step as a fraction of the period, from 1 to 3200 (default 200, and 1600 for `step_check`). A run may hold at most 3,200,000 time points, 8 x `--periods` x `--steps`, which is about 1 GB in ngspice. |
-| `--keep` | `large_signal` with `--drives`: keeps the waveforms of every checkpoint (`waveN.raw`), which costs about 60 MB a drive at 1000 periods. |
+| `--keep` | `large_signal` with `--drives`: keeps the waveforms of every checkpoint (`waveN.raw`), about 60 MB a drive at 1000 periods (62 MiB for one drive at slow_hot, +5 dBm, in a run of commit b9537ef). |
 | `--sweep` | `step_check` only: the run folder of a finished `large_signal` at the same corner, which must exist and must not be the run folder itself. |
 
 `large_signal` runs `benches/large_signal.cir` once for each input power, side by side, with one thread and one folder each, and prints its figures as `name = number`. It finds each corner's peak PAE in two passes and judges every run for settling and for its DC power, as `doc/large_signal.md` says. Under signoff it takes the run folder, the corner's models and the cells from signoff's variables, and the runs of all corners share the cores through one lock file a core. It also writes `waves_CORNER.png`, the waveforms of its run of peak PAE.
