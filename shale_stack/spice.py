@@ -25,6 +25,26 @@ ERROR_LINE = re.compile(r"^\s*(Error|Fatal)\b|\bnan\b|\binf\b", re.IGNORECASE)
 SETUP_NOTICE = "The temperature limiting function received NaN."
 
 
+# An aborted analysis, after which ngspice goes on with the control script
+ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+CONTEXT = 2                       # lines after an error line that give its reason
+
+
+def trouble(lines):
+    """'line N: ...' of ngspice's first error, with the lines that explain it, or None."""
+    for index, line in enumerate(lines):
+        text = line.strip()
+        if text == SETUP_NOTICE:
+            continue
+        if ABORTED.search(text):
+            return f"line {index + 1}: {text}"
+        if ERROR_LINE.search(text):
+            reason = [item.strip() for item in lines[index + 1:index + 1 + CONTEXT]
+                      if item.strip()]
+            return f"line {index + 1}: " + " / ".join([text] + reason)
+    return None
+
+
 def ngspice():
     path = shutil.which("ngspice")
     if path is None:
@@ -135,11 +155,11 @@ def parse_values(text, names, source="ngspice log"):
     """
     wanted = set(names)
     values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.strip() == SETUP_NOTICE:
-            continue
-        if ERROR_LINE.search(line):
-            raise SpiceError(f"{source} line {number}: {line.strip()}")
+    lines = text.splitlines()
+    found = trouble(lines)
+    if found is not None:
+        raise SpiceError(f"{source} {found}")
+    for number, line in enumerate(lines, 1):
         match = VALUE_LINE.match(line)
         if not match or match.group(1) not in wanted:
             continue

@@ -248,6 +248,17 @@ def test_an_error_line_comes_with_its_reason(tmp_path):
         "rfout vcc vdd_lv trap b1 mid b2 0 stack_pa / could not find a valid modelname")
 
 
+def test_a_deck_that_aborts_gives_ngspice_s_reason_not_a_missing_value():
+    from shale_stack import spice
+
+    log = ("doAnalyses: TRAN:  Timestep too small; time = 1e-12, timestep = 1e-25: trouble "
+           "with q1\ntran simulation(s) aborted\nron = 12.5\n")
+    with pytest.raises(spice.SpiceError) as failure:
+        spice.parse_values(log, ["ron", "coff"])
+    assert str(failure.value) == ("ngspice log line 1: doAnalyses: TRAN:  Timestep too small; "
+                                  "time = 1e-12, timestep = 1e-25: trouble with q1")
+
+
 # THE FIRST FAILURE ENDS THE OTHER RUNS
 def test_a_failed_drive_stops_the_others(files, tmp_path):
     run = bench.Bench(str(tmp_path / "run"), *files, "tt")

@@ -150,9 +150,11 @@ class Bench:
             with open(log_path, encoding="utf-8", errors="replace") as handle:
                 text = handle.read()
             lines = text.splitlines()
-            trouble = first_trouble(lines)
+            # ngspice goes on after an aborted analysis and reaches every checkpoint,
+            # so its own reason is looked for before the waveforms are judged
+            trouble = spice.trouble(lines)
             if trouble is not None:
-                raise MeasureError(f"ngspice in {folder}: {trouble}")
+                raise MeasureError(f"ngspice in {folder}: log {trouble}")
             marks = [index for index, line in enumerate(lines)
                      if line.strip().startswith("checkpoint ")]
             if len(marks) > done:
@@ -189,35 +191,6 @@ class Bench:
                 self.stop()
                 raise failed[0].exception()
             return [future.result() for future in futures]
-
-
-# NGSPICE TROUBLE
-# ngspice goes on after an aborted analysis, writes what it has and reaches every
-# checkpoint, so its own reason is looked for before the waveforms are judged.
-ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
-CONTEXT = 2                       # lines after an error line that give its reason
-
-
-def first_trouble(lines):
-    """ngspice's first error line with the lines that explain it, or None."""
-    for number, line in enumerate(lines):
-        text = line.strip()
-        if text == spice.SETUP_NOTICE:
-            continue
-        if ABORTED.search(text):
-            return f"log line {number + 1}: {text}"
-        if spice.ERROR_LINE.search(text):
-            reason = [item.strip() for item in lines[number + 1:number + 1 + CONTEXT]
-                      if item.strip()]
-            return f"log line {number + 1}: " + " / ".join([text] + reason)
-    return None
-
-
-def from_environment(folder=None, header=None, netlist=None, corner=None):
-    return Bench(folder or os.environ.get("SIGNOFF_DIR"),
-                 header or os.environ.get("SIGNOFF_HEADER"),
-                 netlist or os.environ.get("SIGNOFF_NETLIST"),
-                 corner or os.environ.get("SIGNOFF_CORNER", "unnamed"))
 
 
 def waves_of(folder, stage, keep=False):

@@ -207,7 +207,7 @@ def prepare(options):
     corner = inputs.corner_of(paths["header"], options.corner or os.environ.get("SIGNOFF_CORNER"))
     inputs.check_netlist(paths["netlist"])
 
-    points = large_signal.STAGES_SPAN * options.periods * options.steps
+    points = large_signal.checkpoints(options.periods)[-1] * options.steps
     if points > large_signal.MOST_POINTS:
         raise inputs.Refused(f"--periods {options.periods} at T/{options.steps} run to "
                              f"{points} time points, over the {large_signal.MOST_POINTS} "

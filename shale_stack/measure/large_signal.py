@@ -33,7 +33,6 @@ HIGHEST = 23.0
 FINE_STEP = 0.5
 FINE_ROUNDS = 3                   # runs of FINE_STEP after the first, to surround the peak
 STAGES = 4                        # checkpoints of a run, at PERIODS times 1, 2, 4 and 8
-STAGES_SPAN = 2 ** (STAGES - 1)
 
 
 @dataclass(frozen=True)
