@@ -10,9 +10,10 @@ import pytest
 
 from conftest import ROOT, bench_files
 from shale_stack import kit
-from shale_stack.measure import bench, command, inputs, large_signal as ls, step_check
+from shale_stack.measure import bench, command, inputs, large_signal as ls, step_check, \
+    sub_harmonic
 from shale_stack.measure.waves import MeasureError
-from test_measure import point_at
+from test_measure import point_at, seeds_of
 from test_step_check import result_of
 
 PLAIN = {key: value for key, value in os.environ.items()
@@ -281,15 +282,17 @@ def test_a_failed_drive_stops_the_others(files, tmp_path):
 
 
 # OUTPUTS, ALL OR NONE
-OLD = ("sweep.csv", "time.txt", "waves_tt.png", "waves_slow_hot.png", step_check.RESULT)
+OLD = ("sweep.csv", "time.txt", "waves_tt.png", "waves_slow_hot.png", step_check.RESULT,
+       "seeds.csv", "seed_tt.png")
 
 
 def old_outputs(folder, names):
     folder.mkdir(parents=True, exist_ok=True)
     for name in names:
         (folder / name).write_text("an earlier run\n")
-    (folder / "pav+09.0").mkdir()
-    (folder / "pav+09.0" / "ngspice.log").write_text("an earlier run\n")
+    for run in ("pav+09.0", "seed+09.0"):
+        (folder / run).mkdir()
+        (folder / run / "ngspice.log").write_text("an earlier run\n")
 
 
 def test_a_failed_rerun_leaves_no_earlier_output(files, tmp_path, capsys, monkeypatch):
@@ -323,6 +326,7 @@ def test_a_failed_write_leaves_no_output(files, tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(kit, "bvcbo", lambda: 3.8)
     points = [point_at(drive, 0.2 + drive / 100) for drive in (1.0, 5.0, 9.0)]
     monkeypatch.setattr(ls, "sweep", lambda *arguments, **options: points)
+    monkeypatch.setattr(sub_harmonic, "measure", seeds_of)
 
     def full(point, corner, steps, path):
         raise OSError(28, "No space left on device")
@@ -409,12 +413,13 @@ GONE_READER = """
 import sys
 sys.path.insert(0, "tests")
 from shale_stack import kit
-from shale_stack.measure import command, large_signal, step_check
-from test_measure import point_at
+from shale_stack.measure import command, large_signal, step_check, sub_harmonic
+from test_measure import point_at, seeds_of
 
 kit.bvcbo = lambda: 3.8
 points = [point_at(drive, 0.2 + drive / 100) for drive in (1.0, 5.0, 9.0)]
 large_signal.sweep = lambda *arguments, **options: points
+sub_harmonic.measure = seeds_of
 step_check.check = lambda *arguments, **options: (points[:2], (0.05, 0.5))
 sys.exit(command.main(sys.argv[1:]))
 """

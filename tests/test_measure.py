@@ -1,4 +1,5 @@
 import argparse
+import cmath
 from dataclasses import replace
 import math
 import os
@@ -10,7 +11,7 @@ import pytest
 
 from conftest import ROOT, bench_files
 from shale_stack import kit
-from shale_stack.measure import bench, command, large_signal as ls, picture, waves
+from shale_stack.measure import bench, command, large_signal as ls, picture, sub_harmonic, waves
 from shale_stack.measure.waves import MeasureError, Unsettled, Void
 
 F0 = ls.F0
@@ -59,6 +60,11 @@ def synthetic(periods=100, load=1.0, pin=(0.2, 4e-3, math.radians(60)), idc=30e-
     for index in range(2):
         found[f"i(@q.xdut.xcore.xq2_{index}.qnpn13g2[ic])"] = \
             5e-3 * np.maximum(0.0, np.cos(phase - on_phase - rise))
+    # each device's own junction voltage peaks at a value of its own, the largest on
+    # the second Q2 device
+    for number, name in enumerate(f"v(@q.xdut.xcore.xq{array}_{index}.qnpn13g2[vbc])"
+                                  for array in (1, 2) for index in range(2)):
+        found[name] = 0.6 + 0.05 * (number if number < 3 else 5) * np.cos(phase + number)
     for name in drop:
         del found[name]
     return found
@@ -75,7 +81,9 @@ def log_of(periods=100, idc=30e-3, ib1=0.5e-3, first=None, sources=("vcc", "vlv"
 BASES = {"q1": ["v(xdut.xcore.b1_0)", "v(xdut.xcore.b1_1)"],
          "q2": ["v(xdut.xcore.b2_0)", "v(xdut.xcore.b2_1)"],
          "ic_q1": [(f"i(@q.xdut.xcore.xq1_{index}.qnpn13g2[ic])", 10) for index in range(2)],
-         "ic_q2": [(f"i(@q.xdut.xcore.xq2_{index}.qnpn13g2[ic])", 10) for index in range(2)]}
+         "ic_q2": [(f"i(@q.xdut.xcore.xq2_{index}.qnpn13g2[ic])", 10) for index in range(2)],
+         "vbc": [f"v(@q.xdut.xcore.xq{array}_{index}.qnpn13g2[vbc])" for array in (1, 2)
+                 for index in range(2)]}
 
 
 def measured(periods=100, log=None, **options):
@@ -115,6 +123,24 @@ def test_the_largest_vcb_and_forward_vbc_are_picked_in_either_order(bases):
     assert item.vbc_forward == pytest.approx(0.15 + math.sqrt(0.26), abs=1e-3)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_largest_internal_vbc_is_picked_in_either_order(order):
+    run = synthetic()
+    names = BASES["vbc"]
+    values = [run[name] for name in names][::order]
+    run.update(zip(names, values))
+    item = ls.point(run, log_of(), 5.0, 100, BASES)
+    # the device of amplitude 0.25 about 0.6 V, wherever it sits
+    assert item.vbc_internal == pytest.approx(0.85, abs=1e-4)
+
+
+def test_without_the_internal_vbc_a_point_fails():
+    with pytest.raises(MeasureError, match="own base-collector voltage"):
+        ls.point(synthetic(), log_of(), 5.0, 100, dict(BASES, vbc=[]))
+    with pytest.raises(MeasureError, match="qnpn13g2\\[vbc\\]"):
+        ls.point(synthetic(drop=[BASES["vbc"][0]]), log_of(), 5.0, 100, BASES)
+
+
 def test_a_forward_vbc_of_q2_counts_too():
     # a Q2 base 0.4 V higher than before peaks 0.8 V over RFOUT's lowest, over Q1's 0.66
     item = measured(bases=((0.8, 0.7), (0.9, 0.4)))
@@ -151,12 +177,32 @@ def test_a_q2_current_that_never_swings_fails():
         ls.point(run, log_of(), 5.0, 100, BASES)
 
 
-@pytest.mark.parametrize("half, dbc", [(0.01, -40.0), (0.0316, -30.0), (0.1, -20.0)])
-def test_the_sub_harmonic_is_read_from_a_known_half_rate_tone(half, dbc):
-    item = measured(half=half)
-    assert item.sub_harmonic_dbc == pytest.approx(dbc, abs=0.01)
-    # the fundamental is read as before, so the tone is not mistaken for it
-    assert item.pout == pytest.approx(1.0 / 100, rel=1e-4)
+@pytest.mark.parametrize("magnitude, angle, loss", [
+    # |G|^2 = 2500 / 7500
+    (50.0, 60.0, 10 * math.log10(3)),
+    # G = 1/3
+    (100.0, 0.0, 20 * math.log10(3)),
+    (50.0, 0.0, 120.0),
+])
+def test_the_input_return_loss_by_hand(magnitude, angle, loss):
+    vin = 0.2
+    item = measured(pin=(vin, vin / magnitude, math.radians(angle)))
+    assert item.zin == pytest.approx(magnitude * complex(math.cos(math.radians(angle)),
+                                                         math.sin(math.radians(angle))))
+    assert item.return_loss_db == pytest.approx(loss, abs=1e-3)
+
+
+@pytest.mark.parametrize("zin", [20 - 35j, 80 + 10j, 50 + 60j])
+def test_the_return_loss_agrees_with_the_power_that_the_source_delivers(zin):
+    # a 50 ohm source of 0.6 V peak into zin: 1 - Pin / Pav is |G|^2 as well
+    source = 0.6
+    current = source / (50 + zin)
+    voltage = zin * current
+    item = measured(pin=(abs(voltage), abs(current), cmath.phase(voltage / current)))
+    available = source ** 2 / (8 * 50)
+    assert item.pin == pytest.approx(waves.power(voltage, current), rel=1e-6)
+    assert item.return_loss_db == pytest.approx(-10 * math.log10(1 - item.pin / available),
+                                                abs=1e-4)
 
 
 def test_the_choke_drop_and_drain_efficiency_by_hand():
@@ -301,10 +347,21 @@ def point_at(drive, pae, pin_dbm=None, pout_dbm=30.0, **fields):
     pout = 1e-3 * 10 ** (pout_dbm / 10)
     base = ls.Point(pav_dbm=drive, periods=400, pin=pin, pout=pout, pdc=(pout - pin) / pae,
                     pdc_ngspice=(pout - pin) / pae, vcb_q1=1.0, vcb_q2=1.0, vce_q1=1.0,
-                    vce_q2=1.0, vbc_forward=0.5, pout_to_come_db=0.0, mid_to_come_v=0.0,
+                    vce_q2=1.0, vbc_forward=0.5, vbc_internal=0.55, pout_to_come_db=0.0, mid_to_come_v=0.0,
                     p_vcc=(pout - pin) / pae, vcc=1.5, choke_drop=0.01, ic_avg_emitter=1e-3,
-                    ic_peak_emitter=2e-3, zvs=0.5, sub_harmonic=1e-6)
+                    ic_peak_emitter=2e-3, zvs=0.5, zin=50 + 0j)
     return replace(base, **fields)
+
+
+def seeds_of(bench, points, *arguments, **options):
+    """Seeded runs for a faked sweep, so that no ngspice runs."""
+    def window(half_dbc, floor_dbc):
+        return sub_harmonic.Window(10e-3, 10 ** (half_dbc / 10), 10 ** (floor_dbc / 10))
+
+    return [sub_harmonic.Seeded(item.pav_dbm, 100, item.pout_dbm, window(-140, -116),
+                                window(-44, -50), window(-100, -101),
+                                trace=((95.0, -140.0), (121.0, -44.0), (181.0, -100.0)))
+            for item in points]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -327,7 +384,8 @@ def test_of_equal_peaks_the_lower_drive_is_taken():
 @pytest.mark.parametrize("order", [1, -1])
 def test_saturated_power_vcb_and_ratio_take_the_right_points(order):
     points = [point_at(1.0, 0.20, pout_dbm=11.0, vcb_q1=1.2, vcb_q2=1.9),
-              point_at(3.0, 0.30, pout_dbm=12.0, vce_q1=1.0, vce_q2=1.5, vbc_forward=0.8),
+              point_at(3.0, 0.30, pout_dbm=12.0, vce_q1=1.0, vce_q2=1.5, vbc_forward=0.8,
+                       vbc_internal=0.9),
               point_at(5.0, 0.25, pout_dbm=12.5, vcb_q1=1.0, vcb_q2=2.1)][::order]
     found = ls.figures(points, 3.8)
     assert found["pout_sat_dbm"] == pytest.approx(12.5)
@@ -335,23 +393,26 @@ def test_saturated_power_vcb_and_ratio_take_the_right_points(order):
     assert found["vcb_q2_frac"] == pytest.approx(2.1 / 3.8)
     assert found["vce_ratio"] == pytest.approx(1.5)
     assert found["vbc_fwd_max_v"] == pytest.approx(0.8)
+    assert found["vbc_fwd_internal_max_v"] == pytest.approx(0.9)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_worst_own_figures_are_picked_in_either_order(order):
-    points = [point_at(1.0, 0.20, sub_harmonic=1e-5, choke_drop=0.02, ic_avg_emitter=1.2e-3,
-                       ic_peak_emitter=4e-3, zvs=0.9),
-              point_at(3.0, 0.30, pout_dbm=12.0, sub_harmonic=1e-7, choke_drop=0.01,
-                       ic_avg_emitter=1.0e-3, ic_peak_emitter=3e-3, zvs=0.4, p_vcc=40e-3),
-              point_at(5.0, 0.25, sub_harmonic=1e-6, choke_drop=0.03, ic_avg_emitter=1.1e-3,
-                       ic_peak_emitter=5e-3, zvs=0.1)][::order]
+    points = [point_at(1.0, 0.20, choke_drop=0.02, ic_avg_emitter=1.2e-3,
+                       ic_peak_emitter=4e-3, zvs=0.9, zin=30 + 0j),
+              point_at(3.0, 0.30, pout_dbm=12.0, choke_drop=0.01, ic_avg_emitter=1.0e-3,
+                       ic_peak_emitter=3e-3, zvs=0.4, p_vcc=40e-3, zin=100 + 0j),
+              point_at(5.0, 0.25, choke_drop=0.03, ic_avg_emitter=1.1e-3,
+                       ic_peak_emitter=5e-3, zvs=0.1, zin=25 + 0j)][::order]
     found = ls.figures(points, 3.8)
-    assert found["sub_harmonic_dbc"] == pytest.approx(-50.0)
     assert found["choke_drop_pct"] == pytest.approx(2.0)
     assert found["ic_avg_per_emitter_ma"] == pytest.approx(1.2)
     assert found["ic_peak_per_emitter_ma"] == pytest.approx(5.0)
-    # ZVS and drain efficiency are taken at the peak PAE, not at their best or worst
+    # ZVS, drain efficiency, the transducer gain and the return loss are taken at the
+    # peak PAE, not at their best or worst
     assert found["zvs_pct"] == pytest.approx(40.0)
+    assert found["transducer_gain_db"] == pytest.approx(9.0)
+    assert found["input_return_loss_db"] == pytest.approx(20 * math.log10(3))
     assert found["drain_eff_pct"] == pytest.approx(100 * 15.849e-3 / 40e-3, rel=1e-4)
 
 
@@ -368,6 +429,7 @@ def test_a_peak_at_either_end_is_a_figure_not_a_failure(peak, trace, monkeypatch
     points = [point_at(drive, 0.3 if drive == peak else 0.2, pout_dbm=10 + drive / 10,
                        trace=trace) for drive in (1.0, 5.0, 9.0)]
     monkeypatch.setattr(ls, "sweep", lambda *arguments, **options: points)
+    monkeypatch.setattr(sub_harmonic, "measure", seeds_of)
     monkeypatch.setattr(kit, "bvcbo", lambda: 3.8)
     header, cells = bench_files(tmp_path)
     status = command.main(["large_signal", "--out", str(tmp_path / "run"),
@@ -377,6 +439,8 @@ def test_a_peak_at_either_end_is_a_figure_not_a_failure(peak, trace, monkeypatch
     assert "peak_at_end = 1" in printed
     assert f"pav_at_peak_pae_dbm = {peak:.4f}" in printed
     assert (tmp_path / "run" / "waves_tt.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert (tmp_path / "run" / "seed_tt.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert "sub_harmonic_dbc = -100.0000" in printed
 
 
 def test_every_legend_of_the_picture_lies_inside_it(trace):
@@ -551,6 +615,7 @@ def test_the_emitted_core_gives_every_base_device_and_thermal_node(built, tmp_pa
                               for index in range(4)]
     assert len(found["thermal"]) == 8
     assert "v(xdut.xcore.xq2_3.t)" in found["thermal"]
+    assert found["vbc"][-1] == "v(@q.xdut.xcore.xq2_3.qnpn13g2[vbc])"
 
 
 @pytest.mark.parametrize("cells, message", [

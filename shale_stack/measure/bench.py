@@ -66,7 +66,9 @@ class Bench:
         """Labelled bases and device collector currents of Q1 and Q2, as ngspice vectors.
 
         {"q1": [base], "q2": [base], "ic_q1": [(current, emitters)], "ic_q2": [...],
-         "thermal": [node]}, where a thermal node's voltage is the device's rise in K.
+         "thermal": [node], "vbc": [vector]}, where a thermal node's voltage is the
+        device's rise in K and vbc is the model's own base-collector voltage, inside the
+        device's base and collector resistances.
         """
         with open(self.netlist, encoding="utf-8", errors="replace") as handle:
             text = handle.read()
@@ -93,6 +95,8 @@ class Bench:
                                      for name, emitters in devices]
             found.setdefault("thermal", []).extend(f"v(xdut.xcore.{name}.t)"
                                                    for name, _ in devices)
+            found.setdefault("vbc", []).extend(f"v(@q.xdut.xcore.{name}.qnpn13g2[vbc])"
+                                               for name, _ in devices)
         return found
 
     def run(self, deck, name, lines, judge, stages=1):

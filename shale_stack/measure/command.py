@@ -11,7 +11,7 @@ import time
 
 from .. import files, kit, spice
 from ..signals import STOPS
-from . import bench as benches, inputs, large_signal, picture, step_check
+from . import bench as benches, inputs, large_signal, picture, step_check, sub_harmonic
 from .waves import MeasureError
 
 FIGURE_FORMATS = {"peak_at_end": "{:d}", "drives": "{:d}"}
@@ -27,9 +27,11 @@ COLUMNS = [
     ("vcb_q1_v", "{:.3f}", lambda item: item.vcb_q1),
     ("vcb_q2_v", "{:.3f}", lambda item: item.vcb_q2),
     ("vbc_fwd_v", "{:.3f}", lambda item: item.vbc_forward),
+    ("vbc_fwd_internal_v", "{:.3f}", lambda item: item.vbc_internal),
     ("zvs_pct", "{:.1f}", lambda item: 100 * item.zvs),
     ("drain_eff_pct", "{:.2f}", lambda item: 100 * item.pout / item.p_vcc),
-    ("sub_harmonic_dbc", "{:.1f}", lambda item: item.sub_harmonic_dbc),
+    ("transducer_gain_db", "{:.2f}", lambda item: item.transducer_gain_db),
+    ("return_loss_db", "{:.2f}", lambda item: item.return_loss_db),
     ("choke_drop_pct", "{:.3f}", lambda item: 100 * item.choke_drop / item.vcc),
     ("ic_avg_ma", "{:.3f}", lambda item: 1e3 * item.ic_avg_emitter),
     ("ic_peak_ma", "{:.3f}", lambda item: 1e3 * item.ic_peak_emitter),
@@ -102,8 +104,25 @@ def sweep_rows(points):
         [form.format(value(item)) for _, form, value in COLUMNS] for item in points]
 
 
-def table(points):
-    return ["# " + " ".join(row) for row in sweep_rows(points)]
+def table(rows):
+    return ["# " + " ".join(row) for row in rows]
+
+
+SEED_COLUMNS = [
+    ("pav_dbm", "{:+.1f}", lambda run: run.pav_dbm),
+    ("lead", "{:d}", lambda run: run.lead),
+    ("pout_before_dbm", "{:.3f}", lambda run: run.pout_lead_dbm),
+    ("floor_before_dbc", "{:.1f}", lambda run: run.before.floor_dbc),
+    ("half_first_dbc", "{:.1f}", lambda run: run.first.half_dbc),
+    ("half_second_dbc", "{:.1f}", lambda run: run.second.half_dbc),
+    ("floor_second_dbc", "{:.1f}", lambda run: run.second.floor_dbc),
+    ("growth_db", "{:.2f}", lambda run: run.growth_db),
+]
+
+
+def seed_rows(runs):
+    return [[name for name, _, _ in SEED_COLUMNS]] + [
+        [form.format(value(run)) for _, form, value in SEED_COLUMNS] for run in runs]
 
 
 def csv_writer(rows):
@@ -162,9 +181,10 @@ class Stops:
 
 
 # RUN FOLDERS
-OUTPUTS = {"large_signal": ("sweep.csv", "time.txt", step_check.RESULT, "waves_*.png"),
+OUTPUTS = {"large_signal": ("sweep.csv", "seeds.csv", "time.txt", step_check.RESULT,
+                            "waves_*.png", "seed_*.png"),
            "step_check": ("steps.csv", "time.txt")}
-RUN_FOLDER = re.compile(r"pav[+-]\d+\.\d$")
+RUN_FOLDER = re.compile(r"(pav|seed)[+-]\d+\.\d$")
 
 
 def clear(folder, name):
@@ -243,9 +263,23 @@ def large_signal_command(options, stops):
         # a single listed drive has no sweep figures, only its row of the table
         figures = large_signal.figures(points, bvcbo) if len(points) > 1 else {}
         wall = time.monotonic() - start
+        swept = (bench.runs, bench.seconds)
 
-        summary = (f"large_signal {bench.corner}: {bench.runs} runs at T/{options.steps}, "
-                   f"{wall:.0f} s, {bench.seconds:.0f} s of ngspice")
+        # the trap is seeded at the drives of peak PAE and of the largest Pout
+        runs = []
+        if figures:
+            roles = [large_signal.peak_pae(points), large_signal.saturated(points)]
+            seeded = [item for index, item in enumerate(roles) if item not in roles[:index]]
+            runs = sorted(sub_harmonic.measure(bench, seeded, options.steps, options.keep),
+                          key=lambda run: run.pav_dbm)
+            figures.update(sub_harmonic.figures(runs))
+        seed_wall = time.monotonic() - start - wall
+
+        summary = (f"large_signal {bench.corner}: {swept[0]} runs at T/{options.steps}, "
+                   f"{wall:.0f} s, {swept[1]:.0f} s of ngspice")
+        if runs:
+            summary += (f"; {bench.runs - swept[0]} seeded runs, {seed_wall:.0f} s, "
+                        f"{bench.seconds - swept[1]:.0f} s of ngspice")
         outputs = [(os.path.join(bench.folder, "sweep.csv"), csv_writer(sweep_rows(points))),
                    (os.path.join(bench.folder, "time.txt"), files.text_writer(summary + "\n"))]
         if figures:
@@ -253,12 +287,19 @@ def large_signal_command(options, stops):
             outputs += [
                 (os.path.join(bench.folder, f"waves_{bench.corner}.png"),
                  lambda path: picture.plot(peak, bench.corner, options.steps, path)),
+                (os.path.join(bench.folder, "seeds.csv"), csv_writer(seed_rows(runs))),
+                (os.path.join(bench.folder, f"seed_{bench.corner}.png"),
+                 lambda path: picture.plot_seeded(runs, bench.corner, options.steps, path)),
                 (os.path.join(bench.folder, step_check.RESULT),
                  step_check.writer(step_check.found(bench, points, options.steps)))]
 
         # Printed before the writes, so that a reader that has gone leaves nothing written.
         print(f"# {summary}; BVCBO {bvcbo:g} V from the kit's process specification")
-        print("\n".join(table(points)))
+        print("\n".join(table(sweep_rows(points))))
+        if runs:
+            print(f"# seeded with f0/2 at {sub_harmonic.SEED_DB:g} dB of the drive's available "
+                  f"power after the lead")
+            print("\n".join(table(seed_rows(runs))))
         for name, value in figures.items():
             print(f"{name} = " + FIGURE_FORMATS.get(name, "{:.4f}").format(value))
         sys.stdout.flush()

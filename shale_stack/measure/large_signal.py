@@ -21,6 +21,8 @@ TAUS = np.geomspace(2.0, 2000.0, 120)   # periods, the settling fits tried
 ON_LEVEL = 0.1                    # of the Q2 current's swing, where Q2 turns on
 TRACE = 2                         # last periods kept for the waveform picture
 
+SOURCE_OHMS = 50.0
+
 # source: the node that it holds up
 SOURCES = {"vcc": "vcc", "vlv": "vdd_lv", "vb1": "vb1"}
 
@@ -47,7 +49,8 @@ class Point:
     vcb_q2: float
     vce_q1: float                 # V, peak
     vce_q2: float
-    vbc_forward: float            # V, largest of any device
+    vbc_forward: float            # V, largest of any device, at its terminals
+    vbc_internal: float           # V, largest of the model's own junction voltage
     pout_to_come_db: float
     mid_to_come_v: float
     p_vcc: float                  # W, VCC's share of pdc
@@ -56,8 +59,9 @@ class Point:
     ic_avg_emitter: float         # A, mean collector current of the most loaded Q1 emitter
     ic_peak_emitter: float        # A
     zvs: float                    # V(RFOUT) where Q2 turns on, over its peak
-    sub_harmonic: float           # power at f0/2 over the fundamental, in the load
+    zin: complex                  # ohm, into the input network at f0
     thermal: dict = field(default_factory=dict, compare=False)   # node: mean rise in K
+    levels: dict = field(default_factory=dict, compare=False)    # MID and bases: mean in V
     trace: dict = field(default_factory=dict, compare=False, repr=False)
 
     @property
@@ -77,8 +81,14 @@ class Point:
         return self.pout_dbm - self.pin_dbm
 
     @property
-    def sub_harmonic_dbc(self):
-        return 10 * math.log10(self.sub_harmonic)
+    def transducer_gain_db(self):
+        return self.pout_dbm - self.pav_dbm
+
+    @property
+    def return_loss_db(self):
+        reflection = abs((self.zin - SOURCE_OHMS) / (self.zin + SOURCE_OHMS))
+        # a match closer than 120 dB reads 120 dB
+        return -10 * math.log10(max(reflection ** 2, 1e-12))
 
 
 # NGSPICE AVERAGES
@@ -119,6 +129,15 @@ def fundamental_power(waves, voltage, current, first, last):
     v = harmonic(window_of(waves, voltage, first, last), periods, 1)
     i = harmonic(window_of(waves, current, first, last), periods, 1)
     return power(v, i)
+
+
+def input_impedance(waves, first, last):
+    periods = last - first
+    voltage = harmonic(window_of(waves, "v(ns)", first, last), periods, 1)
+    current = harmonic(window_of(waves, "i(vin)", first, last), periods, 1)
+    if not abs(current) > 0:
+        raise MeasureError("no current flows into the input network at f0")
+    return complex(voltage / current)
 
 
 def dc_power(waves, sources, means, first, last):
@@ -208,19 +227,6 @@ def turn_on(current, voltage):
     return float(at_on) / peak
 
 
-def sub_harmonic(waves, first, last, pout):
-    """Power at f0/2 in the load over the fundamental's."""
-    periods = last - first
-    voltage = harmonic(window_of(waves, "v(load)", first, last), periods, 0.5)
-    current = harmonic(window_of(waves, "i(vout)", first, last), periods, 0.5)
-    # the load is a resistor, so |V||I|/2 is its power, and it stays positive at the
-    # numerical floor
-    ratio = 0.5 * abs(voltage) * abs(current) / pout
-    if not ratio > 0 or not math.isfinite(ratio):
-        raise MeasureError(f"the load holds {ratio:g} of the fundamental at f0/2")
-    return ratio
-
-
 def collector_currents(waves, devices, first, last):
     """Each device's current over the window, and its emitters."""
     if not devices:
@@ -243,6 +249,8 @@ def point(waves, log, pav_dbm, periods, probes):
     mid = vector(waves, "v(mid)")
     if not probes.get("q1") or not probes.get("q2"):
         raise MeasureError("no labelled base of Q1 or Q2 was given")
+    if not probes.get("vbc"):
+        raise MeasureError("no device's own base-collector voltage was given")
     q1 = [vector(waves, name) for name in probes["q1"]]
     q2 = [vector(waves, name) for name in probes["q2"]]
     ic_q1 = collector_currents(waves, probes.get("ic_q1"), first, last)
@@ -276,6 +284,8 @@ def point(waves, log, pav_dbm, periods, probes):
         vce_q2=peak_in(waves, out - mid, first, last),
         vbc_forward=max([peak_in(waves, base - mid, first, last) for base in q1]
                         + [peak_in(waves, base - out, first, last) for base in q2]),
+        vbc_internal=max(peak_in(waves, vector(waves, name), first, last)
+                         for name in probes["vbc"]),
         pout_to_come_db=pout_to_come,
         mid_to_come_v=mid_to_come,
         p_vcc=shares["vcc"],
@@ -286,9 +296,11 @@ def point(waves, log, pav_dbm, periods, probes):
         ic_peak_emitter=max(peak_in(waves, vector(waves, name), first, last) / emitters
                             for name, emitters in probes["ic_q1"]),
         zvs=turn_on(one_period(q2_total), one_period(out_window)),
-        sub_harmonic=sub_harmonic(waves, first, last, pout),
+        zin=input_impedance(waves, first, last),
         thermal={node: float(harmonic(window_of(waves, node, first, last), WINDOW, 0))
                  for node in probes.get("thermal", [])},
+        levels={node: float(harmonic(window_of(waves, node, first, last), WINDOW, 0))
+                for node in ["v(mid)"] + probes["q1"] + probes["q2"]},
         trace=trace,
     )
 
@@ -325,18 +337,27 @@ def figures(points, bvcbo):
         "vcb_q2_frac": max(item.vcb_q2 for item in ordered) / bvcbo,
         "vce_ratio": peak.vce_q2 / peak.vce_q1,
         "vbc_fwd_max_v": max(item.vbc_forward for item in ordered),
+        "vbc_fwd_internal_max_v": max(item.vbc_internal for item in ordered),
+        # a secant over the two highest drives, against the power delivered into the
+        # input network rather than the available power
         "sat_slope": (top.pout_dbm - below.pout_dbm) / (top.pin_dbm - below.pin_dbm),
         "peak_at_end": int(peak is ordered[0] or peak is ordered[-1]),
         "zvs_pct": 100 * peak.zvs,
         "drain_eff_pct": 100 * peak.pout / peak.p_vcc,
-        "sub_harmonic_dbc": max(item.sub_harmonic_dbc for item in ordered),
         "choke_drop_pct": max(100 * item.choke_drop / item.vcc for item in ordered),
         "ic_avg_per_emitter_ma": 1e3 * max(item.ic_avg_emitter for item in ordered),
         "ic_peak_per_emitter_ma": 1e3 * max(item.ic_peak_emitter for item in ordered),
+        "transducer_gain_db": peak.transducer_gain_db,
+        "input_return_loss_db": peak.return_loss_db,
         "pav_at_peak_pae_dbm": peak.pav_dbm,
         "pin_at_peak_pae_dbm": peak.pin_dbm,
         "drives": len(ordered),
     }
+
+
+def saturated(points):
+    """The point of largest Pout; of equal ones, the lowest drive."""
+    return max(points, key=lambda item: (item.pout_dbm, -item.pav_dbm))
 
 
 # DRIVE PLAN
@@ -394,6 +415,7 @@ MOST_PERIODS = 1000
 MOST_STEPS = 3200
 MOST_POINTS = 8 * 400_000         # time points of the last checkpoint
 DECK = "benches/large_signal.cir"
+TEST_SET = "benches/test_set.inc"
 SAVES = ["v(ns)", "i(vin)", "v(load)", "i(vout)", "v(rfout)", "v(mid)"] \
     + [f"v({node})" for node in SOURCES.values()] + [f"i({name})" for name in SOURCES]
 
@@ -402,22 +424,38 @@ def checkpoints(periods):
     return [periods * 2 ** index for index in range(STAGES)]
 
 
-def point_lines(drive, periods, steps, probes, start=None):
-    """point.spice of one run; start holds node voltages that the run begins from."""
+def run_lines(drive, steps, probes, start=None, seed=(0.0, 0.0, 0.0), timing=()):
+    """point.spice of one run: the drive, the seed, the run's times, its start and saves.
+
+    start holds node voltages that the run begins from; seed is the burst's amplitude
+    over the drive's, its start in s and its length in s (0 for no seed).
+    """
     # a device's current is saved as @device[ic] and read back as i(@device[ic])
     saved = SAVES + probes["q1"] + probes["q2"] + probes.get("thermal", []) \
-        + [name[2:-1] for name, _ in probes["ic_q1"] + probes["ic_q2"]]
-    lines = [f".param pav_dbm={drive:g}", f".csparam t_max={1 / F0 / steps!r}"]
-    # A stop can come one time step early, so each is set two steps past its window.
-    for stage, length in enumerate(checkpoints(periods), 1):
-        lines.append(f".csparam t_first{stage}={(length - WINDOW) / F0!r} "
-                     f"t_last{stage}={length / F0!r} "
-                     f"t_stop{stage}={(length + 2 / steps) / F0!r}")
+        + [name[2:-1] for name, _ in probes["ic_q1"] + probes["ic_q2"]] \
+        + [name[2:-1] for name in probes.get("vbc", [])]
+    fraction, on, length = seed
+    rate = 1 / length if length > 0 else 0.0
+    lines = [f".param pav_dbm={drive:g}",
+             f".param seed_fraction={fraction!r} t_seed_on={on!r} seed_rate={rate!r}",
+             f".csparam t_max={1 / F0 / steps!r}"] + list(timing)
+    lines.append(f".include {os.path.join(ROOT, TEST_SET)}")
     # without uic, ngspice holds these nodes during the operating point and lets go at
     # the start
     lines += [f".ic {node}={value!r}" for node, value in sorted((start or {}).items())]
     return lines + [f".save {' '.join(saved[index:index + 8])}"
                     for index in range(0, len(saved), 8)]
+
+
+def point_lines(drive, periods, steps, probes, start=None):
+    """point.spice of a sweep's run, with its checkpoints."""
+    timing = []
+    # A stop can come one time step early, so each is set two steps past its window.
+    for stage, length in enumerate(checkpoints(periods), 1):
+        timing.append(f".csparam t_first{stage}={(length - WINDOW) / F0!r} "
+                      f"t_last{stage}={length / F0!r} "
+                      f"t_stop{stage}={(length + 2 / steps) / F0!r}")
+    return run_lines(drive, steps, probes, start, timing=timing)
 
 
 def run_name(drive):

@@ -1,3 +1,4 @@
+from . import sub_harmonic
 from .waves import MeasureError
 
 TRACES = ("periods", "v(rfout)", "v(mid)", "q2 base", "q1 base", "ic q2", "ic q1")
@@ -44,5 +45,40 @@ def plot(point, corner, steps, path):
     import matplotlib.pyplot as plt
 
     figure = draw(point, corner, steps)
+    figure.savefig(path, format="png", metadata={"Software": None})
+    plt.close(figure)
+
+
+def plot_seeded(runs, corner, steps, path):
+    """The f0/2 level in the load against time around the seed, a line for each drive."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    if not runs or any(not run.trace for run in runs):
+        raise MeasureError("a seeded run keeps no trace of its f0/2 level")
+    figure, axes = plt.subplots(figsize=(9.6, 4.8), dpi=100)
+    for run in runs:
+        times = sub_harmonic.timing(run.lead)
+        centres = [centre - run.lead for centre, _ in run.trace]
+        line, = axes.plot(centres, [level for _, level in run.trace], marker=".",
+                          label=f"{run.pav_dbm:+.1f} dBm available, growth "
+                                f"{run.growth_db:+.1f} dB")
+        axes.axhline(run.before.floor_dbc, color=line.get_color(), linewidth=0.8,
+                     linestyle=":", label=f"floor before the seed, {run.before.floor_dbc:.1f} dBc")
+        for name in ("first", "second"):
+            low, high = (value - run.lead for value in times[name])
+            axes.axvspan(low, high, color="gray", alpha=0.12)
+    seed = sub_harmonic.SEED_PERIODS
+    axes.axvspan(0, seed, color="tab:orange", alpha=0.15, label="seed")
+    axes.axhline(-40, color="tab:red", linewidth=0.8, linestyle="--", label="goal, -40 dBc")
+    axes.set_xlabel("centre of each window from the start of the seed (periods of f0); "
+                    "the gray bands are the two windows")
+    axes.set_ylabel("f0/2 in the load (dBc)")
+    axes.set_title(f"stack_pa at {corner}, T/{steps} steps: f0/2 in 10-period Hann windows "
+                   "around a seed of f0/2", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    figure.tight_layout()
     figure.savefig(path, format="png", metadata={"Software": None})
     plt.close(figure)
