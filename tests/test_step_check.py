@@ -1,3 +1,4 @@
+import csv
 import fcntl
 import json
 import os
@@ -67,6 +68,61 @@ def test_a_shift_just_past_or_inside_a_goal_is_printed_unrounded(shift, printed,
     assert f"step_shift_pae_pts = {printed}" in printed_lines
 
 
+# THE VCE RATIO
+def ratios_at(coarse, fine):
+    result = {"steps": 200, "drives": {"peak_pae": 6.0, "pout_sat": 11.0},
+              "points": {6.0: {"vce_ratio": coarse}, 11.0: {"vce_ratio": 1.3}}}
+    points = [point_at(11.0, 0.2, vce_q2=1.5), point_at(6.0, 0.27, vce_q1=0.5, vce_q2=fine / 2)]
+    return step_check.vce_ratios(result, points, 1600)
+
+
+def test_the_ratio_figures_agree_with_a_hand_calculation():
+    # 1.186 - (1.282 - 1.186) / 7 = 1.186 - 0.0137143 = 1.1722857
+    found = ratios_at(1.186, 1.282)
+    assert found["vce_ratio_fine"] == pytest.approx(1.282)
+    assert found["step_shift_ratio"] == pytest.approx(0.096)
+    assert found["vce_ratio_extrapolated"] == pytest.approx(1.172286, abs=1e-6)
+
+
+@pytest.mark.parametrize("coarse, fine, extrapolated", [(1.186, 1.282, 1.186 - 0.096 / 7),
+                                                         (1.282, 1.186, 1.282 + 0.096 / 7)])
+def test_the_ratio_is_taken_away_from_t1600_in_either_order(coarse, fine, extrapolated):
+    found = ratios_at(coarse, fine)
+    assert found["step_shift_ratio"] == pytest.approx(0.096)
+    assert found["vce_ratio_extrapolated"] == pytest.approx(extrapolated)
+
+
+def test_a_finer_step_of_another_fraction_takes_its_own_share():
+    # T/200 to T/800: the error at T/200 is a third of the shift
+    result = {"steps": 200, "drives": {"peak_pae": 6.0},
+              "points": {6.0: {"vce_ratio": 1.2}}}
+    found = step_check.vce_ratios(result, [point_at(6.0, 0.27, vce_q2=1.5)], 800)
+    assert found["vce_ratio_extrapolated"] == pytest.approx(1.2 - 0.3 / 3)
+
+
+@pytest.mark.parametrize("coarse, fine, printed", [
+    (0.8, 0.8007, "0.7999"), (1.25, 1.2493, "1.2501"),
+    (0.8, 0.80028, "0.79996"), (1.25, 1.24972, "1.25004"),
+    (0.8, 0.8, "0.8000"), (1.25, 1.25, "1.2500"),
+])
+def test_a_ratio_just_past_or_at_a_bound_is_printed_on_its_side(coarse, fine, printed, tmp_path,
+                                                                monkeypatch, capsys):
+    path = written(tmp_path, edited(tmp_path, [("points", 0, "vce_ratio", coarse)]))
+    points = [point_at(6.0, 0.27, vce_q2=fine), point_at(11.0, 0.2, vce_q2=1.3)]
+    monkeypatch.setattr(step_check, "check", lambda *arguments: (points, (0.0, 0.0)))
+    status = command.main(["step_check", "--out", str(tmp_path / "run"), "--sweep",
+                           os.path.dirname(path), "--header", str(tmp_path / "header.spice"),
+                           "--netlist", str(tmp_path / "cells.spice"), "--corner", "tt"])
+    printed_lines = capsys.readouterr().out.splitlines()
+    assert status == 0
+    assert f"vce_ratio_extrapolated = {printed}" in printed_lines
+    assert f"step_shift_ratio = {abs(fine - coarse):.4f}" in printed_lines
+    with open(tmp_path / "run" / "steps.csv") as table:
+        rows = list(csv.DictReader(table))
+    assert [(row["vce_ratio"], row["vce_ratio_fine"]) for row in rows] \
+        == [(f"{coarse:.4f}", f"{fine:.4f}"), ("1.3000", "1.3000")]
+
+
 # WHAT LARGE_SIGNAL LEFT
 def result_of(tmp_path, **changes):
     bench_files(tmp_path)
@@ -76,9 +132,10 @@ def result_of(tmp_path, **changes):
         "netlist": step_check.digest(str(tmp_path / "cells.spice")),
         "drives": {"peak_pae": 6.0, "pout_sat": 11.0},
         "points": [{"pav_dbm": drive, "periods": 200, "pout_dbm": pout, "gain_db": gain,
-                    "pae_pct": pae, "thermal": {"v(xdut.xcore.xq1_0.t)": 4.0}}
-                   for drive, pout, gain, pae in ((6.0, 12.0, 10.0, 27.5),
-                                                  (11.0, 12.6, 3.9, 20.3))],
+                    "pae_pct": pae, "vce_ratio": ratio,
+                    "thermal": {"v(xdut.xcore.xq1_0.t)": 4.0}}
+                   for drive, pout, gain, pae, ratio in ((6.0, 12.0, 10.0, 27.5, 1.186),
+                                                         (11.0, 12.6, 3.9, 20.3, 1.3))],
     }
     result.update(changes)
     return result
@@ -235,6 +292,13 @@ def both_points(*keys_and_value):
      "points[0].pae_pct is -1000.1 %, outside -1000 to 100 %"),
     ([("points", 1, "pae_pct", 100.1)], "points[1].pae_pct is 100.1 %, outside"),
     ([("points", 0, "pae_pct", None)], "points[0].pae_pct is None, not a number"),
+    ([("points", 0, "vce_ratio", 0.0499)], "points[0].vce_ratio is 0.0499, outside 0.05 to 20"),
+    ([("points", 1, "vce_ratio", 20.01)], "points[1].vce_ratio is 20.01, outside 0.05 to 20"),
+    ([("points", 0, "vce_ratio", -1.186)], "points[0].vce_ratio is -1.186, outside"),
+    ([("points", 0, "vce_ratio", GONE)], "points[0] lacks 'vce_ratio'"),
+    ([("points", 1, "vce_ratio", "1.186")], "points[1].vce_ratio is '1.186', not a number"),
+    ([("points", 1, "vce_ratio", float("nan"))], "points[1].vce_ratio is nan, not a number"),
+    ([("points", 0, "vce_ratio", [1.186])], "points[0].vce_ratio is [1.186], not a number"),
     # thermal nodes
     (both_points("thermal", {}), "points[0].thermal is empty"),
     ([("points", 1, "thermal", {})], "points[1].thermal is empty"),
@@ -274,6 +338,8 @@ def test_a_result_that_large_signal_cannot_write_fails(tmp_path, changes, messag
     [("points", 0, "pout_dbm", -50.0), ("points", 1, "pout_dbm", 30.0)],
     [("points", 0, "gain_db", -40.0), ("points", 1, "gain_db", 40.0)],
     [("points", 0, "pae_pct", -1000.0), ("points", 1, "pae_pct", 100.0)],
+    [("points", 0, "vce_ratio", 0.05), ("points", 1, "vce_ratio", 20.0)],
+    [("points", 0, "vce_ratio", 1)],
     [("points", 0, "thermal", NODE, -1.0), ("points", 1, "thermal", NODE, 200.0)],
     both_points("thermal", {NODE: 4.0, "v(xdut.xcore.xq2_13.t)": 9.5}),
     [("points", 1, "thermal", {NODE: 0})],
@@ -286,7 +352,8 @@ def test_a_result_at_its_bounds_is_read(tmp_path, changes):
     assert found["steps"] == result["steps"]
     assert found["drives"] == result["drives"]
     assert found["points"] == {item["pav_dbm"]: {name: item[name] for name in
-                                                 ("pout_dbm", "gain_db", "pae_pct", "thermal")}
+                                                 ("pout_dbm", "gain_db", "pae_pct",
+                                                  "vce_ratio", "thermal")}
                                for item in result["points"]}
 
 
@@ -303,6 +370,24 @@ def test_a_drive_out_of_range_ends_step_check_before_any_run(tmp_path, monkeypat
     assert runs == []
 
 
+@pytest.mark.parametrize("value, message", [
+    (GONE, "points[0] lacks 'vce_ratio'"),
+    ("1.19", "points[0].vce_ratio is '1.19', not a number"),
+])
+def test_a_missing_or_garbled_ratio_ends_step_check_in_one_line(value, message, tmp_path,
+                                                                monkeypatch, capsys):
+    path = written(tmp_path, edited(tmp_path, [("points", 0, "vce_ratio", value)]))
+    runs = []
+    monkeypatch.setattr(step_check.large_signal, "measure",
+                        lambda *arguments, **options: runs.append(arguments))
+    status = command.main(["step_check", "--out", str(tmp_path / "run"), "--sweep",
+                           os.path.dirname(path), "--header", str(tmp_path / "header.spice"),
+                           "--netlist", str(tmp_path / "cells.spice"), "--corner", "tt"])
+    assert status == 1
+    assert capsys.readouterr().err.splitlines() == [f"step_check: {path}: {message}"]
+    assert runs == []
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_saturation_drive_is_that_of_the_most_pout_in_either_order(order, tmp_path):
     (tmp_path / "header.spice").write_text("* header\n")
@@ -313,6 +398,21 @@ def test_the_saturation_drive_is_that_of_the_most_pout_in_either_order(order, tm
               point_at(9.0, 0.25, pout_dbm=12.4), point_at(11.0, 0.2, pout_dbm=12.3)][::order]
     found = step_check.found(run, points, 200)
     assert found["drives"] == {"peak_pae": 6.0, "pout_sat": 9.0}
+
+
+def test_each_point_of_a_result_holds_its_vce_ratio(tmp_path):
+    bench_files(tmp_path)
+    run = bench.Bench(str(tmp_path / "run"), str(tmp_path / "header.spice"),
+                      str(tmp_path / "cells.spice"), "tt")
+    heat = {"thermal": {NODE: 4.0}}
+    points = [point_at(6.0, 0.3, pout_dbm=12.0, vce_q1=1.1, vce_q2=1.3, **heat),
+              point_at(11.0, 0.2, pout_dbm=12.5, vce_q1=1.2, vce_q2=1.5, **heat)]
+    folder = tmp_path / "large_signal" / "tt"
+    folder.mkdir(parents=True)
+    step_check.write(str(folder), step_check.found(run, points, 200))
+    found = step_check.read(str(folder / step_check.RESULT))
+    assert found["points"][6.0]["vce_ratio"] == pytest.approx(1.3 / 1.1)
+    assert found["points"][11.0]["vce_ratio"] == pytest.approx(1.5 / 1.2)
 
 
 def test_step_check_reads_the_folder_beside_its_own():
@@ -430,7 +530,8 @@ def test_fine_runs_of_the_same_figures_shift_nothing(tmp_path, monkeypatch):
         stored = result["points"]
         return [point_at(drive, stored[drive]["pae_pct"] / 100,
                          pout_dbm=stored[drive]["pout_dbm"],
-                         pin_dbm=stored[drive]["pout_dbm"] - stored[drive]["gain_db"])
+                         pin_dbm=stored[drive]["pout_dbm"] - stored[drive]["gain_db"],
+                         vce_q2=stored[drive]["vce_ratio"])
                 for drive in drives]
 
     monkeypatch.setattr(step_check.large_signal, "measure", measure)
@@ -440,6 +541,8 @@ def test_fine_runs_of_the_same_figures_shift_nothing(tmp_path, monkeypatch):
     assert [item.pav_dbm for item in points] == [6.0, 11.0]
     assert level == pytest.approx(0.0, abs=1e-9)
     assert pae == pytest.approx(0.0, abs=1e-9)
+    assert step_check.vce_ratios(result, points) == {
+        "vce_ratio_fine": 1.186, "step_shift_ratio": 0.0, "vce_ratio_extrapolated": 1.186}
 
 
 def test_step_check_alone_fails_with_its_reason(tmp_path, monkeypatch, capsys):

@@ -266,7 +266,11 @@ def large_signal_command(options, stops):
 
 
 STEP_COLUMNS = ["role", "pav_dbm", "periods", "pout_dbm", "pout_fine_dbm", "gain_db",
-                "gain_fine_db", "pae_pct", "pae_fine_pct", "vbc_fwd_fine_v"]
+                "gain_fine_db", "pae_pct", "pae_fine_pct", "vce_ratio", "vce_ratio_fine",
+                "vbc_fwd_fine_v"]
+# The specification's vce_ratio range. A ratio just past it takes more than four decimals,
+# so that it never prints inside.
+RATIO_LIMITS = (0.8, 1.25)
 
 
 def step_table(result, points):
@@ -279,8 +283,20 @@ def step_table(result, points):
                      f"{coarse['pout_dbm']:.3f}", f"{item.pout_dbm:.3f}",
                      f"{coarse['gain_db']:.3f}", f"{item.gain_db:.3f}",
                      f"{coarse['pae_pct']:.2f}", f"{100 * item.pae:.2f}",
+                     f"{coarse['vce_ratio']:.4f}", f"{item.vce_q2 / item.vce_q1:.4f}",
                      f"{item.vbc_forward:.3f}"])
     return rows
+
+
+def against(value, limits, digits=4):
+    """value to digits decimals, or to as many more as keep it on its side of limits."""
+    low, high = limits
+    inside = low <= value <= high
+    for places in range(digits, 18):
+        text = f"{value:.{places}f}"
+        if (low <= float(text) <= high) == inside:
+            return text
+    return repr(value)
 
 
 def sweep_of(options, folder):
@@ -306,6 +322,7 @@ def step_check_command(options, stops):
     result = step_check.wait_for(sweep)
     waited = time.monotonic() - start
     points, (level, pae) = step_check.check(bench, result, options.periods, options.steps)
+    ratios = step_check.vce_ratios(result, points, options.steps)
     wall = time.monotonic() - start - waited
 
     rows = step_table(result, points)
@@ -316,6 +333,10 @@ def step_check_command(options, stops):
     print("\n".join("# " + " ".join(row) for row in rows))
     print(f"step_shift_db = {level:.4f}")
     print(f"step_shift_pae_pts = {pae:.4f}")
+    print(f"vce_ratio_fine = {against(ratios['vce_ratio_fine'], RATIO_LIMITS)}")
+    print(f"step_shift_ratio = {ratios['step_shift_ratio']:.4f}")
+    print(f"vce_ratio_extrapolated = "
+          f"{against(ratios['vce_ratio_extrapolated'], RATIO_LIMITS)}")
     sys.stdout.flush()
     stops.write([(os.path.join(bench.folder, "steps.csv"), csv_writer(rows)),
                  (os.path.join(bench.folder, "time.txt"), files.text_writer(summary + "\n"))])

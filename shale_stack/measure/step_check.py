@@ -40,7 +40,8 @@ def found(bench, points, steps):
         "drives": {"peak_pae": peak.pav_dbm, "pout_sat": saturated.pav_dbm},
         "points": [{"pav_dbm": item.pav_dbm, "periods": item.periods,
                     "pout_dbm": item.pout_dbm, "gain_db": item.gain_db,
-                    "pae_pct": 100 * item.pae, "thermal": item.thermal} for item in points],
+                    "pae_pct": 100 * item.pae, "vce_ratio": item.vce_q2 / item.vce_q1,
+                    "thermal": item.thermal} for item in points],
     }
 
 
@@ -99,6 +100,10 @@ GAIN_DB = (-40.0, 40.0)
 # where less comes out than goes in, but 200 mW at the top drive against the tens of mW
 # that the stage draws under drive stays far above -1000 %.
 PAE_PCT = (-1000.0, 100.0)
+# Both peaks come from the one swing across the stack. Each half peaks at no less than its
+# mean, and the divider at B2 holds MID near 0.5 V with RFOUT at VCC, so neither half can
+# take twenty times the other's peak.
+VCE_RATIO = (0.05, 20.0)
 # A mean self-heating rise can dip only just below zero, and 200 K over the 75 C corner
 # is far past any junction temperature that the card describes.
 RISE_K = (-1.0, 200.0)
@@ -139,8 +144,9 @@ def number(value, where):
 def within(value, bounds, unit, where):
     value = number(value, where)
     low, high = bounds
+    unit = f" {unit}" if unit else ""
     if not low <= value <= high:
-        raise MeasureError(f"{where} is {value!r} {unit}, outside {low:g} to {high:g} {unit}")
+        raise MeasureError(f"{where} is {value!r}{unit}, outside {low:g} to {high:g}{unit}")
     return value
 
 
@@ -175,7 +181,8 @@ def run_of(item, where):
     figures = {name: within(entry(item, name, where), bounds, unit, f"{where}.{name}")
                for name, bounds, unit in (("pout_dbm", POUT_DBM, "dBm"),
                                           ("gain_db", GAIN_DB, "dB"),
-                                          ("pae_pct", PAE_PCT, "%"))}
+                                          ("pae_pct", PAE_PCT, "%"),
+                                          ("vce_ratio", VCE_RATIO, ""))}
     thermal = shaped(entry(item, "thermal", where), dict, f"{where}.thermal")
     for node in thermal:
         if not NODE.fullmatch(node):
@@ -284,6 +291,22 @@ def shifts(before, after):
                 for drive in before)
     pae = max(abs(after[drive]["pae_pct"] - before[drive]["pae_pct"]) for drive in before)
     return level, pae
+
+
+def vce_ratios(result, points, steps=STEPS):
+    """The VCE ratio at the drive of peak PAE at steps, its shift from large_signal's, and
+    large_signal's taken past its step error.
+
+    The card's step error grows as 1/h, so at T/200 it is a seventh of the shift to T/1600
+    and lies on the side away from it.
+    """
+    drive = result["drives"]["peak_pae"]
+    coarse = result["points"][drive]["vce_ratio"]
+    item = {point.pav_dbm: point for point in points}[drive]
+    fine = item.vce_q2 / item.vce_q1
+    error = (fine - coarse) * result["steps"] / (steps - result["steps"])
+    return {"vce_ratio_fine": fine, "step_shift_ratio": abs(fine - coarse),
+            "vce_ratio_extrapolated": coarse - error}
 
 
 def figures_of(point):
