@@ -100,9 +100,9 @@ GAIN_DB = (-40.0, 40.0)
 # where less comes out than goes in, but 200 mW at the top drive against the tens of mW
 # that the stage draws under drive stays far above -1000 %.
 PAE_PCT = (-1000.0, 100.0)
-# Both peaks come from the one swing across the stack. Each half peaks at no less than its
-# mean, and the divider at B2 holds MID near 0.5 V with RFOUT at VCC, so neither half can
-# take twenty times the other's peak.
+# Each half of the stack peaks at no less than its mean. The divider at B2 holds MID near
+# 0.5 V and the choke holds RFOUT at VCC, so both peaks are 0.5 V or more, and on a swing of
+# a few volts neither comes near twenty times the other.
 VCE_RATIO = (0.05, 20.0)
 # A mean self-heating rise can dip only just below zero, and 200 K over the 75 C corner
 # is far past any junction temperature that the card describes.

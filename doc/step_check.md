@@ -10,8 +10,13 @@ The `step_check` bench reruns, at every corner, the two drives that `large_signa
 | --- | --- | --- |
 | step_shift_db | the largest absolute change of Pout or of gain at either drive, in dB | at most 0.1 |
 | step_shift_pae_pts | the largest absolute change of PAE at either drive, in points | at most 1 |
+| vce_ratio_fine | the VCE ratio (peak of RFOUT - MID over peak of MID) at the drive of peak PAE at T/1600 | none |
+| step_shift_ratio | the absolute change of that ratio from T/200 to T/1600 | none |
+| vce_ratio_extrapolated | the T/200 ratio less a seventh of its change to T/1600, r200 - (r1600 - r200)/7 | 0.8 to 1.25 |
 
-Both are stretch rows in `signoff/stack_pa.toml` with a goal each. A fall counts as much as a rise. The command is `python3 -m shale_stack.measure step_check`, and the deck is the one of `large_signal`.
+All five are stretch rows in `signoff/stack_pa.toml`. The two shifts of Pout, gain and PAE and the extrapolated ratio have a goal each, and the other two are printed only. A fall counts as much as a rise. The command is `python3 -m shale_stack.measure step_check`, and the deck is the one of `large_signal`.
+
+The VCE ratio of the specification moves with the step too. We take the card's step error as growing as 1/h, which is close to what the card did on its own in swing a of the note *The kit's npn13G2 card on its own*, where the collector current moved 3.9 to 5.4 times as far from T/200 to T/3200 as to T/800 (5 times for an error in 1/h). Swing b, with the junction less far forward, fits less well. With an error in 1/h, the error at T/200 is a seventh of the shift to T/1600 (200 over 1600 - 200) and lies on the side of the T/200 figure away from T/1600. `vce_ratio_extrapolated` takes it off and is held to the specification's range. The shift itself has no goal, because the settling rule leaves up to 5 mV at MID still to come. That moves the two peaks apart by up to 10 mV, about 0.01 of the ratio from one run to the next. The ratios are printed to four decimals, with more digits where four would round a figure just past 0.8 or 1.25 into the range.
 
 ## Runs
 
@@ -21,7 +26,7 @@ signoff starts `step_check` beside `large_signal`. At its corner the command wai
 signoff sim signoff/stack_pa.toml large_signal step_check --corner tt --schematic
 ```
 
-The result must come from the same corner, models and cells (comments aside) and from a coarser step, or the command fails.
+The result must come from the same corner, models and cells (comments aside) and from a coarser step, or the command fails. Every field of it is checked before any run (each point's VCE ratio must lie between 0.05 and 20), and a missing or garbled one ends the command with one line that names the file and the field.
 
 Each drive is one ngspice run at T/1600 with one thread and a folder of its own. The thermal node of every device (its self-heating rise in K) is held during the operating point at the mean rise of the settled T/200 run that it checks (an `.ic` line without `uic`), and is free from the first time step. The card's thermal time constant at Nx = 10 is about 250 periods, and a run that starts cold spends most of its time waiting for it. The settling rule of `large_signal` is unchanged (0.05 dB of Pout and 5 mV at MID still to come, from the fit over the second half), with checkpoints at 100, 200, 400 and 800 periods. A run that is void, or has not settled at 800 periods, ends the command with status 1.
 
@@ -33,21 +38,32 @@ The table of each corner is in `steps.csv` in the run folder (`build/signoff/sta
 
 At each drive the first figure is `large_signal`'s at T/200 and the second this bench's at T/1600.
 
-| corner | role | drive (dBm) | periods | Pout (dBm) | gain (dB) | PAE (%) | forward VBC at T/1600 (V) |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | peak PAE | +6.0 | 100 | 12.027, 10.540 | 10.080, 6.935 | 27.54, 24.19 | 0.769 |
-| tt | saturation | +11.0 | 400 | 12.569, 10.892 | 3.890, 1.023 | 20.28, 7.25 | 0.814 |
-| slow_hot | peak PAE | +5.0 | 100 | 9.828, 8.606 | 8.765, 6.326 | 21.53, 19.00 | 0.697 |
-| slow_hot | saturation | +11.0 | 100 | 10.759, 9.314 | 1.756, -0.588 | 10.35, -4.49 | 0.758 |
-| fast_cold | peak PAE | +7.5 | 200 | 14.089, 12.397 | 10.722, 6.701 | 34.09, 28.49 | 0.798 |
-| fast_cold | saturation | +11.0 | 400 | 14.371, 12.464 | 6.170, 2.515 | 29.36, 16.94 | 0.829 |
+| corner | role | drive (dBm) | periods | Pout (dBm) | gain (dB) | PAE (%) | VCE ratio | forward VBC at T/1600 (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | peak PAE | +6.0 | 100 | 12.027, 10.540 | 10.080, 6.935 | 27.54, 24.19 | 1.5524, 1.6116 | 0.769 |
+| tt | saturation | +11.0 | 400 | 12.569, 10.892 | 3.890, 1.023 | 20.28, 7.25 | 1.6340, 1.8158 | 0.814 |
+| slow_hot | peak PAE | +5.0 | 100 | 9.828, 8.606 | 8.765, 6.326 | 21.53, 19.00 | 1.6751, 1.5568 | 0.697 |
+| slow_hot | saturation | +11.0 | 100 | 10.759, 9.314 | 1.756, -0.588 | 10.35, -4.49 | 1.7448, 1.6995 | 0.758 |
+| fast_cold | peak PAE | +7.5 | 200 | 14.089, 12.397 | 10.722, 6.701 | 34.09, 28.49 | 1.2165, 1.6175 | 0.798 |
+| fast_cold | saturation | +11.0 | 400 | 14.371, 12.464 | 6.170, 2.515 | 29.36, 16.94 | 1.2611, 1.8216 | 0.829 |
 
 | figure | tt | slow_hot | fast_cold | goal |
 | --- | --- | --- | --- | --- |
 | step_shift_db | 3.145 | 2.439 | 4.021 | at most 0.1 |
 | step_shift_pae_pts | 13.02 | 14.84 | 12.41 | at most 1 |
+| vce_ratio_fine | 1.6116 | 1.5568 | 1.6175 | none |
+| step_shift_ratio | 0.0592 | 0.1184 | 0.4011 | none |
+| vce_ratio_extrapolated | 1.5439 | 1.6920 | 1.1592 | 0.8 to 1.25 |
 
-The tables come from `signoff run` in `.ci/run` on a new clone of commit 6bb2126 with two cores, and `signoff run --only spec,goals` on eight cores on the same tree printed the same figures. Both goals miss at every corner: `step_shift_db` is 24 to 40 times its goal and `step_shift_pae_pts` 12 to 15 times, and the gain moves most. The landed core runs its base-collector junctions 0.70 to 0.83 V forward even at T/1600 and 0.84 to 0.88 V at T/200. The goals stay pending with their figures (`stack_pa:goals:spec.step_shift.schematic` and `stack_pa:goals:spec.step_shift_pae.schematic`) until the core is re-sized out of deep saturation.
+The tables come from `signoff run` in `.ci/run` on a new clone of commit 6bb2126 with two cores, and `signoff run --only spec,goals` on eight cores on the same tree printed the same figures. Both shift goals miss at every corner: `step_shift_db` is 24 to 40 times its goal and `step_shift_pae_pts` 12 to 15 times, and the gain moves most. The landed core runs its base-collector junctions 0.70 to 0.83 V forward even at T/1600 and 0.84 to 0.88 V at T/200. The goals stay pending with their figures (`stack_pa:goals:spec.step_shift.schematic` and `stack_pa:goals:spec.step_shift_pae.schematic`) until the core is re-sized out of deep saturation.
+
+The VCE ratio columns and the three ratio figures come from `make sim BENCH="large_signal step_check" CORNER=...` at commit c8a7a75, run on three cores (`taskset -c 0-2`) for tt, slow_hot and fast_cold one after the other. These runs printed the same Pout, gain, PAE, periods and forward VBC as the CI run above, at every drive.
+
+- The extrapolated ratio misses at tt (1.5439) and slow_hot (1.6920) and meets the range at fast_cold (1.1592).
+- The ratio does not move the same way at every corner. From T/200 to T/1600 it rises at tt and fast_cold and falls at slow_hot.
+- At fast_cold it rises by 0.40 to 1.6175, far outside the range, while the T/200 figure of 1.2165 meets it. The estimate lies 0.057 below the T/200 figure and meets the goal only because the error is taken to grow as 1/h. Two steps cannot test that model, so the fast_cold figure is no more trustworthy than the model on this core.
+
+The goal stays pending with its worst figure (`stack_pa:goals:spec.vce_ratio_extrapolated.schematic`).
 
 ## Cost
 
