@@ -1,7 +1,8 @@
 #!/bin/sh
-# Run it after signoff has run large_signal at tt (make sim BENCH=large_signal
-# CORNER=tt), whose run folder gives the models, the cells and the device
-# temperatures that the T/1600 runs start from.
+# SWEEP is large_signal's run folder at tt, which gives the models, the cells and the
+# device temperatures that the T/1600 runs start from. By default it is the one of
+# signoff run. After make sim BENCH=large_signal CORNER=tt it is
+# build/signoff/stack_pa.sim.large_signal/spec/large_signal/tt.
 set -e
 cd "$(dirname "$0")"
 root=$(cd ../.. && pwd)
@@ -10,5 +11,6 @@ sweep=${SWEEP:-$root/build/signoff/stack_pa/spec/large_signal/tt}
 
 rm -rf run
 mkdir -p run
+# the tree's own package, ahead of the copy installed in the environment
 (cd "$root" && PYTHONPATH="$root" "$python" studies/checkpoints/runs.py "$sweep") > run/runs.log 2>&1
 "$python" table.py

@@ -126,3 +126,30 @@ The per-drive tables are in each corner's `sweep.csv` in signoff's run folder (`
 | vce_ratio | 1.000 in the off-state split, 1.256 with MID at its rest level | 1.552 |
 
 The predicted peak VCB assumes a Class-E swing of 3.56 VCC at RFOUT, which the stage does not reach, because it runs as an overdriven class-AB stage. The size study's probe (`./run.sh all` on the design file of commit 8453f74) gave 12.14 dBm at +7 dBm and T/200, the same as this bench at +7 dBm at tt.
+
+## Checkpoints and the step control
+
+At each checkpoint the bench stops ngspice (`stop when time > ...`, two steps past the window), writes, clears the stop with `delete all` and resumes. ngspice restarts its step control at the resume. The step drops to a tenth of the largest and doubles back over four steps, so a T/200 run takes 203 time points in the period after the stop instead of 200. `studies/checkpoints` shows what that does to the figures. Its decks are built from this deck's circuit and a `point.spice` made as the bench makes it, with a control section of their own, and Pout is read with the bench's own functions.
+
+At tt, +6 dBm and T/200 we compared the bench's own run with one plain `tran` to 400 periods and with a deck that only stops at 200.01 periods, clears the stop and resumes, without the averages and the write.
+
+| periods | plain `tran` (dBm) | stopped and resumed (dBm) | bench (dBm) |
+| --- | --- | --- | --- |
+| 180 to 200 | 11.9874 | 11.9874 | 11.9874 |
+| 200 to 220 | 11.9863 | 12.0074 | 12.0074 |
+| 220 to 240 | 11.9853 | 12.0215 | 12.0215 |
+| 260 to 280 | 11.9840 | 12.0262 | 12.0262 |
+| 300 to 320 | 11.9833 | 12.0273 | 12.0273 |
+| 340 to 360 | 11.9828 | 12.0275 | 12.0275 |
+| 380 to 400 | 11.9825 | 12.0275 | 12.0275 |
+
+- The three are one run up to the stop. The bench's first checkpoint read 11.987 dBm, which the settling rule refused because 8.7 mV at MID was still to come. The bench took its figure at 400 periods: 12.0275 dBm, 10.081 dB of gain and 27.54 % PAE, the tt figures of the table above.
+- After the resume the stopped runs rise by 0.045 dB within about 150 periods and stay there. Over the same time the plain run drifts down by 0.005 dB.
+- The bare stop-and-resume deck gives the bench's Pout, gain and PAE to the fourth decimal in every window, so the averages and the write at a checkpoint play no part.
+- Over periods 380 to 400 the plain run reads 11.9825 dBm, 10.005 dB of gain and 27.36 % PAE. That is 0.045 dB of Pout, 0.075 dB of gain and 0.18 points of PAE under the bench.
+
+Both runs pass the settling rule at 400 periods (at most 0.0003 dB of Pout and 0.27 mV at MID to come), 0.045 dB apart. The restart moves the figure by nearly all of the 0.05 dB that the rule allows to come, and the rule cannot see it, because each run is steady on its own. A figure that the bench takes after a checkpoint is therefore known to about 0.05 dB of Pout from the checkpoint alone. In the sweeps of the run below, that holds for -5.0 and +6.0 dBm at tt and +6.5 dBm at fast_cold, which were taken at 400 periods. Every other drive was taken at its first checkpoint, before any stop. The 1000-period run of the settling study, which has no stop before 1000 periods, read 0.07 dB under the bench at tt. The plain run here is already 0.045 dB under it at 400 periods, so the restart likely accounts for most of that difference.
+
+`step_check` uses the same deck and control at T/1600, with stops at 100.00125, 200.00125 and 400.00125 periods. From its thermal start at tt, a plain `tran` to 400 periods and a run stopped and resumed at 100 and 200 periods agree within 0.0016 dB in every 20-period window at both drives. Over periods 380 to 400 they read 10.5335 and 10.5327 dBm at +6.0 dBm, and 10.8914 and 10.8919 dBm at +11.0 dBm, where the stopped run gives this bench's 10.892 dBm of the note *Step check*. The step drops to a tenth of the largest at the first resume there too, but the figures move by about a thirtieth of the rule's 0.05 dB. The settling fit is less steady than the figures at this level. At +6.0 dBm and 200 periods it leaves 0.098 dB of Pout to come in the plain run and 0.0008 dB in the stopped one, although the two runs differ by under 0.002 dB there.
+
+The runs come from `./run.sh` of `studies/checkpoints` on commit 140f182, with `SWEEP` set to the tt run folder of `signoff sim signoff/stack_pa.toml large_signal step_check --corner tt,fast_cold --schematic -j 3` on the same commit, and with the cores held to three (`taskset -c 3-5`). They took 194 s. The sweeps named above are the ones of that signoff run, which printed the tt and fast_cold figures of the table above.

@@ -54,3 +54,39 @@ The tables come from `signoff run` in `.ci/run` on a new clone of commit 6bb2126
 In the two-core CI run of 6bb2126, `step_check` took 162 s at tt, 103 s at slow_hot and 172 s at fast_cold of wall time, sharing the two cores with `large_signal` and each other, and 478 s of ngspice time in all (187 s, 81 s and 210 s), or 239 s of both cores. It lengthened the spec check from 164 s to 468 s, by 304 s. That is just over 5 minutes, the budget for the bench on a two-core machine, so the budget is met per corner and in core time but not by the whole check's wall time.
 
 Two of the six runs, the saturation drives at tt and fast_cold, needed 400 periods. A kept copy of the tt run shows why: at T/1600 the stage dissipates less than at T/200, and the rise of a Q2 device fell from 10.4 K (the T/200 figure it started from) to 5.4 K over 400 periods and was still falling. MID followed it down by 2 mV, and the settling fit waited for that. On a core out of deep saturation the two steps should give nearly the same dissipation, and the runs should then settle at their first checkpoint. Without the thermal start, the same six runs took 875 s of ngspice (`studies/step_route`).
+
+## The step error against the step
+
+`studies/step_scaling` runs the two drives of fast_cold at five steps, to see how the error grows as the step is made finer. Both drives run at T/200 from the operating point, which gives the T/200 figures and the device temperatures, and then at T/400, T/800, T/1600 and T/3200 from those temperatures with a first checkpoint of 100 periods, as this bench runs. The T/200 runs give the sweep's Pout to 0.0001 dB, and the T/1600 runs give this bench's figures (12.397 and 12.464 dBm).
+
+| drive (dBm) | step | periods | Pout (dBm) | VCE ratio | gain (dB) | PAE (%) | forward VBC (V) | mean rise of Q2 (K) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| +7.5 | T/200 | 200 | 14.089 | 1.2165 | 10.722 | 34.09 | 0.825 | 13.51 |
+| +7.5 | T/400 | 100 | 13.505 | 1.4016 | 9.185 | 32.02 | 0.825 | 11.69 |
+| +7.5 | T/800 | 100 | 13.079 | 1.5134 | 8.073 | 30.72 | 0.817 | 11.51 |
+| +7.5 | T/1600 | 200 | 12.397 | 1.6175 | 6.701 | 28.49 | 0.798 | 9.29 |
+| +7.5 | T/3200 | 200 | 11.590 | 1.6435 | 5.617 | 25.17 | 0.776 | 8.87 |
+| +11.0 | T/200 | 200 | 14.371 | 1.2611 | 6.170 | 29.36 | 0.876 | 13.57 |
+| +11.0 | T/400 | 100 | 13.763 | 1.5032 | 4.581 | 25.58 | 0.868 | 11.62 |
+| +11.0 | T/800 | 400 | 13.080 | 1.7318 | 3.333 | 20.94 | 0.853 | 7.43 |
+| +11.0 | T/1600 | 400 | 12.464 | 1.8216 | 2.515 | 16.94 | 0.829 | 6.67 |
+| +11.0 | T/3200 | 200 | 11.652 | 1.8721 | 1.663 | 11.51 | 0.805 | 8.67 |
+
+A step error that grows as 1/h, r = r0 + c T/h, moves a figure from T/200 to T/800 by 3/7 (0.429) of its move from T/200 to T/1600. Its step-free value r0 is then r200 - (r1600 - r200)/7, or r200 - (r800 - r200)/3 from the first two steps alone. For comparison, an error that falls in proportion to h gives a ratio of 6/7 (0.857), and a fixed shift at every halving of the step gives 2/3 (0.667).
+
+| drive (dBm) | figure | T/200 to T/800 | T/200 to T/1600 | ratio | r0 from T/200 and T/1600 | r0 from T/200 and T/800 | T/3200 on the 1/h line | T/3200 run |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| +7.5 | Pout (dBm) | -1.0095 | -1.6923 | 0.597 | 14.331 | 14.425 | 10.463 | 11.590 |
+| +7.5 | VCE ratio | +0.2969 | +0.4011 | 0.740 | 1.1592 | 1.1175 | 2.0759 | 1.6435 |
+| +11.0 | Pout (dBm) | -1.2911 | -1.9068 | 0.677 | 14.643 | 14.801 | 10.285 | 11.652 |
+| +11.0 | VCE ratio | +0.4707 | +0.5605 | 0.840 | 1.1810 | 1.1042 | 2.4621 | 1.8721 |
+
+- Pout does not scale as 1/h. Its ratios of 0.60 and 0.68 lie near the 2/3 of a fixed shift per halving. Every halving from T/200 to T/3200 takes 0.43 to 0.81 dB off, and the last one, T/1600 to T/3200, takes the most at both drives. The 1/h line through T/200 and T/1600 puts T/3200 1.1 and 1.4 dB under the runs.
+- The VCE ratio does not scale as 1/h either. Its ratios are 0.74 and 0.84, and its shift shrinks at each halving (from +0.185 to +0.026 at +7.5 dBm and from +0.242 to +0.051 at +11.0 dBm), but not by a steady factor. The 1/h line overshoots T/3200 by 0.43 and 0.59.
+- The stage does not keep one waveform with a growing error on it. From T/200 to T/3200 the forward VBC falls by 0.05 and 0.07 V, and the mean rise of the Q2 devices by 4.6 and 4.9 K.
+
+An extrapolation to 1/h = 0 therefore has no basis on this core. The two estimates of r0 differ by 0.09 and 0.16 dB of Pout and by 0.04 and 0.08 of the VCE ratio, and the law they rest on misses the T/3200 runs by more than 1 dB. We quote no extrapolated figure for this core. A figure at any one step is known only to within the 2.5 to 2.7 dB of Pout that the runs span from T/200 to T/3200. An extrapolation needs at least three steps that follow one law, which a core out of deep saturation must show first.
+
+Each run was taken where the settling rule passed it, between 100 and 400 periods, at its own device temperatures. At +11.0 dBm the T/3200 run was taken at 200 periods with the Q2 devices 8.67 K up, while the T/800 and T/1600 runs went on to 400 periods and 7.43 and 6.67 K. The route study found such differences to move nothing at the 0.01 dB level at T/1600, but it has not been checked at T/3200.
+
+The figures come from `./run.sh` of `studies/step_scaling` on commit 140f182, with `SWEEP` set to the fast_cold run folder of `signoff sim signoff/stack_pa.toml large_signal step_check --corner tt,fast_cold --schematic -j 3` on the same commit, and with the cores held to three (`taskset -c 3-5`). The ten runs took 171 s of wall time and 453 s of ngspice.
