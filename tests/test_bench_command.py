@@ -450,3 +450,44 @@ def test_a_reader_that_goes_away_ends_a_bench_quietly(bench_name, unbuffered, fi
     assert run.stderr == ""
     assert sorted(os.listdir(out)) == ([".slots", step_check.RUNNING]
                                        if bench_name == "large_signal" else [".slots"])
+
+
+# FIGURES NEAR THEIR BOUNDS
+def test_the_bounds_are_read_from_the_rows_of_each_bench():
+    found = inputs.edges("large_signal")
+    assert found["pout_sat_dbm"] == [13.0]
+    assert sorted(found["vce_ratio"]) == [0.8, 1.25]
+    assert found["sub_harmonic_dbc"] == [-40.0]
+    assert found["sub_harmonic_growth_db"] == [0.0]
+    assert "zvs_pct" not in found
+    assert inputs.edges("step_check")["step_shift_db"] == [0.1]
+
+
+@pytest.mark.parametrize("name, value, printed", [
+    ("pout_sat_dbm", 12.99996, "12.99996"),
+    ("pout_sat_dbm", 13.00004, "13.00004"),
+    ("pout_sat_dbm", 13.0, "13.0000"),
+    ("pout_sat_dbm", 12.51234, "12.5123"),
+    ("sub_harmonic_growth_db", 0.00004, "0.00004"),
+    ("sub_harmonic_growth_db", -0.00004, "-0.00004"),
+    ("sub_harmonic_dbc", -39.999996, "-39.999996"),
+    ("vce_ratio", 1.25004, "1.25004"),
+    ("vce_ratio", 0.79996, "0.79996"),
+    ("zvs_pct", 12.99996, "13.0000"),
+    ("peak_at_end", 1, "1"),
+])
+def test_a_figure_just_past_a_bound_is_printed_past_it(name, value, printed):
+    lines = command.figure_lines({name: value}, inputs.edges("large_signal"))
+    assert lines == [f"{name} = {printed}"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[spec]\n", "garbled"),
+    ('include = "signoff/none.toml"\n', "none.toml"),
+    ('[[spec]]\nname = "a"\nfigure = "large_signal.a"\nmax = "1"\n', "not a number"),
+])
+def test_a_configuration_without_readable_bounds_fails(text, message, tmp_path):
+    path = tmp_path / "stack_pa.toml"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        inputs.edges("large_signal", str(path))

@@ -248,6 +248,7 @@ def prepare(options):
 # THE COMMANDS
 def large_signal_command(options, stops):
     folder, header, netlist, corner = prepare(options)
+    bounds = inputs.edges("large_signal")
     bvcbo = kit.bvcbo()
     bench = benches.Bench(folder, header, netlist, corner)
     stops.bench = bench
@@ -300,8 +301,7 @@ def large_signal_command(options, stops):
             print(f"# seeded with f0/2 at {sub_harmonic.SEED_DB:g} dB of the drive's available "
                   f"power after the lead")
             print("\n".join(table(seed_rows(runs))))
-        for name, value in figures.items():
-            print(f"{name} = " + FIGURE_FORMATS.get(name, "{:.4f}").format(value))
+        print("\n".join(figure_lines(figures, bounds)))
         sys.stdout.flush()
         stops.write(outputs)
 
@@ -309,9 +309,6 @@ def large_signal_command(options, stops):
 STEP_COLUMNS = ["role", "pav_dbm", "periods", "pout_dbm", "pout_fine_dbm", "gain_db",
                 "gain_fine_db", "pae_pct", "pae_fine_pct", "vce_ratio", "vce_ratio_fine",
                 "vbc_fwd_fine_v"]
-# The specification's vce_ratio range. A ratio just past it takes more than four decimals,
-# so that it never prints inside.
-RATIO_LIMITS = (0.8, 1.25)
 
 
 def step_table(result, points):
@@ -329,15 +326,28 @@ def step_table(result, points):
     return rows
 
 
-def against(value, limits, digits=4):
-    """value to digits decimals, or to as many more as keep it on its side of limits."""
-    low, high = limits
-    inside = low <= value <= high
+def against(value, bounds, digits=4):
+    """value to digits decimals, or to as many more as keep it on its side of every bound.
+
+    signoff judges the printed number, so a figure just past a bound must not print on it.
+    """
+    side = lambda number, bound: (number > bound) - (number < bound)
     for places in range(digits, 18):
         text = f"{value:.{places}f}"
-        if (low <= float(text) <= high) == inside:
+        if all(side(float(text), bound) == side(value, bound) for bound in bounds):
             return text
     return repr(value)
+
+
+def figure_lines(figures, bounds):
+    """name = value lines, each figure printed clear of the bounds of its rows."""
+    lines = []
+    for name, value in figures.items():
+        if name in FIGURE_FORMATS:
+            lines.append(f"{name} = " + FIGURE_FORMATS[name].format(value))
+        else:
+            lines.append(f"{name} = {against(value, bounds.get(name, []))}")
+    return lines
 
 
 def sweep_of(options, folder):
@@ -355,6 +365,7 @@ def sweep_of(options, folder):
 
 def step_check_command(options, stops):
     folder, header, netlist, corner = prepare(options)
+    bounds = inputs.edges("step_check")
     sweep = sweep_of(options, folder)
     bench = benches.Bench(folder, header, netlist, corner)
     stops.bench = bench
@@ -372,12 +383,8 @@ def step_check_command(options, stops):
                "waiting for large_signal")
     print(f"# {summary}; T/{result['steps']} figures from {sweep}")
     print("\n".join("# " + " ".join(row) for row in rows))
-    print(f"step_shift_db = {level:.4f}")
-    print(f"step_shift_pae_pts = {pae:.4f}")
-    print(f"vce_ratio_fine = {against(ratios['vce_ratio_fine'], RATIO_LIMITS)}")
-    print(f"step_shift_ratio = {ratios['step_shift_ratio']:.4f}")
-    print(f"vce_ratio_extrapolated = "
-          f"{against(ratios['vce_ratio_extrapolated'], RATIO_LIMITS)}")
+    figures = {"step_shift_db": level, "step_shift_pae_pts": pae, **ratios}
+    print("\n".join(figure_lines(figures, bounds)))
     sys.stdout.flush()
     stops.write([(os.path.join(bench.folder, "steps.csv"), csv_writer(rows)),
                  (os.path.join(bench.folder, "time.txt"), files.text_writer(summary + "\n"))])

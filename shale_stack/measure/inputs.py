@@ -8,6 +8,7 @@ from .bench import ROOT
 from .waves import MeasureError
 
 LIMITS = os.path.join(ROOT, "signoff", "stack_pa.limits.toml")
+CONFIGURATION = os.path.join(ROOT, "signoff", "stack_pa.toml")
 LIBRARIES = ("hbt", "cap", "res")          # cornerHBT.lib hbt_X and so on
 INDUCTOR = "inductor_q15.lib"
 CELLS = ("hbt_stack", "stack_pa")
@@ -17,12 +18,40 @@ class Refused(MeasureError):
     """A bad argument or input file, found before anything is made or run."""
 
 
-def corners(path=LIMITS):
-    """{name: settings} of the specification's corners, as the header must give them."""
+def toml_of(path):
     try:
-        data = tomllib.loads(read_text(path, MeasureError))
+        return tomllib.loads(read_text(path, MeasureError))
     except tomllib.TOMLDecodeError as error:
         raise MeasureError(f"{path} is garbled ({error})") from None
+
+
+def edges(bench, path=CONFIGURATION):
+    """{figure: [bounds]} of every row on a figure that bench prints, its includes too."""
+    data = toml_of(path)
+    rows = list(data.get("spec", []))
+    include = data.get("include")
+    if include is not None:
+        if not isinstance(include, str):
+            raise MeasureError(f"{path}: include is {include!r}, not a file name")
+        rows += toml_of(os.path.join(ROOT, include)).get("spec", [])
+    found = {}
+    for row in rows:
+        bench_name, _, figure = str(row.get("figure", "")).partition(".")
+        if bench_name != bench:
+            continue
+        for key in ("min", "max"):
+            if key in row:
+                value = row[key]
+                if isinstance(value, bool) or not isinstance(value, (int, float)):
+                    raise MeasureError(f"{path}: the {key} of {row.get('name', figure)} is "
+                                       f"{value!r}, not a number")
+                found.setdefault(figure, []).append(float(value))
+    return found
+
+
+def corners(path=LIMITS):
+    """{name: settings} of the specification's corners, as the header must give them."""
+    data = toml_of(path)
     found = {}
     for corner in data.get("corner", []):
         try:
