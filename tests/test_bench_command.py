@@ -6,6 +6,7 @@ import sys
 import threading
 import time
 
+import numpy as np
 import pytest
 
 from conftest import ROOT, bench_files
@@ -479,6 +480,10 @@ def test_the_bounds_are_read_from_the_rows_of_each_bench():
 def test_a_figure_just_past_a_bound_is_printed_past_it(name, value, printed):
     lines = command.figure_lines({name: value}, inputs.edges("large_signal"))
     assert lines == [f"{name} = {printed}"]
+    # the figures of a run come out of numpy
+    if isinstance(value, float):
+        lines = command.figure_lines({name: np.float64(value)}, inputs.edges("large_signal"))
+        assert lines == [f"{name} = {printed}"]
 
 
 @pytest.mark.parametrize("text, message", [

@@ -331,6 +331,7 @@ def against(value, bounds, digits=4):
 
     signoff judges the printed number, so a figure just past a bound must not print on it.
     """
+    value = float(value)
     side = lambda number, bound: (number > bound) - (number < bound)
     for places in range(digits, 18):
         text = f"{value:.{places}f}"
