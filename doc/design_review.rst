@@ -5,7 +5,8 @@ Two design reviews of the plan came before the first cell was drawn. The first h
 operation, limits and mode changes, and budgets, and gave the findings DR1 to DR10. The second
 review read the plan and the specification and gave the cases S1 to S6. A third read the bench
 plan and gave BR1 to BR5, and a fourth, on the step sensitivity of the large-signal figures,
-gave BR6 to BR10. Each row below says what
+gave BR6 to BR10. A fifth round, on the sub-harmonic figure and the step error of the VCE
+ratio, gave BR11 to BR15. Each row below says what
 was found, what was done, and which test or run covers it. Where that test or run does not exist
 yet, the row says so, and the part stays on ``signoff/pending``.
 
@@ -317,3 +318,62 @@ Step-sensitivity review
      - The times of ``step_check`` in ``.ci/run``. The two-core run is in the note *Step
        check*, section *Cost*.
 
+Seed and ratio review
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - BR11
+     - A seed given in the first periods is read in the last 20. A damped response at the trap's
+       Q near 24 falls about 8.7 dB every 15 periods, so a decaying seed reads the floor, and so
+       does a seed that never fires.
+     - high
+     - The seed is a burst of f0/2 in series with the drive after the run has settled, read in
+       a 10-period window just after it and again 60 periods later. The run is void unless f0/2
+       in the first window stands 20 dB over the floor, which is read in the window just before
+       the seed, because the seed's own response spreads over the first window's other bins.
+     - ``tests/test_sub_harmonic.py``: a seed that died out before the windows and no seed
+       (void), one that decays, one that grows, and a seed 19.9 and 20.1 dB over the floor.
+       ``studies/seed_reading`` reads one real run a second way (the note *Large-signal bench*,
+       section *Seeded sub-harmonic*).
+   * - BR12
+     - A mode damped at start-up but unstable at the settled MID is never seeded, because an
+       early seed has died out before MID arrives.
+     - high
+     - As BR11. The seeded run starts from the settled sweep run's levels and is refused where
+       it has not settled before the seed or where its Pout there differs from the sweep's by
+       more than 0.1 dB.
+     - The seeded figures at every corner in ``.ci/run``, and the tests of a run still settling
+       and of Pout 0.09 and 0.11 dB off.
+   * - BR13
+     - A growing mode is judged by the run's length. A seed left at -60 dBc that grows 0.1 dB a
+       period reads about -42 dBc at 200 periods and passes.
+     - high
+     - ``sub_harmonic_growth_db`` (the second window over the first) has a goal of 0 dB beside
+       the goal of -40 dBc on the second window.
+     - ``tests/test_sub_harmonic.py``: a tone growing 0.1 dB a period reads +6.00 dB of growth.
+   * - BR14
+     - The settling rule leaves up to 5 mV at MID to come in each run, so two runs with no step
+       sensitivity can print a ratio shift near 0.017, half of a goal of 0.03.
+     - medium-high
+     - No goal on the shift, which is printed as ``step_shift_ratio``.
+     - ``step_check`` prints it at every corner in ``.ci/run``.
+   * - BR15
+     - A goal of 0.03 on the ratio shift is not tied to the row. With an error in 1/h, the T/200
+       error is a seventh of the shift and lies away from T/1600, so a point inside the row could
+       fail the goal threefold.
+     - medium-high
+     - ``step_check`` prints ``vce_ratio_extrapolated``, r200 - (r1600 - r200)/7 at the drive of
+       peak PAE, held by a goal of 0.8 to 1.25.
+     - ``tests/test_step_check.py``: the hand calculation, unequal ratios in both orders, a
+       T/1600 run that gives the T/200 figures, and ratios just past each bound.
+       ``studies/step_scaling`` found that the landed core does not follow the 1/h law (the
+       note *Step check*, section *The step error against the step*), so the figure is printed
+       but is no estimate of the converged ratio on this core.

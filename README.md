@@ -110,7 +110,7 @@ python3 -m shale_stack.measure step_check --out DIR --sweep LARGE_SIGNAL_DIR \
 
 `large_signal` runs `benches/large_signal.cir` once for each input power, side by side, with one thread and one folder each, and prints its figures as `name = number`. It finds each corner's peak PAE in two passes and judges every run for settling and for its DC power, as `doc/large_signal.md` says. Under signoff it takes the run folder, the corner's models and the cells from signoff's variables, and the runs of all corners share the cores through one lock file a core. It also writes `waves_CORNER.png`, the waveforms of its run of peak PAE. At the drives of peak PAE and of the largest Pout it then runs `benches/sub_harmonic.cir`, which seeds the settled stage with a burst of f0/2 and follows the f0/2 level in the load, and writes the two runs into `seeds.csv` and `seed_CORNER.png`.
 
-`step_check` reruns the drive of peak PAE and the drive of the largest Pout that `large_signal` found at its corner with a largest time step of T/1600, and prints how far Pout, gain and PAE move (`doc/step_check.md`). Under signoff it waits for `large_signal` in the folder beside its own and fails when none has run there within 60 s.
+`step_check` reruns the drive of peak PAE and the drive of the largest Pout that `large_signal` found at its corner with a largest time step of T/1600, and prints how far Pout, gain, PAE and the VCE ratio move, with the T/200 ratio taken past its step error (`doc/step_check.md`). Under signoff it waits for `large_signal` in the folder beside its own and fails when none has run there within 60 s.
 
 A bad option or input file gives one line on stderr and exit status 2 before anything is made or run. A run that fails, ends early, does not settle or disagrees on its DC power ends the command with status 1, and the other runs of the command are ended with it. ngspice's own reason is given where a run ended early. Each command prints its table and figures first and then writes its outputs (`sweep.csv`, `seeds.csv`, `time.txt`, `waves_CORNER.png`, `seed_CORNER.png` and `result.json`, or `steps.csv` and `time.txt`) all together, so a failed or stopped run leaves none of them. Before it starts, it removes the outputs and run folders of an earlier run in the same folder, so no earlier file passes for its own. Stops and a reader that goes away end the command as they end `shale-stack`.
 

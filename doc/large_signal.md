@@ -1,12 +1,13 @@
 # Large-signal bench
 
-The `large_signal` bench drives `stack_pa` at 45 GHz from a 50 ohm source into a 50 ohm load and sweeps the available input power. It gives the six large-signal rows of the specification (pout_sat, pae_peak, gain_at_peak_pae, vcb_q1, vcb_q2, vce_ratio) at every corner, and our own figures `sat_slope`, `peak_at_end`, `vbc_fwd_max_v`, `zvs_pct`, `drain_eff_pct`, `sub_harmonic_dbc`, `choke_drop_pct`, `ic_avg_per_emitter_ma` and `ic_peak_per_emitter_ma`. signoff runs it as a command, `python3 -m shale_stack.measure large_signal`, once for each corner. The deck is `benches/large_signal.cir`.
+The `large_signal` bench drives `stack_pa` at 45 GHz from a 50 ohm source into a 50 ohm load and sweeps the available input power. It gives the six large-signal rows of the specification (pout_sat, pae_peak, gain_at_peak_pae, vcb_q1, vcb_q2, vce_ratio) at every corner, and our own figures `sat_slope`, `peak_at_end`, `vbc_fwd_max_v`, `vbc_fwd_internal_max_v`, `zvs_pct`, `drain_eff_pct`, `transducer_gain_db`, `input_return_loss_db`, `choke_drop_pct`, `ic_avg_per_emitter_ma` and `ic_peak_per_emitter_ma`. At the drives of peak PAE and of the largest Pout it then seeds the settled stage with f0/2 and prints `sub_harmonic_dbc`, `sub_harmonic_growth_db`, `sub_harmonic_seed_dbc` and `sub_harmonic_floor_dbc`. signoff runs it as a command, `python3 -m shale_stack.measure large_signal`, once for each corner. The sweep's deck is `benches/large_signal.cir` and the seeded runs' deck is `benches/sub_harmonic.cir`. Both include the circuit of `benches/test_set.inc`.
 
 ## Circuit
 
 | element | connection | value |
 | --- | --- | --- |
 | source | ideal sine, 50 ohm, DC free | available power `pav_dbm` |
+| seed | ideal burst of f0/2 in series with the source, zero outside the seeded runs | 20 dB under the available power |
 | input match | series inductor, source to RFIN | 15 pH |
 | input shunt | inductor, RFIN to ground | 132.0 pH, so that with the trap branch it is 97.73 pH at f0 |
 | trap inductor | TRAP to ground | 501.8 pH, resonant with the 99.7 fF trap capacitor at 22.5 GHz |
@@ -42,12 +43,14 @@ Every figure of a run is taken over its last 20 periods, resampled to 200 points
 | gain_at_peak_pae_db | Pout over Pin at the drive of peak PAE |
 | vcb_q1_frac, vcb_q2_frac | largest collector-base voltage of any device of the array over the sweep, from its labelled base (`b1_N`, `b2_N`) and its collector (MID, RFOUT), over BVCBO |
 | vce_ratio | peak of RFOUT - MID over peak of MID, at the drive of peak PAE |
-| vbc_fwd_max_v | largest base-collector voltage of any device over the sweep, printed with no goal |
-| sat_slope | Pout over Pin between the two highest drives, in dB/dB |
+| vbc_fwd_max_v | largest base-collector voltage of any device over the sweep at its terminals (the labelled base and the collector node), printed with no goal |
+| vbc_fwd_internal_max_v | the same for the model's own base-collector voltage (`@q...qnpn13g2[vbc]`), inside the device's base and collector resistances, printed with no goal |
+| sat_slope | Pout over Pin between the two highest drives, in dB/dB, a secant against the power delivered into the input network and not against the available power |
 | peak_at_end | 1 where the peak PAE is at the lowest or the highest drive |
 | zvs_pct | V(RFOUT) at the instant Q2 turns on, over the peak of V(RFOUT), at the drive of peak PAE. Both are folded into one mean period first. Q2 turns on where the summed collector current of the Q2 devices rises through 10 % of its swing, on the last rising edge before its peak |
 | drain_eff_pct | Pout over the DC power of VCC alone, at the drive of peak PAE |
-| sub_harmonic_dbc | power at f0/2 in the load over Pout, the most over the sweep. The 20-period window holds a whole number of f0/2 periods |
+| transducer_gain_db | Pout over the available power, at the drive of peak PAE |
+| input_return_loss_db | -20 log of the reflection of the input impedance at f0 (V(ns) over I(VIN)) against 50 ohm, at the drive of peak PAE |
 | choke_drop_pct | mean of V(VCC) - V(RFOUT), the DC drop across the DC-feed inductor, over VCC, the most over the sweep |
 | ic_avg_per_emitter_ma | mean collector current of each Q1 device over its emitters (Nx), the most loaded device over the sweep |
 | ic_peak_per_emitter_ma | the same for the peak, printed only |
@@ -62,7 +65,38 @@ A run is void, and the command ends with status 1, only where its figures would 
 - DC power. Each source's DC power from the FFT must lie within 1 % of the total of its value from ngspice's own average (`meas tran avg` on ngspice's time points over the same 20 periods), and so must the totals. The waveforms and the averages must hold the same sources, and the averages' window must be the FFT's.
 - A missing or garbled waveform file or log line, or an ngspice error.
 
-`peak_at_end` and `sat_slope` never void a run, so that a planted fault which moves the peak is still judged on its rows. Each is a stretch row with a goal in `signoff/stack_pa.toml`, and so are `sub_harmonic_dbc` (at most -40 dBc), `choke_drop_pct` (at most 2 %) and `ic_avg_per_emitter_ma` (at most ICMAX, 3.5 mA). No bound is written yet for `zvs_pct` or `drain_eff_pct`, so their stretch rows print them and gate nothing.
+`peak_at_end` and `sat_slope` never void a run, so that a planted fault which moves the peak is still judged on its rows. Each is a stretch row with a goal in `signoff/stack_pa.toml`, and so are `sub_harmonic_dbc` (at most -40 dBc), `sub_harmonic_growth_db` (at most 0 dB), `choke_drop_pct` (at most 2 %) and `ic_avg_per_emitter_ma` (at most ICMAX, 3.5 mA). No bound is written for `zvs_pct`, `drain_eff_pct`, the transducer gain, the return loss, the seed's level or the floor, so their stretch rows print them and gate nothing. A figure is printed to four decimals, or to as many more as keep it on its side of every bound of its rows, because signoff judges the printed number.
+
+The model's own junction voltage reads higher than the one at the terminals, because the base current drops across the base resistance. In a run of the sweep's deck at tt and +11 dBm with each device's `[vbc]` saved (on the tree of commit 7842552, 400 periods at T/200), the Q1 devices peaked at 0.876 V at their terminals and 0.893 V inside, and the Q2 devices at 0.695 V and 0.814 V. `vbc_fwd_max_v` keeps the terminal reading that the earlier notes quote, and `vbc_fwd_internal_max_v` gives the model's own.
+
+## Seeded sub-harmonic
+
+The half-harmonic trap is there to keep a mode at f0/2 from growing. Nothing in the sweep excites f0/2, so the f0/2 bin of a sweep run holds only the numerical floor. The bench therefore seeds the settled stage at the drive of peak PAE and at the drive of the largest Pout, and watches the seed die away or grow.
+
+Each seeded run is one ngspice run of `benches/sub_harmonic.cir` at the sweep's step, with no checkpoint. It starts with MID, every labelled base and every thermal node held during the operating point at their means over the settled sweep run of the same drive (an `.ic` line without `uic`), so it reaches that run's state within its lead of 100 periods. Then the source carries a burst of f0/2 in series with the drive for 16 periods (eight periods of f0/2) at 20 dB under the available power of the drive, shaped by one period of a raised cosine. Outside the burst the source is the plain 50 ohm one, so the available power and the match are those of the sweep. The run goes on for 70 periods after the burst.
+
+| window | periods after the start of the seed | use |
+| --- | --- | --- |
+| before | -10 to 0 | the floor |
+| first | 16 to 26 | f0/2 just after the seed |
+| second | 76 to 86 | f0/2 60 periods later |
+
+Each window is read with a Hann window over ten periods, so the bins lie 0.1 f0 apart and f0/2 falls on one. The power of a bin in the load is |V||I|/2, over that of the fundamental in the same window.
+
+| figure | definition | goal |
+| --- | --- | --- |
+| sub_harmonic_dbc | f0/2 in the second window, the most of the two drives | at most -40 dBc |
+| sub_harmonic_growth_db | f0/2 in the second window over f0/2 in the first, the most of the two drives | at most 0 dB |
+| sub_harmonic_seed_dbc | f0/2 in the first window, the least of the two drives | printed |
+| sub_harmonic_floor_dbc | the largest bin of the window before the seed that lies at least two bins from every multiple of f0/2, up to 5 f0, the most of the two drives | printed |
+
+A growing mode fails the growth goal whatever the length of the run, and a mode that settles at a level fails the level goal. A seeded run is void, and the command ends with status 1, where f0/2 in the first window does not stand at least 20 dB over the floor (the seed did not arrive), or where Pout over the 20 periods before the seed differs from the sweep run's by more than 0.1 dB (the run does not continue the settled point). A run that has not settled before the seed, by the sweep's rule, is run again with a lead of 200, 400 and then 800 periods.
+
+The floor is read before the seed and not in the first window. With a burst of six periods and sharp ends, the first window at tt and +6 dBm held the seed's response over the bins from 0.3 to 0.7 f0 within 4 dB of f0/2. The raised cosine over 16 periods took those bins down by about 15 dB, but the response still decays by about 13 dB inside the first window, which spreads it over the bins around f0/2 (-42 to -50 dBc against -44 dBc at f0/2). A floor read there would void every run, whether the seed arrived or not. Before the seed the same bins lie near -116 dBc.
+
+Each run also writes the f0/2 level of ten-period windows two periods apart into `seed_CORNER.png`, with the floor, the goal and the two windows marked. The table of the two runs is in `seeds.csv`. At every corner the seed decays. Its response in the load is mostly a disturbance of the fundamental that settles again, and the f0/2 part of it falls by 30 to 106 dB over the 60 periods between the windows (the table below).
+
+`studies/seed_reading` reads a kept seeded run a second way, on ngspice's own time points, with a Hann-weighted trapezoid integral of V(load) at f0 and at f0/2 and no resampling or FFT. On a kept run at tt and +6 dBm (lead 100 periods, `large_signal --drives 6,11 --keep` on commit 43925b5) it gave -44.17 and -100.99 dBc in the two windows, where the bench gave -44.21 and -100.98 dBc. What the seed leaves of V(load), once the settled waveform of the period before the seed is taken off, peaks at 58 mV in the first window and crosses zero upward about 0.93 periods apart, so most of it lies near f0 and not at f0/2. The `.ci/run` of the same commit printed an input return loss of 2.1708 dB at tt from the input impedance, and 1 - Pin/Pav from the +1.947 dBm that it delivered of +6 dBm available gives 2.170 dB.
 
 ## Results on the committed design
 
@@ -75,20 +109,37 @@ A run is void, and the command ends with status 1, only where its figures would 
 | vcb_q2_frac | 0.270 | 0.245 | 0.321 | at most 0.9 |
 | vce_ratio | 1.552 | 1.675 | 1.217 | 0.8 to 1.25 |
 | vbc_fwd_max_v | 0.876 | 0.838 | 0.876 | |
+| vbc_fwd_internal_max_v | 0.893 | 0.861 | 0.892 | |
 | sat_slope | 0.080 | 0.086 | 0.063 | goal at most 0.2 |
 | peak_at_end | 0 | 0 | 0 | goal 0 |
 | zvs_pct | 57.0 | 63.8 | 49.8 | printed |
 | drain_eff_pct | 30.73 | 25.06 | 37.42 | printed |
-| sub_harmonic_dbc | -84.8 | -81.6 | -104.9 | goal at most -40 |
+| transducer_gain_db | 6.03 | 4.83 | 6.59 | printed |
+| input_return_loss_db | 2.17 | 2.25 | 2.12 | printed |
+| sub_harmonic_dbc | -101.0 | -106.9 | -81.4 | goal at most -40 |
+| sub_harmonic_growth_db | -56.8 | -57.7 | -29.9 | goal at most 0 |
+| sub_harmonic_seed_dbc | -44.2 | -51.0 | -51.5 | printed |
+| sub_harmonic_floor_dbc | -116.1 | -91.0 | -90.9 | printed |
 | choke_drop_pct | 0.438 | 0.389 | 0.578 | goal at most 2 |
 | ic_avg_per_emitter_ma | 1.049 | 0.932 | 1.384 | goal at most 3.5 |
 | ic_peak_per_emitter_ma | 2.46 | 1.88 | 2.97 | |
 | drive of peak PAE (dBm) | +6.0 | +5.0 | +7.5 | |
 | drive levels run | 8 | 8 | 8 | |
 
-The table comes from `signoff run signoff/stack_pa.toml` in `.ci/run` on a new clone of commit 6bb2126 with its cores held to two (`taskset -c 0,1`). The large-signal rows and `sat_slope` are the figures of the earlier CI runs of f0c4e6b to 1bbd481. The spec check took 468 s, of which `large_signal` alone took 164 s on two cores before `step_check` was added (on f0c4e6b). Pout and the VCE ratio miss at slow_hot and tt, so both rows are pending as ROW/schematic items too. Every figure here is at T/200. The core rests with the base-collector junction of Q1 forward and reaches 0.84 to 0.88 V forward under drive, where the kit's npn13G2 card gives figures that fall as the step is made finer. In the two-core CI run of 6bb2126 `step_check` finds Pout 1.2 to 1.9 dB lower, gain 2.3 to 4.0 dB lower and PAE 2.5 to 14.8 points lower at T/1600 (the note *Step check*), so none of these figures is trustworthy on this core. The T/1600 figures are a check of the step error and not converged figures either.
+The table comes from `signoff run signoff/stack_pa.toml` in `.ci/run` on a new clone of commit 6bb2126 with its cores held to two (`taskset -c 0,1`), except the rows of the internal VBC, the transducer gain, the return loss and the seeded sub-harmonic, which come from `.ci/run` on a new clone of commit 43925b5 with eight cores. That run printed the other figures of the table again. The large-signal rows and `sat_slope` are the figures of the earlier CI runs of f0c4e6b to 1bbd481. The spec check took 468 s, of which `large_signal` alone took 164 s on two cores before `step_check` was added (on f0c4e6b). Pout and the VCE ratio miss at slow_hot and tt, so both rows are pending as ROW/schematic items too. Every figure here is at T/200. The core rests with the base-collector junction of Q1 forward and reaches 0.84 to 0.88 V forward under drive, where the kit's npn13G2 card gives figures that fall as the step is made finer. In the two-core CI run of 6bb2126 `step_check` finds Pout 1.2 to 1.9 dB lower, gain 2.3 to 4.0 dB lower and PAE 2.5 to 14.8 points lower at T/1600 (the note *Step check*), so none of these figures is trustworthy on this core. The T/1600 figures are a check of the step error and not converged figures either.
 
-The largest sub-harmonic and the most loaded emitter are both at the lowest drive, -5 dBm, where the stage still draws its quiescent current. The ZVS figure shows that the stage is far from Class-E: Q2 turns on with RFOUT at half to two thirds of its peak.
+The input is far from matched at the drive of peak PAE. The return loss is only 2.1 to 2.2 dB, so the stage takes 3.9 to 4.1 dB less than the available power, and the transducer gain lies that much under `gain_at_peak_pae_db`. The most loaded emitter is at the lowest drive, -5 dBm, where the stage still draws its quiescent current.
+
+| corner | drive (dBm) | lead (periods) | Pout before the seed (dBm) | floor before (dBc) | f0/2, first window (dBc) | f0/2, second window (dBc) | floor of the second window (dBc) | growth (dB) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | +6.0 | 100 | 11.984 | -116.1 | -44.2 | -101.0 | -100.2 | -56.82 |
+| tt | +11.0 | 100 | 12.536 | -117.0 | -44.2 | -150.2 | -124.4 | -106.01 |
+| slow_hot | +5.0 | 100 | 9.828 | -117.5 | -51.0 | -146.2 | -120.6 | -95.23 |
+| slow_hot | +11.0 | 200 | 10.742 | -91.0 | -49.2 | -106.9 | -88.1 | -57.69 |
+| fast_cold | +7.5 | 200 | 14.096 | -114.4 | -46.2 | -147.7 | -122.9 | -101.48 |
+| fast_cold | +11.0 | 100 | 14.387 | -90.9 | -51.5 | -81.4 | -79.8 | -29.91 |
+
+The seed decays at every drive and corner, and both goals hold, with 41 dB and 30 dB to spare at the least. The worst level, -81.4 dBc at fast_cold and +11 dBm, sits at the floor of its own window (-79.8 dBc), which the seed has raised from -90.9 dBc before it. There the growth is a bound and not a measured decay. At slow_hot +11 dBm and fast_cold +7.5 dBm the run had not settled before a seed at 100 periods and was run again with a lead of 200. The seeded runs took 9 s of wall time and 17 s of ngspice at tt, 20 s and 29 s at slow_hot and 21 s and 31 s at fast_cold, three runs each at the last two, in the eight-core run of 43925b5. They follow the sweep, so they add their wall time to it. The ZVS figure shows that the stage is far from Class-E: Q2 turns on with RFOUT at half to two thirds of its peak.
 
 The waveforms at each corner's drive of peak PAE are in `waves_CORNER.png` in the corner's run folder (`build/signoff/stack_pa/spec/large_signal/CORNER/`). Copies of them are committed as `doc/waves_tt.png`, `doc/waves_slow_hot.png` and `doc/waves_fast_cold.png`. `large_signal` drew them (`shale_stack/measure/picture.py`) in `.ci/run` on a new clone of commit 3a47239 with eight cores, which printed the same figures as the table.
 
@@ -110,6 +161,8 @@ The per-drive tables are in each corner's `sweep.csv` in signoff's run folder (`
 
   The figures are from the pytest run of `.ci/run` on a new clone of commit 6bb2126 with two cores. The choke drop is a difference of two means near 1.5 V, so the hand reading cuts the window at its exact ends. A window that runs on to the run's last point, two steps past its end, reads the drop 8 % low.
 - The same file holds PAE, gain and peak voltages on synthetic waveforms with answers by hand, the peak-PAE pick and the largest VCB and forward VBC in both orders, the settling fit, the DC-power check, the drive plan, missing and garbled inputs, and the checkpoints. For the own figures it holds a sub-harmonic read from a known f0/2 tone at -40, -30 and -20 dBc, ZVS at four known turn-on phases, the choke drop and drain efficiency by hand, the most loaded emitter and the worst of each figure over a sweep in both orders, and a Q2 current that never swings or a device current that is missing (both fail).
+- `tests/test_sub_harmonic.py` holds the seeded figures on synthetic waveforms: steady tones at -20, -40 and -60 dBc read to 0.001 dB, a seed that decays by 8.69 dB every 15 periods (growth -34.74 dB by hand), one that grows by 0.1 dB a period (+6.00 dB, which fails the growth goal), no seed and a seed that died out before the windows (both void), a seed 19.9 and 20.1 dB over the floor, Pout before the seed 0.09 and 0.11 dB either side of the sweep's, a run still settling before the seed, a missing load voltage or second window, and the worst of each figure over two runs in both orders.
+- `tests/test_measure.py` holds the return loss by hand at three input impedances and against 1 - Pin/Pav of a 50 ohm source at three more, the transducer gain and return loss taken at the peak PAE, and the largest internal VBC in both orders.
 - `tests/test_inductor.py` compares the inductor model in an ngspice ac run with its hand formula.
 
 ## Against the prediction

@@ -101,7 +101,7 @@ A step error that grows as 1/h, r = r0 + c T/h, moves a figure from T/200 to T/8
 - The VCE ratio does not scale as 1/h either. Its ratios are 0.74 and 0.84, and its shift shrinks at each halving (from +0.185 to +0.026 at +7.5 dBm and from +0.242 to +0.051 at +11.0 dBm), but not by a steady factor. The 1/h line overshoots T/3200 by 0.43 and 0.59.
 - The stage does not keep one waveform with a growing error on it. From T/200 to T/3200 the forward VBC falls by 0.05 and 0.07 V, and the mean rise of the Q2 devices by 4.6 and 4.9 K.
 
-An extrapolation to 1/h = 0 therefore has no basis on this core. The two estimates of r0 differ by 0.09 and 0.16 dB of Pout and by 0.04 and 0.08 of the VCE ratio, and the law they rest on misses the T/3200 runs by more than 1 dB. We quote no extrapolated figure for this core. A figure at any one step is known only to within the 2.5 to 2.7 dB of Pout that the runs span from T/200 to T/3200. An extrapolation needs at least three steps that follow one law, which a core out of deep saturation must show first.
+An extrapolation to 1/h = 0 therefore has no basis on this core. The two estimates of r0 differ by 0.09 and 0.16 dB of Pout and by 0.04 and 0.08 of the VCE ratio, and the law they rest on misses the T/3200 runs by more than 1 dB. `vce_ratio_extrapolated` stays printed and its goal still gates, but on this core it is not an estimate of the converged ratio. It passes at fast_cold (1.1592) only because the T/200 figure is moved 0.057 away from a T/1600 figure of 1.6175, which lies far outside the range. A figure at any one step is known only to within the 2.5 to 2.7 dB of Pout that the runs span from T/200 to T/3200. The extrapolated figure counts only on a core whose T/200, T/800 and T/1600 runs follow the 1/h law, which the sizing must show with this study before it relies on the goal.
 
 Each run was taken where the settling rule passed it, between 100 and 400 periods, at its own device temperatures. At +11.0 dBm the T/3200 run was taken at 200 periods with the Q2 devices 8.67 K up, while the T/800 and T/1600 runs went on to 400 periods and 7.43 and 6.67 K. The route study found such differences to move nothing at the 0.01 dB level at T/1600, but it has not been checked at T/3200.
 
