@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from shale_stack.measure import large_signal as ls, sub_harmonic as sh
+from shale_stack.measure import large_signal as ls, picture, sub_harmonic as sh
 from shale_stack.measure.waves import MeasureError, Unsettled, Void
 
 F0 = ls.F0
@@ -179,3 +179,13 @@ def test_the_worst_seeded_figures_are_picked_in_either_order(order):
 def test_no_seeded_run_has_no_figures():
     with pytest.raises(MeasureError, match="no seeded run"):
         sh.figures([])
+
+
+def test_the_picture_needs_the_trace_of_every_run(tmp_path):
+    found = seeded(run(-40.0, envelope=lambda periods: np.exp(-periods / 15)))
+    path = tmp_path / "seed_tt.png"
+    picture.plot_seeded([found], "tt", 200, str(path))
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    bare = sh.Seeded(5.0, LEAD, 10.0, found.before, found.first, found.second)
+    with pytest.raises(MeasureError, match="keeps no trace"):
+        picture.plot_seeded([found, bare], "tt", 200, str(tmp_path / "other.png"))
