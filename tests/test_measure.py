@@ -429,7 +429,13 @@ def test_a_peak_at_either_end_is_a_figure_not_a_failure(peak, trace, monkeypatch
     points = [point_at(drive, 0.3 if drive == peak else 0.2, pout_dbm=10 + drive / 10,
                        trace=trace) for drive in (1.0, 5.0, 9.0)]
     monkeypatch.setattr(ls, "sweep", lambda *arguments, **options: points)
-    monkeypatch.setattr(sub_harmonic, "measure", seeds_of)
+    seeded = []
+
+    def seeds(bench, chosen, *arguments, **options):
+        seeded.extend(item.pav_dbm for item in chosen)
+        return seeds_of(bench, chosen)
+
+    monkeypatch.setattr(sub_harmonic, "measure", seeds)
     monkeypatch.setattr(kit, "bvcbo", lambda: 3.8)
     header, cells = bench_files(tmp_path)
     status = command.main(["large_signal", "--out", str(tmp_path / "run"),
@@ -441,6 +447,8 @@ def test_a_peak_at_either_end_is_a_figure_not_a_failure(peak, trace, monkeypatch
     assert (tmp_path / "run" / "waves_tt.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert (tmp_path / "run" / "seed_tt.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert "sub_harmonic_dbc = -100.0000" in printed
+    # the drives of peak PAE and of the most Pout (9 dBm), each seeded once
+    assert sorted(seeded) == sorted({peak, 9.0})
 
 
 def test_every_legend_of_the_picture_lies_inside_it(trace):

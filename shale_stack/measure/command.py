@@ -269,10 +269,10 @@ def large_signal_command(options, stops):
         # the trap is seeded at the drives of peak PAE and of the largest Pout
         runs = []
         if figures:
-            roles = [large_signal.peak_pae(points), large_signal.saturated(points)]
-            seeded = [item for index, item in enumerate(roles) if item not in roles[:index]]
-            runs = sorted(sub_harmonic.measure(bench, seeded, options.steps, options.keep),
-                          key=lambda run: run.pav_dbm)
+            seeded = {item.pav_dbm: item for item in (large_signal.peak_pae(points),
+                                                      large_signal.saturated(points))}
+            runs = sorted(sub_harmonic.measure(bench, list(seeded.values()), options.steps,
+                                               options.keep), key=lambda run: run.pav_dbm)
             figures.update(sub_harmonic.figures(runs))
         seed_wall = time.monotonic() - start - wall
 

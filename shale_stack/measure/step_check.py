@@ -31,7 +31,7 @@ def digest(path):
 def found(bench, points, steps):
     """What step_check needs of a sweep: the two drives and their figures."""
     peak = large_signal.peak_pae(points)
-    saturated = max(points, key=lambda item: (item.pout_dbm, -item.pav_dbm))
+    saturated = large_signal.saturated(points)
     return {
         "corner": bench.corner,
         "steps": steps,
