@@ -66,9 +66,10 @@ class Bench:
         """Labelled bases and device collector currents of Q1 and Q2, as ngspice vectors.
 
         {"q1": [base], "q2": [base], "ic_q1": [(current, emitters)], "ic_q2": [...],
-         "thermal": [node], "vbc": [vector]}, where a thermal node's voltage is the
-        device's rise in K and vbc is the model's own base-collector voltage, inside the
-        device's base and collector resistances.
+         "devices_q1": [(name, emitters)], "devices_q2": [...], "thermal": [node],
+         "vbc": [vector]}, where a device's name is its instance in hbt_stack (xq1_0), a
+        thermal node's voltage is the device's rise in K, and vbc is the model's own
+        base-collector voltage, inside the device's base and collector resistances.
         """
         with open(self.netlist, encoding="utf-8", errors="replace") as handle:
             text = handle.read()
@@ -91,6 +92,7 @@ class Bench:
                 raise MeasureError(f"{self.netlist}: a device XQ{array}_N has no emitter")
             # the kit's npn13G2 is a subcircuit around one VBIC device named Qnpn13G2, and
             # ngspice writes a saved @device[ic] as i(@device[ic])
+            found[f"devices_q{array}"] = [(name, int(emitters)) for name, emitters in devices]
             found[f"ic_q{array}"] = [(f"i(@q.xdut.xcore.{name}.qnpn13g2[ic])", int(emitters))
                                      for name, emitters in devices]
             found.setdefault("thermal", []).extend(f"v(xdut.xcore.{name}.t)"

@@ -11,7 +11,8 @@ import time
 
 from .. import files, kit, spice
 from ..signals import STOPS
-from . import bench as benches, inputs, large_signal, picture, step_check, sub_harmonic
+from . import (bench as benches, inputs, large_signal, picture, small_signal, step_check,
+               sub_harmonic)
 from .waves import MeasureError
 
 FIGURE_FORMATS = {"peak_at_end": "{:d}", "drives": "{:d}"}
@@ -183,8 +184,9 @@ class Stops:
 # RUN FOLDERS
 OUTPUTS = {"large_signal": ("sweep.csv", "seeds.csv", "time.txt", step_check.RESULT,
                             "waves_*.png", "seed_*.png"),
-           "step_check": ("steps.csv", "time.txt")}
-RUN_FOLDER = re.compile(r"(pav|seed)[+-]\d+\.\d$")
+           "step_check": ("steps.csv", "time.txt"),
+           "small_signal": ("points.csv", "sweeps.csv", "time.txt", "stability_*.png")}
+RUN_FOLDER = re.compile(r"((pav|seed)[+-]\d+\.\d|sp)$")
 
 
 def clear(folder, name):
@@ -227,14 +229,16 @@ def prepare(options):
     corner = inputs.corner_of(paths["header"], options.corner or os.environ.get("SIGNOFF_CORNER"))
     inputs.check_netlist(paths["netlist"])
 
-    points = large_signal.checkpoints(options.periods)[-1] * options.steps
-    if points > large_signal.MOST_POINTS:
-        raise inputs.Refused(f"--periods {options.periods} at T/{options.steps} run to "
-                             f"{points} time points, over the {large_signal.MOST_POINTS} "
-                             "that a run may hold")
+    if hasattr(options, "periods"):
+        points = large_signal.checkpoints(options.periods)[-1] * options.steps
+        if points > large_signal.MOST_POINTS:
+            raise inputs.Refused(f"--periods {options.periods} at T/{options.steps} run to "
+                                 f"{points} time points, over the {large_signal.MOST_POINTS} "
+                                 "that a run may hold")
 
     # What the run needs on this machine, so that it does not fail after the sweep.
     # step_check draws nothing, but it waits for large_signal, which does.
+    # small_signal draws its sweeps.
     if importlib.util.find_spec("matplotlib") is None:
         raise inputs.Refused(f"matplotlib is not installed for {sys.executable}; run the "
                              "benches in the project's environment (source "
@@ -391,6 +395,41 @@ def step_check_command(options, stops):
                  (os.path.join(bench.folder, "time.txt"), files.text_writer(summary + "\n"))])
 
 
+def small_signal_command(options, stops):
+    folder, header, netlist, corner = prepare(options)
+    bounds = inputs.edges("small_signal")
+    bench = benches.Bench(folder, header, netlist, corner)
+    stops.bench = bench
+    clear(bench.folder, "small_signal")
+    start = time.monotonic()
+    result = small_signal.measure(bench)
+    figures = result.figures()
+    wall = time.monotonic() - start
+    least, where, state = small_signal.least_mu(
+        {state: result.sweeps[state] for state in ("low", "high")})
+    words = dict((key, text) for key, _, text in small_signal.STATES)
+
+    summary = (f"small_signal {bench.corner}: {bench.runs} run, {wall:.1f} s, "
+               f"{bench.seconds:.1f} s of ngspice, {result.values['servo_steps'][0]:.0f} "
+               "servo steps")
+    print(f"# {summary}")
+    print("\n".join(table(small_signal.rows(result))))
+    moved, held = (result.ic_per_emitter(state) / result.ic_per_emitter("low") - 1
+                   for state in ("fixed", "high"))
+    print(f"# Q1 current at 75 C, B1 held: {100 * moved:+.2f} % of its 25 C value; "
+          f"servoed: {100 * held:+.4f} %")
+    print("\n".join("# " + line for line in small_signal.s_lines(result)))
+    print(f"# mu is least at {where / 1e9:.2f} GHz at {words[state]}")
+    print("\n".join(figure_lines(figures, bounds)))
+    sys.stdout.flush()
+    stops.write([
+        (os.path.join(bench.folder, "points.csv"), csv_writer(small_signal.rows(result))),
+        (os.path.join(bench.folder, "sweeps.csv"), csv_writer(small_signal.sweep_rows(result))),
+        (os.path.join(bench.folder, f"stability_{bench.corner}.png"),
+         lambda path: picture.plot_small_signal(result, bench.corner, path)),
+        (os.path.join(bench.folder, "time.txt"), files.text_writer(summary + "\n"))])
+
+
 def bench_options(parser, periods):
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--header", help="models, corner, supplies and the inductor model "
@@ -398,8 +437,9 @@ def bench_options(parser, periods):
     parser.add_argument("--netlist", help="hbt_stack and stack_pa (default $SIGNOFF_NETLIST)")
     parser.add_argument("--corner", help="corner of the specification that the header sets "
                         "up (default $SIGNOFF_CORNER, or the one that the header sets up)")
-    parser.add_argument("--periods", type=count, default=periods,
-                        help="periods to the first checkpoint")
+    if periods is not None:
+        parser.add_argument("--periods", type=count, default=periods,
+                            help="periods to the first checkpoint")
 
 
 def parser():
@@ -421,11 +461,16 @@ def parser():
                        help="largest time step, as a fraction of the period")
     steps.add_argument("--sweep", help="large_signal's run folder at the same corner "
                        "(default: beside the run folder, as signoff lays them out)")
+    small = commands.add_parser(
+        "small_signal", help="S21 at f0 at 25 C and 75 C, at constant IC and fixed VBE, "
+        "and mu from 1 to 100 GHz")
+    bench_options(small, None)
     return top
 
 
 def main(arguments=None):
-    command = {"large_signal": large_signal_command, "step_check": step_check_command}
+    command = {"large_signal": large_signal_command, "step_check": step_check_command,
+               "small_signal": small_signal_command}
     with Stops("python -m shale_stack.measure") as stops:
         options = parser().parse_args(arguments)
         stops.name = options.bench

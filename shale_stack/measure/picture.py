@@ -82,3 +82,41 @@ def plot_seeded(runs, corner, steps, path):
     figure.tight_layout()
     figure.savefig(path, format="png", metadata={"Software": None})
     plt.close(figure)
+
+
+def plot_small_signal(result, corner, path):
+    """|S21| above and mu below from 1 to 100 GHz, a line for each operating point."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    from . import small_signal
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(9.6, 6.4), dpi=100, sharex=True)
+    colours = {"low": "tab:blue", "fixed": "tab:orange", "high": "tab:red"}
+    for state, _, words in small_signal.STATES:
+        sweep = result.sweeps[state]
+        ghz = sweep.frequency / 1e9
+        top.plot(ghz, 20 * np.log10(abs(sweep.s[:, 1, 0])), color=colours[state],
+                 label=f"{words}: {sweep.s21_db():.2f} dB at f0")
+        bottom.plot(ghz, small_signal.mu(sweep.s), color=colours[state], label=words)
+    figures = result.figures()
+    for axes in (top, bottom):
+        axes.axvline(small_signal.F0 / 1e9, color="gray", linewidth=0.8, linestyle=":")
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    bottom.axhline(1, color="tab:red", linewidth=0.8, linestyle="--", label="goal, mu > 1")
+    bottom.plot([figures["mu_min_ghz"]], [figures["mu_min"]], marker="o", color="black",
+                linestyle="none", label=f"least, {figures['mu_min']:.3f} at "
+                                        f"{figures['mu_min_ghz']:.2f} GHz")
+    bottom.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    top.set_ylabel("|S21| (dB)")
+    bottom.set_ylabel("mu (Edwards-Sinsky)")
+    bottom.set_xlabel("frequency (GHz); the dotted line is f0")
+    top.set_title(f"stack_pa with its networks between 50 ohm ports at {corner}: drift at f0 "
+                  f"{figures['gain_drift_db']:.3f} dB at constant IC, "
+                  f"{figures['gain_drift_fixed_vbe_db']:.3f} dB at fixed VBE", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, format="png", metadata={"Software": None})
+    plt.close(figure)
