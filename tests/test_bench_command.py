@@ -91,7 +91,7 @@ def test_the_points_of_a_run_are_bounded(periods, steps, taken, files, tmp_path,
         assert not (tmp_path / "run").exists()
 
 
-@pytest.mark.parametrize("bench", ["large_signal", "step_check"])
+@pytest.mark.parametrize("bench", ["large_signal", "step_check", "small_signal"])
 @pytest.mark.parametrize("out", [None, ""])
 def test_no_run_folder_is_one_line(bench, out, files, tmp_path, capsys):
     place = [] if out is None else ["--out", out]
@@ -179,7 +179,7 @@ def test_a_sweep_folder_that_does_not_exist_fails_at_once(files, tmp_path, capsy
     assert not (tmp_path / "run").exists()
 
 
-@pytest.mark.parametrize("bench_name", ["large_signal", "step_check"])
+@pytest.mark.parametrize("bench_name", ["large_signal", "step_check", "small_signal"])
 def test_without_matplotlib_a_bench_says_where_to_run(bench_name, files, tmp_path, capsys,
                                                       monkeypatch):
     import importlib.util

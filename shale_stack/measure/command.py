@@ -417,7 +417,7 @@ def small_signal_command(options, stops):
     moved, held = (result.ic_per_emitter(state) / result.ic_per_emitter("low") - 1
                    for state in ("fixed", "high"))
     print(f"# Q1 current at 75 C, B1 held: {100 * moved:+.2f} % of its 25 C value; "
-          f"servoed: {100 * held:+.4f} %")
+          f"servoed: {100 * held:+.1e} %")
     print("\n".join("# " + line for line in small_signal.s_lines(result)))
     print(f"# mu is least at {where / 1e9:.2f} GHz at {words[state]}")
     print("\n".join(figure_lines(figures, bounds)))

@@ -110,7 +110,10 @@ class Sweep:
 
 def read_sweep(path, points=SP_POINTS):
     """A wrdata file of s_1_1 s_2_1 s_1_2 s_2_2: for each, frequency, real and imaginary."""
-    text = read_text(path, MeasureError)
+    return read_sweep_text(read_text(path, MeasureError), path, points)
+
+
+def read_sweep_text(text, path, points=SP_POINTS):
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
