@@ -83,6 +83,7 @@ The benches need the project's environment, because they import numpy and matplo
 ```
 make sim BENCH=large_signal CORNER=tt                    # one bench at one corner
 make sim BENCH="large_signal step_check" CORNER=slow_hot # step_check needs large_signal
+make sim BENCH=small_signal CORNER=fast_cold             # drift and stability, 1 s a corner
 ```
 
 `make sim` runs `signoff sim signoff/stack_pa.toml BENCH --corner CORNER --schematic`, which prints what the benches print and writes each run into `build/signoff/stack_pa.sim.BENCHES/spec/BENCH/CORNER/` (`stack_pa.sim.large_signal+step_check` for the second line). signoff exits 1 while a row misses, as pout_sat and vce_ratio of the committed design do on the schematic, and make then reports an error. A bench command that is started from another shell must run inside the environment (`source .venv/bin/activate`). A python without numpy or matplotlib stops either command before any simulation, with one line that says so (step_check draws nothing, but it waits for large_signal, which does).
@@ -94,6 +95,7 @@ python3 -m shale_stack.measure large_signal --out DIR --header FILE --netlist FI
     --drives 5,7 --periods 1000 --keep
 python3 -m shale_stack.measure step_check --out DIR --sweep LARGE_SIGNAL_DIR \
     --header FILE --netlist FILE
+python3 -m shale_stack.measure small_signal --out DIR --header FILE --netlist FILE
 ```
 
 | option | what it must be |
@@ -103,8 +105,8 @@ python3 -m shale_stack.measure step_check --out DIR --sweep LARGE_SIGNAL_DIR \
 | `--netlist` | both cells, `hbt_stack` and `stack_pa`, such as the `cells.spice` of a signoff run folder, or `build/spice/hbt_stack.spice` and `build/spice/stack_pa.spice` joined. |
 | `--corner` | a corner of the specification (tt, slow_hot or fast_cold). It labels the figures and the picture, and it must be the corner that the header sets up. Left out, it is taken from the header. |
 | `--drives` | `large_signal` only: available powers from -5 to 23 dBm, the drive plan's range, at most to 0.1 dB, none twice, in place of the two-pass sweep (`--drives=-5,3` where the first is negative). |
-| `--periods` | periods to the first checkpoint, from 80 to 1000 in whole groups of 10 (default 200, and 100 for `step_check`). A run that has not settled by 8 x `--periods` fails. |
-| `--steps` | the largest time step as a fraction of the period, from 1 to 3200 (default 200, and 1600 for `step_check`). A run may hold at most 3,200,000 time points, 8 x `--periods` x `--steps`, which is about 1 GB in ngspice. |
+| `--periods` | `large_signal` and `step_check`: periods to the first checkpoint, from 80 to 1000 in whole groups of 10 (default 200, and 100 for `step_check`). A run that has not settled by 8 x `--periods` fails. |
+| `--steps` | `large_signal` and `step_check`: the largest time step as a fraction of the period, from 1 to 3200 (default 200, and 1600 for `step_check`). A run may hold at most 3,200,000 time points, 8 x `--periods` x `--steps`, which is about 1 GB in ngspice. |
 | `--keep` | `large_signal` with `--drives`: keeps the waveforms of every checkpoint (`waveN.raw`), about 60 MB a drive at 1000 periods (62 MiB for one drive at slow_hot, +5 dBm, in a run of commit b9537ef). |
 | `--sweep` | `step_check` only: the run folder of a finished `large_signal` at the same corner, which must exist and must not be the run folder itself. |
 
@@ -112,7 +114,9 @@ python3 -m shale_stack.measure step_check --out DIR --sweep LARGE_SIGNAL_DIR \
 
 `step_check` reruns the drive of peak PAE and the drive of the largest Pout that `large_signal` found at its corner with a largest time step of T/1600, and prints how far Pout, gain, PAE and the VCE ratio move, with the T/200 ratio taken past its step error (`doc/step_check.md`). Under signoff it waits for `large_signal` in the folder beside its own and fails when none has run there within 60 s.
 
-A bad option or input file gives one line on stderr and exit status 2 before anything is made or run. A run that fails, ends early, does not settle or disagrees on its DC power ends the command with status 1, and the other runs of the command are ended with it. ngspice's own reason is given where a run ended early. Each command prints its table and figures first and then writes its outputs (`sweep.csv`, `seeds.csv`, `time.txt`, `waves_CORNER.png`, `seed_CORNER.png` and `result.json`, or `steps.csv` and `time.txt`) all together, so a failed or stopped run leaves none of them. Before it starts, it removes the outputs and run folders of an earlier run in the same folder, so no earlier file passes for its own. Stops and a reader that goes away end the command as they end `shale-stack`.
+`small_signal` runs `benches/small_signal.cir` once, with the block and the networks of the other benches between two 50 ohm ports. It takes S21 at f0 at 25 C and at 75 C, the latter with the Q1 collector current held at its 25 C value by a servo on B1 and again with B1 held, and the Edwards-Sinsky mu from 1 to 100 GHz. It sets both temperatures itself at every corner, and writes `points.csv`, `sweeps.csv`, `stability_CORNER.png` and `time.txt` (`doc/drift.md`).
+
+A bad option or input file gives one line on stderr and exit status 2 before anything is made or run. A run that fails, ends early, does not settle or disagrees on its DC power ends the command with status 1, and the other runs of the command are ended with it. ngspice's own reason is given where a run ended early. Each command prints its table and figures first and then writes its outputs (`sweep.csv`, `seeds.csv`, `time.txt`, `waves_CORNER.png`, `seed_CORNER.png` and `result.json`, or `steps.csv` and `time.txt`, or those of `small_signal`) all together, so a failed or stopped run leaves none of them. Before it starts, it removes the outputs and run folders of an earlier run in the same folder, so no earlier file passes for its own. Stops and a reader that goes away end the command as they end `shale-stack`.
 
 ## Sign-off
 

@@ -30,13 +30,13 @@ HEADER is a corner header as signoff writes it, and CELLS is `build/spice/hbt_st
 
 ## Results
 
-The tables come from commit 4f801a4, run in a checkout of that commit with the project's environment in `/work/main/.venv`:
+The tables come from commit 4f801a4, run in a checkout of that commit with the project's environment on two cores:
 
 ```
-make emit VENV=/work/main/.venv
-cat build/spice/hbt_stack.spice build/spice/stack_pa.spice > /tmp/ds/cells.spice
-PYTHONPATH=. taskset -c 6,7 /work/main/.venv/bin/python studies/drift_second/table.py \
-    --netlist /tmp/ds/cells.spice --out /tmp/ds/table
+make emit
+cat build/spice/hbt_stack.spice build/spice/stack_pa.spice > DIR/cells.spice
+PYTHONPATH=. taskset -c 6,7 .venv/bin/python studies/drift_second/table.py \
+    --netlist DIR/cells.spice --out DIR/table
 ```
 
 The three corners took 6 s.
