@@ -30,20 +30,10 @@ XCORE RFOUT MID RFIN B1 B2 VCC VSS hbt_stack
 
 def bench_files(folder, corner="tt"):
     """A header for a corner of the specification, as signoff writes it, and the cells."""
-    from shale_stack import kit
     from shale_stack.measure import inputs
 
-    wanted = inputs.corners()[corner]
-    models = os.path.join(kit.pdk_root(), "libs.tech", "ngspice", "models")
-    lines = [f"* {corner}"]
-    lines += [f".lib {models}/corner{library.upper()}.lib {library}_{wanted[library]}"
-              for library in inputs.LIBRARIES]
-    lines += [f".temp {wanted['temp']:g}", f".param vdd={wanted['vdd']:g}",
-              f".param vdd_lv={wanted['vdd_lv']:g}",
-              f'.include "{ROOT}/models/inductor_q15.lib"']
     header, cells = os.path.join(folder, "header.spice"), os.path.join(folder, "cells.spice")
-    with open(header, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    inputs.write_header(header, corner)
     with open(cells, "w") as handle:
         handle.write(CELLS)
     return header, cells

@@ -70,6 +70,23 @@ def corners(path=LIMITS):
 
 
 # HEADER
+def write_header(path, corner, known=None):
+    """A header for a corner of the specification, as signoff writes it."""
+    from ..kit import pdk_root
+
+    wanted = (corners() if known is None else known)[corner]
+    models = os.path.join(pdk_root(), "libs.tech", "ngspice", "models")
+    lines = [f"* {corner}"]
+    lines += [f".lib {models}/corner{library.upper()}.lib {library}_{wanted[library]}"
+              for library in LIBRARIES]
+    lines += [f".temp {wanted['temp']:g}", f".param vdd={wanted['vdd']:g}",
+              f".param vdd_lv={wanted['vdd_lv']:g}",
+              f'.include "{ROOT}/models/{INDUCTOR}"']
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
 def settings(path):
     """What a header sets: the library corners, .temp, vdd and vdd_lv.
 

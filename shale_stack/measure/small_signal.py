@@ -15,7 +15,7 @@ import numpy as np
 from ..files import read_text
 from .bench import ROOT
 from .large_signal import F0
-from .waves import MeasureError
+from .waves import MeasureError, number_rows
 
 DECK = os.path.join(ROOT, "benches", "small_signal.cir")
 NETWORKS = os.path.join(ROOT, "benches", "networks.inc")
@@ -114,18 +114,7 @@ def read_sweep(path, points=SP_POINTS):
 
 
 def read_sweep_text(text, path, points=SP_POINTS):
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise MeasureError(f"{path}: line {number} is not all numbers") from None
-        if len(values) != 12:
-            raise MeasureError(f"{path}: line {number} has {len(values)} columns, not the 12 "
-                               "of four complex vectors")
-        rows.append(values)
+    rows = number_rows(text, path, 12, "four complex vectors")
     if len(rows) != points:
         raise MeasureError(f"{path}: {len(rows)} frequencies, not {points}")
     table = np.array(rows)

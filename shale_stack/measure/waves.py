@@ -17,6 +17,24 @@ class Unsettled(Void):
     pass
 
 
+# NGSPICE TABLES
+def number_rows(text, path, columns, what):
+    """The rows of a wrdata table, each of exactly columns numbers; blank lines are skipped."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not all numbers") from None
+        if len(values) != columns:
+            raise MeasureError(f"{path}: line {number} has {len(values)} columns, not the "
+                               f"{columns} of {what}")
+        rows.append(values)
+    return rows
+
+
 # NGSPICE RAW FILES
 def read_raw(path):
     """Vectors of a binary ngspice raw file of one real analysis, by lower-case name."""

@@ -10,7 +10,7 @@ import numpy as np
 from shale_stack import spice
 from shale_stack.files import read_text
 from shale_stack.kit import KitError
-from shale_stack.measure.waves import MeasureError
+from shale_stack.measure.waves import MeasureError, number_rows
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 NETWORKS = os.path.join(ROOT, "benches", "networks.inc")
@@ -150,19 +150,7 @@ def point_of(log, devices, source):
 
 def read_sweep(path, count):
     """B1 voltages and the summed Q1 current from the wrdata file of count devices."""
-    text = read_text(path, MeasureError)
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise MeasureError(f"{path}: line {number} is not all numbers") from None
-        if len(values) != 2 * count:
-            raise MeasureError(f"{path}: line {number} has {len(values)} columns, not the "
-                               f"{2 * count} of {count} devices")
-        rows.append(values)
+    rows = number_rows(read_text(path, MeasureError), path, 2 * count, f"{count} devices")
     if len(rows) < 2:
         raise MeasureError(f"{path}: {len(rows)} sweep points")
     table = np.array(rows)

@@ -4,7 +4,6 @@ import os
 import subprocess
 import sys
 
-from shale_stack import kit
 from shale_stack.measure import inputs
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -15,19 +14,7 @@ SECOND_NAMES = ("s21_25c_db", "gain_drift_db", "gain_drift_fixed_vbe_db")
 
 
 def write_header(folder, corner):
-    """A corner's header as signoff writes it: library corners, .temp, supplies, inductor."""
-    wanted = inputs.corners()[corner]
-    models = os.path.join(kit.pdk_root(), "libs.tech", "ngspice", "models")
-    lines = [f"* {corner}"]
-    lines += [f".lib {models}/corner{library.upper()}.lib {library}_{wanted[library]}"
-              for library in inputs.LIBRARIES]
-    lines += [f".temp {wanted['temp']:g}", f".param vdd={wanted['vdd']:g}",
-              f".param vdd_lv={wanted['vdd_lv']:g}",
-              f'.include "{second.ROOT}/models/{inputs.INDUCTOR}"']
-    path = os.path.join(folder, "header.spice")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return path
+    return inputs.write_header(os.path.join(folder, "header.spice"), corner)
 
 
 def bench_figures(folder, header, netlist):
