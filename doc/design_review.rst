@@ -6,7 +6,7 @@ operation, limits and mode changes, and budgets, and gave the findings DR1 to DR
 review read the plan and the specification and gave the cases S1 to S6. A third read the bench
 plan and gave BR1 to BR5, and a fourth, on the step sensitivity of the large-signal figures,
 gave BR6 to BR10. A fifth round, on the sub-harmonic figure and the step error of the VCE
-ratio, gave BR11 to BR15. Each row below says what
+ratio, gave BR11 to BR15, and the small-signal bench gave BR16 to BR18. Each row below says what
 was found, what was done, and which test or run covers it. Where that test or run does not exist
 yet, the row says so, and the part stays on ``signoff/pending``.
 
@@ -377,3 +377,43 @@ Seed and ratio review
        ``studies/step_scaling`` found that the landed core does not follow the 1/h law (the
        note *Step check*, section *The step error against the step*), so the figure is printed
        but is no estimate of the converged ratio on this core.
+
+Small-signal review
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - BR16
+     - A temperature that never reaches the models (a ``reset`` after ``option temp``, or a deck
+       that sets 25 C twice) gives the same operating point and S21 at both temperatures, and a
+       drift of 0 dB passes the row.
+     - high
+     - Each value that the bench reads carries the temperature of the analysis before it, as
+       ngspice reports it, and with B1 held the Q1 current must move at least 5 % from 25 C to
+       75 C (27 to 32 % on the landed core).
+     - ``tests/test_small_signal.py``: a log that stayed at 25 C, currents 4.9 % apart in both
+       orders, and the ``small_signal_stays_cold`` fault, which sets 25 C in place of 75 C.
+   * - BR17
+     - nutmeg variables keep six significant digits, so a servo that carries B1 and ln(IC) in
+       ``set`` variables works to 1 uV of B1 at best. The first cut of the deck did so and
+       stopped 5.9e-6 off in ln(IC), over its own tolerance of 1e-6.
+     - low
+     - The servo carries its state over each new op plot as ``PLOT.NAME`` vectors, and the bench
+       fails when the servoed current is more than 1 % off.
+     - The bench on the emitted block in ``tests/test_small_signal.py`` (within 0.1 %), and the
+       CI runs, which print the servo's error (under 1e-7 at every corner).
+   * - BR18
+     - The block with its networks is not unconditionally stable. mu stays under 1 from about
+       10 to 65 GHz, and at 25 C it falls below 0 near 53 GHz, where \|S11\| exceeds 1. The
+       seeded sub-harmonic run looks at f0/2 alone and cannot see it.
+     - high
+     - ``mu_min`` is a stretch row and a goal of at least 1, pending as
+       ``stack_pa:goals:spec.mu_min.schematic`` until the core is sized for it.
+     - ``small_signal`` at every corner in ``.ci/run`` (the note *Gain drift and stability*).

@@ -30,7 +30,7 @@ make sweep      # renew the committed sweep plot doc/sweep.png and its data doc/
 | `make sweep` | 3 s |
 | `make emit`, `make lef` | 1.5 s |
 
-The times of `make block` and `make test` come from one run of `.ci/run` in a new clone of commit 3a47239, and the others from single runs at commit deec21b. On two cores (`taskset -c 0,1`, commit 6bb2126) `make test` took 12.3 min and the spec check 468 s, against 164 s before step_check was added (`doc/large_signal.md`, `doc/step_check.md`).
+The times of `make block` and `make test` come from one run of `.ci/run` in a new clone of commit 3a47239, and the others from single runs at commit deec21b. On two cores (`taskset -c 0,1`, commit 6bb2126) `make test` took 12.3 min and the spec check 468 s, against 164 s before step_check was added (`doc/large_signal.md`, `doc/step_check.md`). In the two-core `.ci/run` of commit f29e572, with the seeded runs and `small_signal` added, `make test` took 554 s, pytest 156 s and the spec check 385 s, of which `small_signal` was one ngspice run of 0.6 s a corner.
 
 `make block` only emits. It never re-sizes, so it leaves `design/stack_pa.toml` as committed. pip is given a copy of the sources to build from, so it leaves no setuptools output (`build/lib`, `build/bdist.*`) beside the views and no `*.egg-info` folder in the tree. `make lef` copies a fresh abstract over the committed `lef/hbt_stack.lef`, which signoff compares with the built one. The last line that `make test` prints is signoff's verdict.
 

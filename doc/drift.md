@@ -38,7 +38,7 @@ The run folder holds `points.csv` (the bias, S21 and mu at f0, and the least mu 
 
 ## Results on the committed design
 
-The figures come from `make sim BENCH=small_signal CORNER=...` at each corner on the tree of commit c21db1d (`signoff sim --schematic`). Each corner took one ngspice run of 0.4 s, with 5 servo steps.
+The figures come from `make sim BENCH=small_signal CORNER=...` at each corner on the tree of commit c21db1d (`signoff sim --schematic`), and `signoff run` in the two-core `.ci/run` of commit f29e572 printed the same. Each corner took one ngspice run of 0.4 s (0.6 s in that CI run), with 5 servo steps.
 
 | corner | gain at 25 C (dB) | Q1 current (mA per emitter) | B1 at 75 C, constant IC (V) | drift, constant IC (dB) | drift, fixed VBE (dB) | mu_min | at (GHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
