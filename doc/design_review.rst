@@ -407,8 +407,9 @@ Small-signal review
      - low
      - The servo carries its state over each new op plot as ``PLOT.NAME`` vectors, and the bench
        fails when the servoed current is more than 1 % off.
-     - The bench on the emitted block in ``tests/test_small_signal.py`` (within 0.1 %), and the
-       CI runs, which print the servo's error (under 1e-7 at every corner).
+     - The bench on the emitted block in ``tests/test_small_signal.py`` (within 0.1 %). The
+       bench prints the servo's error, which was under 1e-7 of the current at every corner in
+       ``make sim`` on the tree of commit 597d876.
    * - BR18
      - The block with its networks is not unconditionally stable. mu stays under 1 from about
        10 to 65 GHz, and at 25 C it falls below 0 near 53 GHz, where \|S11\| exceeds 1. The
