@@ -142,12 +142,12 @@ def test_no_sweep_gives_no_mu():
 
 
 # THE SWEEP FILES
-def sweep_text(points=ss.SP_POINTS, s21=4.0):
+def sweep_text(points=ss.SP_POINTS, s21=4.0, s11=0.1):
     frequency = np.linspace(ss.SP_START, ss.SP_STOP, points)
     lines = []
     for value in frequency:
         parts = []
-        for re_part, im_part in ((0.1, 0.0), (s21, 0.0), (0.01, 0.0), (0.2, 0.0)):
+        for re_part, im_part in ((s11, 0.0), (s21, 0.0), (0.01, 0.0), (0.2, 0.0)):
             parts += [f"{value:.8e}", f"{re_part:.8e}", f"{im_part:.8e}"]
         lines.append(" " + "  ".join(parts) + " ")
     return "\n".join(lines) + "\n"
@@ -198,6 +198,19 @@ def test_the_figures_of_a_run_folder(tmp_path):
     assert figures["gain_25c_db"] == pytest.approx(6.0206, abs=1e-4)
     assert figures["ic_q1_25c_ma"] == pytest.approx(38.45381200499 / 40)
     assert figures["ic_q1_75c_ma"] == pytest.approx(38.45381112189 / 40)
+
+
+@pytest.mark.parametrize("s11", [{"low": 0.3, "high": 0.6}, {"low": 0.6, "high": 0.3}])
+def test_mu_min_is_the_least_of_25_c_and_75_c_at_constant_ic_alone(tmp_path, s11):
+    # the fixed-VBE sweep has the least mu of all three, and is left out
+    for state, value in (*s11.items(), ("fixed", 0.9)):
+        (tmp_path / f"s_{state}.txt").write_text(sweep_text(s11=value))
+    result = ss.result_of(str(tmp_path), LOG, 40)
+    worst = max(s11, key=s11.get)
+    wanted = ss.mu(result.sweeps[worst].s)[0]
+    assert ss.mu(result.sweeps["fixed"].s)[0] < wanted
+    assert result.figures()["mu_min"] == pytest.approx(wanted)
+    assert result.least_mu()[2] == worst
 
 
 def test_a_run_folder_without_a_sweep_fails(tmp_path):

@@ -405,8 +405,7 @@ def small_signal_command(options, stops):
     result = small_signal.measure(bench)
     figures = result.figures()
     wall = time.monotonic() - start
-    least, where, state = small_signal.least_mu(
-        {state: result.sweeps[state] for state in ("low", "high")})
+    _, where, state = result.least_mu()
     words = dict((key, text) for key, _, text in small_signal.STATES)
 
     summary = (f"small_signal {bench.corner}: {bench.runs} run, {wall:.1f} s, "

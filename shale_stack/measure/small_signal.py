@@ -201,9 +201,13 @@ class Result:
     def vb1(self, state):
         return self.values[f"vb1_{state}"][0]
 
+    def least_mu(self):
+        """(mu, frequency, state) where mu is least at 25 C and at 75 C at constant IC."""
+        return least_mu({state: self.sweeps[state] for state in ("low", "high")})
+
     def figures(self):
         low = self.sweeps["low"].s21_db()
-        least, where, _ = least_mu({state: self.sweeps[state] for state in ("low", "high")})
+        least, where, _ = self.least_mu()
         return {"gain_drift_db": abs(self.sweeps["high"].s21_db() - low),
                 "gain_drift_fixed_vbe_db": abs(self.sweeps["fixed"].s21_db() - low),
                 "gain_25c_db": low,
