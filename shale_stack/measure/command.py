@@ -411,8 +411,9 @@ def small_signal_command(options, stops):
     summary = (f"small_signal {bench.corner}: {bench.runs} run, {wall:.1f} s, "
                f"{bench.seconds:.1f} s of ngspice, {result.values['servo_steps'][0]:.0f} "
                "servo steps")
+    points = small_signal.rows(result)
     print(f"# {summary}")
-    print("\n".join(table(small_signal.rows(result))))
+    print("\n".join(table(points)))
     moved, held = (result.ic_per_emitter(state) / result.ic_per_emitter("low") - 1
                    for state in ("fixed", "high"))
     print(f"# Q1 current at 75 C, B1 held: {100 * moved:+.2f} % of its 25 C value; "
@@ -422,7 +423,7 @@ def small_signal_command(options, stops):
     print("\n".join(figure_lines(figures, bounds)))
     sys.stdout.flush()
     stops.write([
-        (os.path.join(bench.folder, "points.csv"), csv_writer(small_signal.rows(result))),
+        (os.path.join(bench.folder, "points.csv"), csv_writer(points)),
         (os.path.join(bench.folder, "sweeps.csv"), csv_writer(small_signal.sweep_rows(result))),
         (os.path.join(bench.folder, f"stability_{bench.corner}.png"),
          lambda path: picture.plot_small_signal(result, bench.corner, path)),

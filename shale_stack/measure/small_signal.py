@@ -160,9 +160,10 @@ def least_mu(sweeps):
 
 def check_temperatures(values):
     """Each operating point at its own temperature, as ngspice reported it."""
+    temperatures = {state: temp for state, temp, _ in STATES}
     for name, state in PRINTED.items():
-        wanted = dict((key, temp) for key, temp, _ in STATES)[state]
-        value, temperature = values[name]
+        wanted = temperatures[state]
+        _, temperature = values[name]
         if abs(temperature - wanted) > 1e-6:
             raise MeasureError(f"{name} was taken at {temperature:g} C, not {wanted:g} C")
 
@@ -253,12 +254,11 @@ def rows(result):
               "mu_least_ghz"]]
     for state, _, words in STATES:
         sweep = result.sweeps[state]
-        values = mu(sweep.s)
-        index = int(np.argmin(values))
+        least, where, _ = least_mu({state: sweep})
         table.append([words.replace(", ", "_").replace(" ", ""), f"{result.vb1(state):.6f}",
                       f"{1e3 * result.ic_per_emitter(state):.4f}", f"{sweep.s21_db():.4f}",
-                      f"{values[sweep.at(F0)]:.4f}", f"{values[index]:.4f}",
-                      f"{sweep.frequency[index] / 1e9:.2f}"])
+                      f"{mu(sweep.s)[sweep.at(F0)]:.4f}", f"{least:.4f}",
+                      f"{where / 1e9:.2f}"])
     return table
 
 
