@@ -6,9 +6,10 @@ operation, limits and mode changes, and budgets, and gave the findings DR1 to DR
 review read the plan and the specification and gave the cases S1 to S6. A third read the bench
 plan and gave BR1 to BR5, and a fourth, on the step sensitivity of the large-signal figures,
 gave BR6 to BR10. A fifth round, on the sub-harmonic figure and the step error of the VCE
-ratio, gave BR11 to BR15, and the small-signal bench gave BR16 to BR18. Each row below says what
-was found, what was done, and which test or run covers it. Where that test or run does not exist
-yet, the row says so, and the part stays on ``signoff/pending``.
+ratio, gave BR11 to BR15, the small-signal bench gave BR16 to BR18, and BR19 corrects where the
+step dependence lies. Each row below says what was found, what was done, and which test or run
+covers it. Where that test or run does not exist yet, the row says so, and the part stays on
+``signoff/pending``.
 
 First review
 ------------
@@ -96,7 +97,8 @@ First review
      - medium-high
      - CMID from MID to GND, and the crossing corners run as soon as the large-signal bench
        works. S2 shows that CMID only dilutes the skew.
-     - Not run on the block yet (pending ``shale-stack:study:crossings``). The second review
+     - Not run by a project bench yet (pending ``shale-stack:study:crossings``). The block
+       fails pae_peak at cap_bcs_hbt_wcs (HBTs wcs, passives bcs, 75 C). The second review
        study ran the off-state stack alone, see S2.
    * - DR7
      - A series-R inductor model at Q = 15 drops 19 % of VCC across a choke of 5 R.
@@ -163,8 +165,8 @@ sources around kit devices).
        must be own corners of the large-signal rows once that bench runs.
      - Study case 2: VCE2/VCE1 of 0.862 and 1.147 in the crossed corners without CMID, 0.914
        and 1.093 with CMID = C11. The study also showed V(B2)/V(MID) moving from 0.50 to 0.42
-       and 0.59, a skew of the CB divider that CMID does not touch. Not run on the block yet
-       (pending ``shale-stack:study:crossings``).
+       and 0.59, a skew of the CB divider that CMID does not touch. Not run by a project bench
+       yet (pending ``shale-stack:study:crossings``, see DR6).
    * - S3
      - No port reaches the Q1 base, so the fixed-VBE bench cannot set VBE and VCB1 can only be
        read against MID, which reads low.
@@ -246,8 +248,8 @@ Bench review
        0.2 dB/dB.
      - ``tests/test_measure.py`` (the coarse pass extended past a high peak and stopped at
        23 dBm, the fine pass on a parabola and on a peak at its edge), and ``large_signal`` at
-       three corners in ``signoff run``. The two crossed corners are not run yet (pending
-       ``shale-stack:study:crossings``).
+       three corners in ``signoff run``. The crossed corners are not run by a project bench yet
+       (pending ``shale-stack:study:crossings``, see DR6).
    * - BR5
      - The DC-bin check compared two averages of the same samples, so it could not fail.
      - medium
@@ -272,13 +274,13 @@ Step-sensitivity review
      - Fix
      - Test or run
    * - BR6
-     - A bench at T/200 alone reports a figure of the kit's npn13G2 card that is not converged
-       in the step (12.14 dBm at T/200 and T/400, 11.42 dBm at T/800 and 9.70 dBm at T/3200 on
-       the landed core at +7 dBm and typ), with no sign that anything is wrong.
+     - A bench at T/200 alone reports a figure of ngspice's built-in VBIC code that is not
+       converged in the step (12.14 dBm at T/200 and T/400, 11.42 dBm at T/800 and 9.70 dBm
+       at T/3200 on the landed core at +7 dBm and typ), with no sign that anything is wrong.
      - high
      - ``step_check`` reruns each corner's peak-PAE and saturation drives at T/1600 and prints
        the shifts, held by goals of 0.1 dB and 1 point of PAE.
-     - ``step_check`` at three corners in ``signoff run`` (CI). The card alone, driven from
+     - ``step_check`` at three corners in ``signoff run`` (CI). One device alone, driven from
        sources at two collector swings, is ``studies/kit_card``. The bench's route against full
        T/1600 runs from the operating point is ``studies/step_route``.
    * - BR7
@@ -298,7 +300,7 @@ Step-sensitivity review
        both step shifts inside their goals, or record three attempts.
      - Not run yet. The step goals stay pending with their figures
        (``stack_pa:goals:spec.step_shift.schematic`` and
-       ``stack_pa:goals:spec.step_shift_pae.schematic``) until the core is re-sized.
+       ``stack_pa:goals:spec.step_shift_pae.schematic``).
    * - BR9
      - A signed shift passes the landed core (10.60 - 12.14 = -1.54 dB is under 0.1), and a
        check at the peak-PAE drive alone misses the larger shift at saturation.
@@ -317,6 +319,12 @@ Step-sensitivity review
        settled T/200 runs and are first judged at 100 periods. ``.ci/run`` prints its times.
      - The times of ``step_check`` in ``.ci/run``. The two-core run is in the note *Step
        check*, section *Cost*.
+   * - BR19
+     - The documents blamed the step dependence on the kit's card and the core's saturation,
+       not on ngspice's built-in VBIC code (the note *The VBIC step fault in ngspice 45*).
+     - medium
+     - Documents and pending reasons name the code.
+     - Documents only.
 
 Seed and ratio review
 ---------------------

@@ -28,7 +28,8 @@ Q_INDUCTOR = 15.0                 # every lumped inductor, at f0
 LOAD = 50.0                       # ohm
 CHOKE_REACTANCE = 5.0             # of R, the feed inductor where no excess is left to tune
 # Nothing in the switch figures predicts a large-signal gain, so the drive is set by a
-# gain measured on the landed core. The figure carries the card's step dependence.
+# gain measured on the landed core. The figure carries the step dependence of ngspice's
+# built-in VBIC code.
 GAIN_DB = 8.7                     # dB, power gain with the input network, see GAIN_SOURCE
 GAIN_SOURCE = ("measured, not predicted: the size study's probe of the landed core "
                "(studies/size_probe, ./run.sh sweep at T/200, typ) gave 8.7 dB at peak PAE")

@@ -297,7 +297,7 @@ def vce_ratios(result, points, steps=STEPS):
     """The VCE ratio at the drive of peak PAE at steps, its shift from large_signal's, and
     large_signal's taken past its step error.
 
-    The card's step error is taken to grow as 1/h, so that at T/200 it is a seventh of the
+    The step error is taken to grow as 1/h, so that at T/200 it is a seventh of the
     shift to T/1600 and lies on the side away from it. A core that does not follow that law
     gets no estimate of its converged ratio from this figure.
     """

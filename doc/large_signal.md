@@ -126,7 +126,7 @@ Each run also writes the f0/2 level of ten-period windows two periods apart into
 | drive of peak PAE (dBm) | +6.0 | +5.0 | +7.5 | |
 | drive levels run | 8 | 8 | 8 | |
 
-The table comes from `signoff run signoff/stack_pa.toml` in `.ci/run` on a new clone of commit 6bb2126 with its cores held to two (`taskset -c 0,1`), except the rows of the internal VBC, the transducer gain, the return loss and the seeded sub-harmonic, which come from `.ci/run` on a new clone of commit 43925b5 with eight cores. That run printed the other figures of the table again. The large-signal rows and `sat_slope` are the figures of the earlier CI runs of f0c4e6b to 1bbd481. The spec check took 468 s, of which `large_signal` alone took 164 s on two cores before `step_check` was added (on f0c4e6b). Pout and the VCE ratio miss at slow_hot and tt, so both rows are pending as ROW/schematic items too. Every figure here is at T/200. The core rests with the base-collector junction of Q1 forward and reaches 0.84 to 0.88 V forward under drive, where the kit's npn13G2 card gives figures that fall as the step is made finer. In the two-core CI run of 6bb2126 `step_check` finds Pout 1.2 to 1.9 dB lower, gain 2.3 to 4.0 dB lower and PAE 2.5 to 14.8 points lower at T/1600 (the note *Step check*), so none of these figures is trustworthy on this core. The T/1600 figures are a check of the step error and not converged figures either.
+The table comes from `signoff run signoff/stack_pa.toml` in `.ci/run` on a new clone of commit 6bb2126 with its cores held to two (`taskset -c 0,1`), except the rows of the internal VBC, the transducer gain, the return loss and the seeded sub-harmonic, which come from `.ci/run` on a new clone of commit 43925b5 with eight cores. That run printed the other figures of the table again. The large-signal rows and `sat_slope` are the figures of the earlier CI runs of f0c4e6b to 1bbd481. The spec check took 468 s, of which `large_signal` alone took 164 s on two cores before `step_check` was added (on f0c4e6b). Pout misses at slow_hot and tt, and the VCE ratio fails at every corner, fast_cold included, so both rows are pending as ROW/schematic items too. The 1.217 that the sweep gives at fast_cold does not show that the ratio meets the range there. Every figure here is at T/200. The core rests with the base-collector junction of Q1 forward and reaches 0.84 to 0.88 V forward under drive, where ngspice's built-in VBIC code gives figures that move with the step without converging (the note *The VBIC step fault in ngspice 45*). In the two-core CI run of 6bb2126 `step_check` finds Pout 1.2 to 1.9 dB lower, gain 2.3 to 4.0 dB lower and PAE 2.5 to 14.8 points lower at T/1600 (the note *Step check*), so none of these figures is trustworthy on this core. Neither the T/200 nor the T/1600 figures bound the block.
 
 The input is far from matched at the drive of peak PAE. The return loss is only 2.1 to 2.2 dB, so the stage takes 3.9 to 4.1 dB less than the available power, and the transducer gain lies that much under `gain_at_peak_pae_db`. The most loaded emitter is at the lowest drive, -5 dBm, where the stage still draws its quiescent current.
 
@@ -167,7 +167,7 @@ The per-drive tables are in each corner's `sweep.csv` in signoff's run folder (`
 
 ## Against the prediction
 
-`size` predicts the committed design at tt only (`make size` at commit f697e11, the note *Sizing the stack*). At tt the bench gives 1.9 dB less Pout and 5.8 points less PAE than predicted, and 1.4 dB more gain than the 8.7 dB that `size` takes from the size study. The bench figures are the T/200 ones of the two-core CI run of 6bb2126 above, and they cannot be trusted. The landed core runs in deep saturation, where the kit's npn13G2 card gives figures that fall as the time step is made finer, and in the same run `step_check` moved the gain at tt by up to 3.145 dB and PAE by up to 13.02 points at T/1600.
+`size` predicts the committed design at tt only (`make size` at commit f697e11, the note *Sizing the stack*). At tt the bench gives 1.9 dB less Pout and 5.8 points less PAE than predicted, and 1.4 dB more gain than the 8.7 dB that `size` takes from the size study. The bench figures are the T/200 ones of the two-core CI run of 6bb2126 above, and they cannot be trusted. The landed core runs in deep saturation, where ngspice's built-in VBIC code gives figures that move with the step without converging (the note *The VBIC step fault in ngspice 45*), and in the same run `step_check` moved the gain at tt by up to 3.145 dB and PAE by up to 13.02 points at T/1600.
 
 | row | `size` at tt | bench at tt |
 | --- | --- | --- |

@@ -90,7 +90,7 @@ The same probe found that ngspice 45 with the kit's npn13G2 gives step-dependent
 
 - The prediction misses the probe at T/200 by 2.4 dB of Pout at peak PAE and 1.7 dB at the top of the sweep, and by 6.4 points of PAE at the same gain, so the 1.5 dB of predicted Pout margin does not hold on the core as sized. The largest errors are the collector efficiency, which assumes a switching stage, and the rest point, which `size` now prints but does not yet size against.
 - The transient results of this core depend on the time step (see above), so no bench figure of it can be trusted until that is resolved.
-- The gain is measured on the landed core, not predicted, and only at T/200. The same probe at T/1600 gave 11.3 dB at its own peak PAE (+3 dBm) and 5.6 dB at +7 dBm, so the figure carries the card's step dependence. The input match from 50 ohm is not predicted either.
+- The gain is measured on the landed core, not predicted, and only at T/200. The same probe at T/1600 gave 11.3 dB at its own peak PAE (+3 dBm) and 5.6 dB at +7 dBm, so the figure carries the step dependence of ngspice's built-in VBIC code. The input match from 50 ohm is not predicted either.
 - The frequency limit takes the divider per emitter from the typ figures at every corner, and the stack's current from eq. (2), so it is only as good as the off-state split and eq. (2) are.
 - Every prediction is at typ. The frequency limit and the split are given at every corner, but the chain is not.
 - The extracted wiring capacitance at MID and OUT is not counted yet.

@@ -1,6 +1,6 @@
 # Step check
 
-The kit's npn13G2 card gives large-signal figures that fall as the time step is made finer once a base-collector junction is deep in forward bias. The card alone shows it in the run of the study files of c55e76a (the note *The kit's npn13G2 card on its own*). One Nx = 10 device driven down to VCE = 0.1 V lost 2.5 % of its mean collector current at T/800 and 13.8 % at T/3200 at typ. Driven down to 0.3 V it gained 0.1 % at T/800 and lost 1.4 % at T/3200. A figure of `large_signal`, which runs at T/200, therefore counts only where a finer step leaves it where it was.
+ngspice's built-in VBIC code gives large-signal figures that move with the time step without converging once a base-collector junction is deep in forward bias (the note *The VBIC step fault in ngspice 45*). That code stamps the extrinsic base-collector charge of the kit's npn13G2 card without the offset of its Newton companion, so a false current flows from the internal base to the extrinsic collector, and it grows as the step is made finer and as the junction goes further forward. The fault is the simulator's and not the card's, and a switching stage cannot avoid the saturation that exposes it. A single device shows it in the run of the study files of c55e76a (the note *The kit's npn13G2 card on its own*). Driven down to VCE = 0.1 V, an Nx = 10 device lost 2.5 % of its mean collector current at T/800 and 13.8 % at T/3200 at typ. Driven down to 0.3 V it gained 0.1 % at T/800 and lost 1.4 % at T/3200. A figure of `large_signal`, which runs at T/200, therefore counts only where a finer step leaves it where it was.
 
 In every case of that study the current moves more from T/800 to T/3200 than from T/200 to T/800, so the figures at T/1600 are a check of the step error and not converged figures. A large shift shows that the T/200 figure cannot be trusted, and says nothing of how close the T/1600 figure is.
 
@@ -16,7 +16,7 @@ The `step_check` bench reruns, at every corner, the two drives that `large_signa
 
 All five are stretch rows in `signoff/stack_pa.toml`. The two shifts of Pout, gain and PAE and the extrapolated ratio have a goal each, and the other two are printed only. A fall counts as much as a rise. The command is `python3 -m shale_stack.measure step_check`, and the deck is the one of `large_signal`.
 
-The VCE ratio of the specification moves with the step too. We take the card's step error as growing as 1/h, which is close to what the card did on its own in swing a of the note *The kit's npn13G2 card on its own*, where the collector current moved 3.9 to 5.4 times as far from T/200 to T/3200 as to T/800 (5 times for an error in 1/h). Swing b, with the junction less far forward, fits less well. With an error in 1/h, the error at T/200 is a seventh of the shift to T/1600 (200 over 1600 - 200) and lies on the side of the T/200 figure away from T/1600. `vce_ratio_extrapolated` takes it off and is held to the specification's range. The shift itself has no goal, because the settling rule leaves up to 5 mV at MID still to come. That moves the two peaks apart by up to 10 mV, about 0.01 of the ratio from one run to the next. The ratios are printed to four decimals, with more digits where four would round a figure just past 0.8 or 1.25 into the range.
+The VCE ratio of the specification moves with the step too. We take the step error as growing as 1/h, which is close to what one device did on its own in swing a of the note *The kit's npn13G2 card on its own*, where the collector current moved 3.9 to 5.4 times as far from T/200 to T/3200 as to T/800 (5 times for an error in 1/h). Swing b, with the junction less far forward, fits less well. With an error in 1/h, the error at T/200 is a seventh of the shift to T/1600 (200 over 1600 - 200) and lies on the side of the T/200 figure away from T/1600. `vce_ratio_extrapolated` takes it off and is held to the specification's range. The shift itself has no goal, because the settling rule leaves up to 5 mV at MID still to come. That moves the two peaks apart by up to 10 mV, about 0.01 of the ratio from one run to the next. The ratios are printed to four decimals, with more digits where four would round a figure just past 0.8 or 1.25 into the range.
 
 ## Runs
 
@@ -55,13 +55,13 @@ At each drive the first figure is `large_signal`'s at T/200 and the second this 
 | step_shift_ratio | 0.0592 | 0.1184 | 0.4011 | none |
 | vce_ratio_extrapolated | 1.5439 | 1.6920 | 1.1592 | 0.8 to 1.25 |
 
-The tables come from `signoff run` in `.ci/run` on a new clone of commit 6bb2126 with two cores, and `signoff run --only spec,goals` on eight cores on the same tree printed the same figures. Both shift goals miss at every corner: `step_shift_db` is 24 to 40 times its goal and `step_shift_pae_pts` 12 to 15 times, and the gain moves most. The landed core runs its base-collector junctions 0.70 to 0.83 V forward even at T/1600 and 0.84 to 0.88 V at T/200. The goals stay pending with their figures (`stack_pa:goals:spec.step_shift.schematic` and `stack_pa:goals:spec.step_shift_pae.schematic`) until the core is re-sized out of deep saturation.
+The tables come from `signoff run` in `.ci/run` on a new clone of commit 6bb2126 with two cores, and `signoff run --only spec,goals` on eight cores on the same tree printed the same figures. Both shift goals miss at every corner: `step_shift_db` is 24 to 40 times its goal and `step_shift_pae_pts` 12 to 15 times, and the gain moves most. The landed core runs its base-collector junctions 0.70 to 0.83 V forward even at T/1600 and 0.84 to 0.88 V at T/200, where the false current of the built-in code is large. Neither the T/200 nor the T/1600 figures bound the block. The goals stay pending with their figures (`stack_pa:goals:spec.step_shift.schematic` and `stack_pa:goals:spec.step_shift_pae.schematic`).
 
 The VCE ratio columns and the three ratio figures come from `make sim BENCH="large_signal step_check" CORNER=...` at commit c8a7a75, run on three cores (`taskset -c 0-2`) for tt, slow_hot and fast_cold one after the other. These runs printed the same Pout, gain, PAE, periods and forward VBC as the CI run above, at every drive.
 
-- The extrapolated ratio misses at tt (1.5439) and slow_hot (1.6920) and meets the range at fast_cold (1.1592).
+- The extrapolated ratio misses at tt (1.5439) and slow_hot (1.6920). At fast_cold its 1.1592 passes the goal, but the VCE ratio fails at every corner, fast_cold included.
 - The ratio does not move the same way at every corner. From T/200 to T/1600 it rises at tt and fast_cold and falls at slow_hot.
-- At fast_cold it rises by 0.40 to 1.6175, far outside the range, while the T/200 figure of 1.2165 meets it. The estimate lies 0.057 below the T/200 figure and meets the goal only because the error is taken to grow as 1/h. Two steps cannot test that model, so the fast_cold figure is no more trustworthy than the model on this core.
+- At fast_cold it rises by 0.40 to 1.6175, far outside the range. The estimate lies 0.057 below the T/200 figure and passes the goal only because the error is taken to grow as 1/h. Two steps cannot test that model, and neither the T/200 figure nor the estimate shows that the ratio meets the range at fast_cold.
 
 The goal stays pending with its worst figure (`stack_pa:goals:spec.vce_ratio_extrapolated.schematic`).
 
@@ -69,7 +69,7 @@ The goal stays pending with its worst figure (`stack_pa:goals:spec.vce_ratio_ext
 
 In the two-core CI run of 6bb2126, `step_check` took 162 s at tt, 103 s at slow_hot and 172 s at fast_cold of wall time, sharing the two cores with `large_signal` and each other, and 478 s of ngspice time in all (187 s, 81 s and 210 s), or 239 s of both cores. It lengthened the spec check from 164 s to 468 s, by 304 s. That is just over 5 minutes, the budget for the bench on a two-core machine, so the budget is met per corner and in core time but not by the whole check's wall time.
 
-Two of the six runs, the saturation drives at tt and fast_cold, needed 400 periods. A kept copy of the tt run shows why: at T/1600 the stage dissipates less than at T/200, and the rise of a Q2 device fell from 10.4 K (the T/200 figure it started from) to 5.4 K over 400 periods and was still falling. MID followed it down by 2 mV, and the settling fit waited for that. On a core out of deep saturation the two steps should give nearly the same dissipation, and the runs should then settle at their first checkpoint. Without the thermal start, the same six runs took 875 s of ngspice (`studies/step_route`).
+Two of the six runs, the saturation drives at tt and fast_cold, needed 400 periods. A kept copy of the tt run shows why: at T/1600 the stage dissipates less than at T/200, and the rise of a Q2 device fell from 10.4 K (the T/200 figure it started from) to 5.4 K over 400 periods and was still falling. MID followed it down by 2 mV, and the settling fit waited for that. Without the thermal start, the same six runs took 875 s of ngspice (`studies/step_route`).
 
 ## The step error against the step
 

@@ -47,7 +47,7 @@ The tables come from one `./run.sh` of the study files that c55e76a commits (run
 - The mean base current rises with finer steps in every case, from +57 % to +509 %, except swing b at typ and T/800 (+0.5 %).
 - In every case the collector current moves more from T/800 to T/3200 than from T/200 to T/800, so the runs show no value that it approaches as the step shrinks.
 
-The project's plan puts the effect down to the card's epi-charge term (QCO) and to the VBIC code of ngspice. These runs do not test either.
+The note *The VBIC step fault in ngspice 45* places the effect in ngspice's built-in VBIC code and not in the card. These runs do not test that.
 
 Every run passed the settling check at its first 1600 periods, and none had to be run again.
 

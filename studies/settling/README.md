@@ -34,4 +34,4 @@ The cause is not a slow exponential that the fit could have seen. A 1200-period 
 | 800 to 810 | 12.0428 | 550.29 |
 | 1150 to 1160 | 12.0407 | 550.19 |
 
-The time step stayed at T/200 throughout (the kept waveform has steps shorter than that only in its first period and at its end), so the steps are not the integrator changing its step. The core runs its Q1 base-collector junctions 0.8 to 0.88 V forward, where the kit's npn13G2 card gives figures that depend on the time step, and that is the likely cause; this study does not prove it. The fit sees a flat stretch as settled, and a step that comes later moves the figure after the bench has taken it. A core out of deep saturation should be free of it, which the sizing issue must show.
+The time step stayed at T/200 throughout (the kept waveform has steps shorter than that only in its first period and at its end), so the steps are not the integrator changing its step. The core runs its Q1 base-collector junctions 0.8 to 0.88 V forward, where ngspice's built-in VBIC code gives figures that move with the step without converging (the note *The VBIC step fault in ngspice 45*), and that is the likely cause; this study does not prove it. The fit sees a flat stretch as settled, and a step that comes later moves the figure after the bench has taken it.
